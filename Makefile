@@ -1,0 +1,30 @@
+TCLSH = tclsh
+LINTEL = $(TCLSH) tools/lintel
+STAGE = tools/stage
+# folder:extension
+VIEWS = lef:lef
+
+export TCLLIBPATH := $(CURDIR)/tcl
+
+.PHONY: all views test clean
+
+all:
+	$(LINTEL) 'lintel::build all' 'lintel::report'
+
+# Never part of test, because the rebuilt check compares these folders with build/.
+views:
+	for view in $(VIEWS); do \
+		folder=$${view%%:*}; \
+		extension=$${view##*:}; \
+		mkdir -p $$folder && cp build/$$folder/*.$$extension $$folder/ || exit 1; \
+	done
+
+test:
+	@$(STAGE) build $(LINTEL) 'lintel::build all'
+	@$(STAGE) block echo 'block progdiv is not built yet (pending: plan:block)'
+	@$(STAGE) signoff --tee build/signoff.log signoff run signoff/lintel.toml
+	@$(STAGE) tests $(TCLSH) tests/all.tcl
+	@$(STAGE) report $(LINTEL) 'lintel::report'
+
+clean:
+	rm -rf build

@@ -1,0 +1,166 @@
+package require Tcl 8.6
+package require json
+package provide lintel 0.1
+
+namespace eval lintel {}
+
+proc lintel::build {args} {
+    global env
+    variable root
+
+    # checks
+    set names [cell_list $args]
+    require_tools {xschem magic signoff}
+    set kit [kit_folder]
+    set xschemrc [file join $kit libs.tech xschem xschemrc]
+    set magicrc [file join $kit libs.tech magic [file tail $kit].magicrc]
+    foreach file [list $xschemrc $magicrc] {
+        if {![file isfile $file]} {
+            error "$file is missing from the kit"
+        }
+    }
+    require_files {layout/make.tcl signoff/lintel.toml}
+
+    # The kit's xschemrc and .spiceinit read PDK, which names another kit on this machine.
+    set env(PDK) [file tail $kit]
+
+    # Some xschem runs exit 1 with no netlist where HOME has no .xschem folder.
+    if {[info exists env(HOME)] && ![file isdirectory [file join $env(HOME) .xschem]]} {
+        file mkdir [file join $env(HOME) .xschem]
+    }
+
+    inside $root {
+        foreach name $names {
+            build_cell $name $xschemrc $magicrc
+        }
+    }
+    return $names
+}
+
+# Runs from the project root, and every path written is relative to it.
+proc lintel::build_cell {name xschemrc magicrc} {
+    variable root
+    set run build/runs/build-$name
+    file delete -force $run
+    file mkdir $run build/schematic build/mag build/gds build/lef build/extracted
+
+    # schematic netlist
+    progress $name schematic
+    set netlist build/schematic/$name.spice
+    set log $run/xschem.log
+    file delete $netlist
+    # xschem keeps only the last --tcl option, so every setting goes in one.
+    set settings "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :cells/$name"
+    set status [run $log xschem -n -s -q -x --rcfile $xschemrc --tcl $settings \
+        -o build/schematic -N $name.spice cells/$name/$name.sch]
+    if {![file isfile $netlist]} {
+        error "schematic netlist of $name failed: xschem wrote no $netlist (exit $status), see $log"
+    }
+    set text [read_file $netlist]
+    set symbols {}
+    foreach {- symbol} [regexp -all -inline -line {^\*\s+\S+\s+-\s+(\S+)\s+IS MISSING} $text] {
+        lappend symbols $symbol
+    }
+    if {[llength $symbols] > 0} {
+        error "schematic netlist of $name failed: xschem found no symbol for [join [lsort -unique $symbols] {, }], see $netlist"
+    }
+    if {$status ne 0} {
+        error "schematic netlist of $name failed (xschem exit $status), see $log"
+    }
+    set pattern "^\\.subckt\\s+[string map {. \\.} $name]\\M"
+    if {![regexp -nocase -line $pattern $text]} {
+        error "schematic netlist of $name failed: $netlist has no .subckt $name, see $log"
+    }
+
+    # layout
+    progress $name layout
+    set views [list build/mag/$name.mag build/gds/$name.gds build/lef/$name.lef]
+    set log $run/magic.log
+    file delete {*}$views
+    write_file $run/magic.tcl [join [list \
+        [list set lintel_root $root] \
+        [list set lintel_cell $name] \
+        [list source [file join $root layout make.tcl]]] \n]\n
+    # Magic's exit status says nothing about the script, so the views are checked instead.
+    set start [clock seconds]
+    inside $run {
+        set status [run magic.log magic -dnull -noconsole -rcfile $magicrc magic.tcl]
+    }
+    set missing [stale $views $start]
+    if {[llength $missing] > 0} {
+        error "layout of $name failed: Magic wrote no [join $missing {, }] (exit $status), see $log"
+    }
+
+    # extraction
+    progress $name extraction
+    set extracted build/extracted/$name.spice
+    set log $run/extract.log
+    file delete $extracted
+    set start [clock seconds]
+    set status [run $log signoff extract signoff/lintel.toml $name]
+    if {$status ne 0} {
+        error "extraction of $name failed (signoff exit $status), see $log"
+    }
+    if {[llength [stale [list $extracted] $start]] > 0} {
+        error "extraction of $name failed: signoff wrote no $extracted, see $log"
+    }
+}
+
+# Width and height in um from the SIZE line of a LEF file
+proc lintel::lef_size {path} {
+    if {![regexp {\mSIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)} [read_file $path] -> width height]} {
+        error "$path has no SIZE line"
+    }
+    return [list $width $height]
+}
+
+proc lintel::report {} {
+    variable root
+
+    # cell sizes
+    set built {}
+    foreach name [cells] {
+        if {[file isfile [file join $root build lef $name.lef]]} {
+            lappend built $name
+        }
+    }
+    if {[llength $built] == 0} {
+        puts "No cell is built yet."
+    } else {
+        puts [format "%-16s %9s %9s %10s" cell width_um height_um area_um2]
+        foreach name $built {
+            lassign [lef_size [file join $root build lef $name.lef]] width height
+            puts [format "%-16s %9.3f %9.3f %10.3f" $name $width $height [expr {$width * $height}]]
+        }
+    }
+
+    # sign-off verdict and areas
+    set path [file join $root build signoff lintel report.json]
+    if {[file isfile $path]} {
+        if {[catch {::json::json2dict [read_file $path]} signoff]} {
+            error "build/signoff/lintel/report.json does not parse: $signoff"
+        }
+        puts ""
+        if {[dict exists $signoff verdict]} {
+            puts "signoff verdict: [dict get $signoff verdict]"
+        }
+        if {[dict exists $signoff figures]} {
+            set figures [dict get $signoff figures]
+            foreach name [cells] {
+                if {[dict exists $figures $name.area_um2]} {
+                    puts [format "%-16s area_um2 %s (signoff lvs)" $name [dict get $figures $name.area_um2]]
+                }
+            }
+        }
+    }
+
+    # open items
+    puts ""
+    set path [file join $root signoff pending]
+    if {[file isfile $path]} {
+        puts "signoff/pending:"
+        puts -nonewline [read_file $path]
+    } else {
+        puts "signoff/pending: no such file"
+    }
+}

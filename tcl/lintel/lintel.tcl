@@ -1,0 +1,145 @@
+package require Tcl 8.6
+package provide lintel 0.1
+
+namespace eval lintel {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable kit ihp-sg13g2
+}
+
+# Cells with both a schematic and a layout script, sorted
+proc lintel::cells {} {
+    variable root
+    set names {}
+    foreach folder [glob -nocomplain -types d -directory [file join $root cells] *] {
+        set name [file tail $folder]
+        if {[file isfile [file join $folder $name.sch]] && [file isfile [file join $folder $name.tcl]]} {
+            lappend names $name
+        }
+    }
+    return [lsort $names]
+}
+
+# Expands "all" and refuses names that are not cells
+proc lintel::cell_list {names} {
+    set known [cells]
+    if {[llength $names] == 0} {
+        error "no cell given (known cells: [join $known {, }])"
+    }
+    set result {}
+    foreach name $names {
+        if {$name eq "all"} {
+            if {[llength $known] == 0} {
+                error "no cells under cells/ (each needs NAME/NAME.sch and NAME/NAME.tcl)"
+            }
+            lappend result {*}$known
+        } elseif {$name in $known} {
+            lappend result $name
+        } else {
+            if {[llength $known] == 0} {
+                error "unknown cell $name (no cells under cells/)"
+            }
+            error "unknown cell $name (known cells: [join $known {, }])"
+        }
+    }
+    return [lsort -unique $result]
+}
+
+proc lintel::require_tools {tools} {
+    set missing {}
+    foreach tool $tools {
+        # auto_execok caches its answers, so a changed PATH would go unnoticed
+        unset -nocomplain ::auto_execs($tool)
+        if {[auto_execok $tool] eq ""} {
+            lappend missing $tool
+        }
+    }
+    switch [llength $missing] {
+        0 {return}
+        1 {error "$missing not found on PATH"}
+        default {
+            error "[join [lrange $missing 0 end-1] {, }] and [lindex $missing end] not found on PATH"
+        }
+    }
+}
+
+# Folder of the kit in use
+proc lintel::kit_folder {} {
+    global env
+    variable kit
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set (it must hold the kit $kit)"
+    }
+    set folder [file join $env(PDK_ROOT) $kit]
+    if {![file isdirectory $folder]} {
+        error "kit $kit is not installed under PDK_ROOT ($env(PDK_ROOT))"
+    }
+    return $folder
+}
+
+proc lintel::require_files {files} {
+    variable root
+    foreach file $files {
+        if {![file isfile [file join $root $file]]} {
+            error "$file is missing"
+        }
+    }
+}
+
+# Runs a command with its output in log and returns 0, the exit status or the signal
+proc lintel::run {log args} {
+    try {
+        exec {*}$args </dev/null >& $log
+    } trap CHILDSTATUS {- options} {
+        return [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {- options} {
+        return [lindex [dict get $options -errorcode] 2]
+    } trap {POSIX ENOENT} {message} {
+        error "[lindex $args 0] could not be started: $message"
+    }
+    return 0
+}
+
+# Evaluates script in the caller with folder as the working directory
+proc lintel::inside {folder script} {
+    set previous [pwd]
+    cd $folder
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $previous
+    }
+}
+
+# Files that are missing or older than start (clock seconds)
+proc lintel::stale {files start} {
+    set result {}
+    foreach file $files {
+        if {![file isfile $file] || [file mtime $file] < $start} {
+            lappend result $file
+        }
+    }
+    return $result
+}
+
+proc lintel::progress {cell step} {
+    puts [format "%-16s %s" $cell $step]
+    flush stdout
+}
+
+proc lintel::read_file {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc lintel::write_file {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}

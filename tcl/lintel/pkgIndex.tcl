@@ -1,0 +1,4 @@
+package ifneeded lintel 0.1 [list apply {{dir} {
+    source [file join $dir lintel.tcl]
+    source [file join $dir build.tcl]
+}} $dir]
