@@ -142,8 +142,8 @@ Five more cases were found by reading the plan and its specification
 (lintel: architecture, section "Specification"). Nothing was simulated for
 them. S1 extends the hold bench of R9, S4 the slew bench of R7, and S5
 replaces the Monte Carlo search of R10. None of the parts concerned is built
-yet, so each fix is written as a rule in that part's description, and the
-case waits on the pending list (signoff/pending) under the key in table 2.
+yet, so each fix is written as a rule in that part's row of the pending list
+(signoff/pending), under the key in table 2, until the part is built.
 
 .. list-table:: Table 2. Cases from the second reading
    :header-rows: 1
@@ -164,8 +164,7 @@ case waits on the pending list (signoff/pending) under the key in table 2.
      - For 2/3 cells the hold bench stops CLK in every state, at both MC
        levels and in both clock phases, restarts it after 1 ms and requires
        Q to continue its exact sequence.
-     - Not built yet. The rule is in the part's description and the case is
-       on the pending list as ``plan:hold-div23-states``.
+     - Not built yet. The rule and the case stand on the pending list as ``plan:hold-div23-states``.
    * - S2
      - No row bounds the lowest rate of the dynamic cells, and the block runs
        them slowly. At ss with CLK_IN at 2.4 GHz and P[2:0] = 111, the third
@@ -177,8 +176,7 @@ case waits on the pending list (signoff/pending) under the key in table 2.
      - A binding fmin row at every corner, set by the slowest clock that any
        dynamic stage receives in either block. The minimum CLK_IN is stated,
        and dynamic cells are placed ahead of static ones in the chain.
-     - Not built yet. The rule is in the part's description and the case is
-       on the pending list as ``plan:fmin-row``.
+     - Not built yet. The rule and the case stand on the pending list as ``plan:fmin-row``.
    * - S3
      - The MC setup and hold tables have no MC slew axis. A 600 ps MC ramp
        that crosses 50 % 50 ps before CLK meets setup in timing analysis, yet
@@ -187,8 +185,7 @@ case waits on the pending list (signoff/pending) under the key in table 2.
      - medium
      - MC setup and hold are characterised over CLK slew and MC slew for both
        MC edges, and MC gets a max_transition at the end of its slew axis.
-     - Not built yet. The rule is in the part's description and the case is
-       on the pending list as ``plan:mc-setup-hold-slew``.
+     - Not built yet. The rule and the case stand on the pending list as ``plan:mc-setup-hold-slew``.
    * - S4
      - The clock-slew limit is measured and checked on the TSPC cells only.
        The tgms and c2mos cells invert the clock locally (the lecture
@@ -199,8 +196,7 @@ case waits on the pending list (signoff/pending) under the key in table 2.
      - The slew bench and the binding clock-slew row apply to every divider,
        at every corner and both MC levels. Each cell's max_transition comes
        from its own result.
-     - Not built yet. The rule is in the part's description and the case is
-       on the pending list as ``plan:slew-static-cells``.
+     - Not built yet. The rule and the case stand on the pending list as ``plan:slew-static-cells``.
    * - S5
      - The Monte Carlo fmax search (start at 0.95 times nominal, one 5 % step,
        3 bisections) cannot bracket most samples. With a nominal 5.00 GHz, a
@@ -213,5 +209,4 @@ case waits on the pending list (signoff/pending) under the key in table 2.
        one fail bracket fmax, with enough steps for the expected spread. A
        sample left unbracketed counts as a failed run. The run time of
        ``lintel::mc`` is recomputed.
-     - Not built yet. The rule is in the part's description and the case is
-       on the pending list as ``plan:mc-fmax-bracket``.
+     - Not built yet. The rule and the case stand on the pending list as ``plan:mc-fmax-bracket``.
