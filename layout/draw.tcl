@@ -22,14 +22,6 @@ proc draw::cuts {layer x y count} {
     return [expr {$y + $length}]
 }
 
-# Diffusion contact column with Metal1 capped at both ends
-proc draw::diffusion_contact {type x y count} {
-    variable cut
-    variable endcap
-    set top [cuts $type $x $y $count]
-    rect metal1 $x [expr {$y - $endcap}] [expr {$x + $cut}] [expr {$top + $endcap}]
-}
-
 # Gate from bottom to top, left edge at x, length 0.13
 proc draw::gate {x bottom top {length 0.13}} {
     rect poly $x $bottom [expr {$x + $length}] $top

@@ -13,7 +13,7 @@ select top cell
 
 # Write the GDS and LEF before saving, because Magic renames the cell after
 # the path it is saved under. The saved .mag also loses the pSD mask hints
-# (Magic 8.3.629), so only the GDS is handed on.
+# (Magic 8.3.629), so nothing downstream reads it.
 gds write $lintel_root/build/gds/$lintel_cell.gds
 set lef $lintel_root/build/lef/$lintel_cell.lef
 lef write $lef -hide
@@ -27,6 +27,7 @@ close $channel
 drc on
 drc check
 drc catchup
+# Magic's own rules, printed for the log; the kit's KLayout deck in signoff is the judge
 puts "magic drc count: [drc list count total]"
 foreach {rule boxes} [drc listall why] { puts "magic drc: $rule ([llength $boxes])" }
 cd $lintel_root/build/mag

@@ -34,10 +34,12 @@ foreach x {0.37 1.39 3.94} {
     draw::rect metal1 $x 2.56 [expr {$x + 0.16}] $template::height
 }
 
-# Q
-draw::cuts ndiffc 0.88 0.66 1
-draw::cuts pdiffc 0.88 2.61 2
-draw::rect metal1 0.88 0.61 1.04 3.16
+# Q, centred on the second pin track
+set q_left [expr {2 * $template::pin_pitch - 0.08}]
+set q_right [expr {$q_left + 0.16}]
+draw::cuts ndiffc $q_left 0.66 1
+draw::cuts pdiffc $q_left 2.61 2
+draw::rect metal1 $q_left 0.61 $q_right 3.16
 
 # QN: inverter gate contacts on B and D, MP4 drain on D, MN4 drain and D gate on B
 draw::poly_contact 1.22 1.34 y
@@ -81,6 +83,6 @@ draw::rect metal1 4.59 1.00 4.75 1.50
 
 # pins, in the schematic's port order
 draw::pin CLK 1 2.615 2.02 4.32 2.18 input
-draw::pin Q 2 0.88 0.61 1.04 3.16 output
+draw::pin Q 2 $q_left 0.61 $q_right 3.16 output
 draw::pin VDD 3 0 3.56 $width 4.00 inout power
 draw::pin VSS 4 0 -0.22 $width 0.22 inout ground

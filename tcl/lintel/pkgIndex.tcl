@@ -1,4 +1,5 @@
 package ifneeded lintel 0.1 [list apply {{dir} {
     source [file join $dir lintel.tcl]
     source [file join $dir build.tcl]
+    source [file join $dir report.tcl]
 }} $dir]
