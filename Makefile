@@ -2,14 +2,20 @@ TCLSH = tclsh
 LINTEL = $(TCLSH) tools/lintel
 STAGE = tools/stage
 # folder:extension
-VIEWS = lef:lef
+VIEWS = lef:lef lib:lib verilog:v
 
 export TCLLIBPATH := $(CURDIR)/tcl
 
-.PHONY: all views test clean
+.PHONY: all cells char views test clean
 
 all:
-	$(LINTEL) 'lintel::build all' 'lintel::report'
+	$(LINTEL) 'lintel::build all' 'lintel::char' 'lintel::views' 'lintel::report'
+
+cells:
+	$(LINTEL) 'lintel::build all'
+
+char:
+	$(LINTEL) 'lintel::char' 'lintel::views'
 
 # Never part of test, because the rebuilt check compares these folders with build/.
 views:
@@ -21,6 +27,7 @@ views:
 
 test:
 	@$(STAGE) build $(LINTEL) 'lintel::build all'
+	@$(STAGE) characterise $(LINTEL) 'lintel::char' 'lintel::views'
 	@$(STAGE) block echo 'block progdiv is not built yet (pending: plan:block)'
 	@$(STAGE) signoff --tee build/signoff.log signoff run signoff/lintel.toml
 	@$(STAGE) tests $(TCLSH) tests/all.tcl

@@ -6,9 +6,10 @@ in ordinary operation, at its limits and mode changes, and against the CI
 budget. Table 1 lists what that reading found. Every fix is part of
 lintel: architecture, and each row is kept with the test or run that covers it.
 
-So far one cell exists, with its schematic, layout, build and LEF, and the
-sign-off run checks it for drc, abutment, lvs, pex, lef, original and rebuilt.
-Two rows are covered now and one in part. The test for every other row belongs
+So far one cell exists, with its schematic, layout, build, LEF, Liberty at tt
+and ss, and Verilog, and the sign-off run checks it for drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs, rebuilt and faults. Four rows are
+covered now and two in part. The test for every other row belongs
 to a later part, named in the last column, and the row stands on the pending
 list (signoff/pending) under a ``plan:`` key until that part is built.
 
@@ -51,8 +52,8 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
      - high
      - Views are built into build/, ``make views`` copies them into the
        committed folders, and ``[[rebuilt]]`` pairs the two.
-     - The rebuilt check of the sign-off run, which pairs lef/ with build/lef/
-       now. lib/ and verilog/ join it once they are written.
+     - The rebuilt check of the sign-off run, which pairs lef/, lib/ and
+       verilog/ with build/lef/, build/lib/ and build/verilog/.
    * - R4
      - On a 2-core CI, release 1 alone took 58 of the 60 minutes. Constraint
        tables of 5 by 5 points with 8-step bisections came to about 2,500
@@ -68,7 +69,9 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
        configuration fail its liberty check.
      - medium
      - Each release has Liberty files and a sign-off configuration of its own.
-     - The characteriser (later part). On the pending list until then.
+     - The liberty check's items tt/listed and ss/listed, which find no cell
+       in the release-1 Liberty files outside library.cells. Release 2 has no
+       files yet (``plan:config-release2``).
    * - R6
      - On a fresh clone, ``lintel::lvs all`` after building one cell fails the
        others for missing layouts. ``--only lvs`` also empties the full run's
@@ -92,7 +95,14 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
        divides. The Liberty slew axis and the CLK max_transition stop at half
        of it, a binding row checks division at max_transition, and the block's
        SDC sets the same limit.
-     - The characteriser (later part). On the pending list until then.
+     - In part. The slew bench and the axis are built (``make char``), and
+       tests/crosscheck.test runs a plain deck at max_transition at tt and ss.
+       With the present sizing the case did not occur: tspc_div2_x1 divided
+       at every step of the search up to 512.6 ps at both corners, and a
+       probe deck outside the project (not kept) divided at 2 ns. The search reaches its step limit, so the slowest slew is
+       not found and the axis ends at half of 512.6 ps (``plan:bench-slew``).
+       The binding row and the block's SDC come with the rate benches and the
+       block.
    * - R8
      - A kit copy with a missing or garbled mismatch include was taken to have
        no statistical parameters, so the assumed coefficients were used

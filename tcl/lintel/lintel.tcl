@@ -44,6 +44,21 @@ proc lintel::cell_list {names} {
     return [lsort -unique $result]
 }
 
+# Options given as -key value pairs over their defaults; an unknown key is an error
+proc lintel::options {given defaults} {
+    if {[llength $given] % 2} {
+        error "options come in pairs: $given"
+    }
+    set options [dict create {*}$defaults]
+    foreach {key value} $given {
+        if {![dict exists $options $key]} {
+            error "unknown option $key (options: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 proc lintel::require_tools {tools} {
     set missing {}
     foreach tool $tools {

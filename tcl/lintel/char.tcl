@@ -1,0 +1,436 @@
+package require Tcl 8.6
+package provide lintel 0.1
+
+namespace eval lintel {}
+
+proc lintel::load_settings {} {
+    variable root
+    set path [file join $root spec char.tcl]
+    if {![file isfile $path]} {
+        error "spec/char.tcl is missing"
+    }
+    uplevel #0 [list source $path]
+}
+
+proc lintel::setting {name} {
+    load_settings
+    if {![info exists ::lintel::settings::$name]} {
+        error "spec/char.tcl sets no $name"
+    }
+    return [set ::lintel::settings::$name]
+}
+
+proc lintel::start_state {cell} {
+    set start [setting start]
+    if {![dict exists $start $cell]} {
+        error "spec/char.tcl gives no power-up state for $cell"
+    }
+    return [dict get $start $cell]
+}
+
+# Checks Q levels sampled just before successive rising CLK edges: each within the
+# level share of its rail, and alternating. Returns {1 ""} or {0 reason}.
+proc lintel::divides_by_two {levels vdd {share 0.1}} {
+    if {[llength $levels] < 2} {
+        error "too few Q levels to judge division ([llength $levels])"
+    }
+    set previous ""
+    set index 0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "Q level $index is not a number: $level"
+        }
+        if {$level <= $share * $vdd} {
+            set bit 0
+        } elseif {$level >= (1.0 - $share) * $vdd} {
+            set bit 1
+        } else {
+            return [list 0 [format "Q level %d is %.3f V, not within %g %% of a rail" \
+                $index $level [expr {$share * 100}]]]
+        }
+        if {$previous ne "" && $bit == $previous} {
+            return [list 0 "Q stays [expr {$bit ? {high} : {low}}] across edge $index"]
+        }
+        set previous $bit
+        incr index
+    }
+    return {1 {}}
+}
+
+# Slowest slew search: start, start * factor, ... for at most steps lengthenings.
+# divides is a command prefix that takes a slew and returns 1 or 0. Returns a dict:
+#   status found   slowest (last slew that divides), failed (first that does not)
+#   status limit   bound (the last slew tried, which divided), reason
+proc lintel::slew_search {divides start factor steps} {
+    set slew $start
+    set last ""
+    for {set step 0} {$step <= $steps} {incr step} {
+        if {![{*}$divides $slew]} {
+            if {$last eq ""} {
+                error [format "does not divide at the first CLK slew, %.1f ps" [expr {$slew * 1e12}]]
+            }
+            return [dict create status found slowest $last failed $slew steps $step]
+        }
+        set last $slew
+        set slew [expr {$slew * $factor}]
+    }
+    return [dict create status limit bound $last steps $steps reason [format \
+        "divides at every slew up to %.1f ps, the step limit (%d steps), so the slowest slew is not found" \
+        [expr {$last * 1e12}] $steps]]
+}
+
+# Least pulse width that works. works is a command prefix that takes a width and
+# returns 1 or 0. From guess, widths step by factor towards the edge until one pass
+# and one fail bracket it (at most steps), then the bracket is bisected. Returns the
+# least passing width found; a width that is not bracketed is an error.
+proc lintel::pulse_search {works guess factor steps bisections {floor 0}} {
+    set width $guess
+    set pass ""
+    set fail ""
+    if {[{*}$works $width]} {
+        set pass $width
+    } else {
+        set fail $width
+    }
+    set step 0
+    while {$pass eq "" || $fail eq ""} {
+        if {$step == $steps} {
+            if {$pass eq ""} {
+                error [format "no pulse width up to %.1f ps works (step limit %d)" [expr {$fail * 1e12}] $steps]
+            }
+            error [format "the cell still works at %.1f ps, no failing pulse width is found (step limit %d)" \
+                [expr {$pass * 1e12}] $steps]
+        }
+        incr step
+        if {$pass eq ""} {
+            set width [expr {$fail * $factor}]
+            if {[{*}$works $width]} {
+                set pass $width
+            } else {
+                set fail $width
+            }
+        } else {
+            set width [expr {$pass / $factor}]
+            if {$width <= $floor} {
+                error [format "the cell still works at %.1f ps, at the least width the bench draws" \
+                    [expr {$pass * 1e12}]]
+            }
+            if {[{*}$works $width]} {
+                set pass $width
+            } else {
+                set fail $width
+            }
+        }
+    }
+    for {set step 0} {$step < $bisections} {incr step} {
+        set width [expr {sqrt($pass * $fail)}]
+        if {[{*}$works $width]} {
+            set pass $width
+        } else {
+            set fail $width
+        }
+    }
+    return $pass
+}
+
+# Interior points of a curve where the slope changes sharply: the chord between the
+# two neighbours misses the point by more than share of its value and by more than
+# floor. Returns the index of the steeper segment beside each such point.
+proc lintel::sharp_bends {axis values {share 0.05} {floor 2e-12}} {
+    if {[llength $axis] != [llength $values]} {
+        error "axis and values differ in length"
+    }
+    set result {}
+    for {set index 1} {$index < [llength $axis] - 1} {incr index} {
+        lassign [lrange $axis [expr {$index - 1}] [expr {$index + 1}]] x0 x1 x2
+        lassign [lrange $values [expr {$index - 1}] [expr {$index + 1}]] y0 y1 y2
+        set chord [expr {$y0 + ($y2 - $y0) * ($x1 - $x0) / ($x2 - $x0)}]
+        set miss [expr {abs($y1 - $chord)}]
+        if {$miss > $share * abs($y1) && $miss > $floor} {
+            set left [expr {abs(($y1 - $y0) / ($x1 - $x0))}]
+            set right [expr {abs(($y2 - $y1) / ($x2 - $x1))}]
+            lappend result [expr {$left > $right ? $index - 1 : $index}]
+        }
+    }
+    return [lsort -integer -unique $result]
+}
+
+# Stores the result of a command in a variable, for scripts run by lintel::parallel
+proc lintel::keep {variable args} {
+    set $variable [uplevel #0 $args]
+}
+
+# Run folder name for one point
+proc lintel::run_name {cell corner bench args} {
+    set name $cell-$corner-$bench
+    foreach {key value} $args {
+        append name -$key[format %.6g [expr {$value * 1e12}]]
+    }
+    return $name
+}
+
+proc lintel::seconds_text {value} {
+    return [format %.6g $value]
+}
+
+# Does the cell divide with this CLK slew? Used by the slew search.
+proc lintel::slew_divides {cell corner slew} {
+    set vdd [dict get [corner $corner] vdd]
+    set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
+    set folder [write_run [run_name $cell $corner slew slew $slew] slew $cell $corner \
+        [list slew [seconds_text $slew] half [seconds_text $half]] [start_state $cell]]
+    set levels {}
+    for {set edge 4} {$edge <= 20} {incr edge} {
+        lappend expected q$edge
+    }
+    set figures [simulate $folder slew $expected]
+    foreach key $expected {
+        lappend levels [dict get $figures $key]
+    }
+    lassign [divides_by_two $levels $vdd [setting level_share]] good reason
+    return $good
+}
+
+# Does the cell toggle correctly around a short CLK pulse? polarity is high or low.
+proc lintel::pulse_works {cell corner polarity slew width} {
+    set vdd [dict get [corner $corner] vdd]
+    set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
+    set bench pulse_$polarity
+    set folder [write_run [run_name $cell $corner $bench slew $slew width $width] $bench $cell $corner \
+        [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half]] \
+        [start_state $cell]]
+    set figures [simulate $folder $bench {q1 q2 q3}]
+    lassign [divides_by_two [list [dict get $figures q1] [dict get $figures q2] [dict get $figures q3]] \
+        $vdd [setting level_share]] good
+    return $good
+}
+
+# One point of the CLK to Q tables
+proc lintel::arc_point {cell corner slew load} {
+    # Q must settle well before each half period ends, because the leakage that is taken
+    # off the energy comes from the last 200 ps: 20 ns per pF covers about 15 Q time constants.
+    set half [expr {1.0e-9 + $slew / 0.6 + $load * 20e-9}]
+    set folder [write_run [run_name $cell $corner arc slew $slew load [expr {$load * 1e-12}]] arc $cell $corner \
+        [list slew [seconds_text $slew] cload ${load}p half [seconds_text $half]] [start_state $cell]]
+    return [simulate $folder arc {delay_rise delay_fall slew_rise slew_fall energy_qrise energy_qfall
+        energy_clkfall cap_clk_rise cap_clk_fall}]
+}
+
+# Leakage with CLK stopped low and high, in state 0 (the power-up nets) and state 1
+# (every power-up net inverted), keyed leak_clkC_qQ
+proc lintel::leakage_point {cell corner} {
+    set result {}
+    foreach state {0 1} {
+        set nets [list Q [expr {$state ? "vdd" : "0"}]]
+        foreach {net level} [start_state $cell] {
+            if {$state} {
+                set level [expr {$level eq "vdd" ? "0" : "vdd"}]
+            }
+            lappend nets $net $level
+        }
+        set folder [write_run [run_name $cell $corner leakage-q$state] leakage $cell $corner {} $nets nodeset]
+        set figures [simulate $folder leakage {leak_clk0 leak_clk1 q_clk0 q_clk1}]
+        foreach clock {0 1} {
+            dict set result leak_clk${clock}_q$state [dict get $figures leak_clk$clock]
+            dict set result level_clk${clock}_q$state [dict get $figures q_clk$clock]
+        }
+    }
+    return $result
+}
+
+# Slew search at one corner; returns the slew that the axis may reach
+proc lintel::slew_limit {cell corner} {
+    set result [slew_search [list [namespace current]::slew_divides $cell $corner] \
+        [setting slew_start] [setting slew_factor] [setting slew_steps]]
+    if {[dict get $result status] eq "found"} {
+        set divides [dict get $result slowest]
+        puts [format "%-16s %s slowest CLK slew that divides %.1f ps" $cell $corner [expr {$divides * 1e12}]]
+    } else {
+        set divides [dict get $result bound]
+        puts [format "%-16s %s %s" $cell $corner [dict get $result reason]]
+    }
+    dict set result divides $divides
+    return $result
+}
+
+# End of the CLK slew axis: half the least slew that divided at any corner, so every
+# corner's Liberty has the same axis. searches maps corner to a slew_limit result.
+proc lintel::slew_axis_end {searches} {
+    set least ""
+    dict for {corner search} $searches {
+        if {![dict exists $search divides]} {
+            error "the slew search at $corner gave no slew that divides"
+        }
+        set divides [dict get $search divides]
+        if {![string is double -strict $divides] || $divides <= 0} {
+            error "the slew search at $corner gave $divides"
+        }
+        if {$least eq "" || $divides < $least} {
+            set least $divides
+        }
+    }
+    if {$least eq ""} {
+        error "no slew search to take the axis from"
+    }
+    return [expr {$least / 2.0}]
+}
+
+# Characterises cells at corners and writes build/char/CELL-CORNER.dict for the view writer
+proc lintel::char {args} {
+    variable root
+    set options [options $args {-cells all -corners {tt ss}}]
+    set names [cell_list [dict get $options -cells]]
+    set corners [dict get $options -corners]
+    foreach corner $corners {
+        corner $corner
+    }
+    require_tools ngspice
+    ensure_built $names
+    file mkdir [file join $root build char]
+
+    # slew bench at every corner; the axis ends at half the least result
+    array unset ::lintel::slews
+    set scripts {}
+    foreach name $names {
+        foreach corner $corners {
+            lappend scripts [list [namespace current]::keep ::lintel::slews($name,$corner) \
+                [namespace current]::slew_limit $name $corner]
+        }
+    }
+    parallel $scripts
+
+    set scripts {}
+    foreach name $names {
+        set searches {}
+        foreach corner $corners {
+            dict set searches $corner $::lintel::slews($name,$corner)
+        }
+        set last [slew_axis_end $searches]
+        foreach corner $corners {
+            lappend scripts [list [namespace current]::char_cell $name $corner $last $::lintel::slews($name,$corner)]
+        }
+    }
+    parallel $scripts
+    return $names
+}
+
+proc lintel::char_cell {name corner last search} {
+    variable root
+    set slews {}
+    foreach share [setting slew_shares] {
+        lappend slews [expr {$share * $last}]
+    }
+    set loads [setting loads]
+    set result [dict create cell $name corner $corner slew_search $search max_transition $last]
+
+    # CLK to Q grid, all points at once
+    set scripts {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,$slew,$load) \
+                [namespace current]::arc_point $name $corner $slew $load]
+        }
+    }
+    lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,leakage) \
+        [namespace current]::leakage_point $name $corner]
+
+    # pulse widths, each search starting from its neighbour's result
+    foreach polarity {high low} {
+        lappend scripts [list [namespace current]::pulse_table $name $corner $polarity $last]
+    }
+    parallel $scripts
+
+    # a point where the slew axis bends sharply, at most one
+    foreach load [list [lindex $loads 0] [lindex $loads end]] {
+        foreach key {delay_rise delay_fall} {
+            set values {}
+            foreach slew $slews {
+                lappend values [dict get $::lintel::points($name,$corner,$slew,$load) $key]
+            }
+            foreach index [sharp_bends $slews $values] {
+                lappend added [expr {([lindex $slews $index] + [lindex $slews $index + 1]) / 2.0}]
+            }
+        }
+    }
+    if {[info exists added]} {
+        set slew [lindex [lsort -real $added] 0]
+        puts [format "%-16s %s adds CLK slew %.1f ps where the delay bends" $name $corner [expr {$slew * 1e12}]]
+        set scripts {}
+        foreach load $loads {
+            lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,$slew,$load) \
+                [namespace current]::arc_point $name $corner $slew $load]
+        }
+        parallel $scripts
+        set slews [lsort -real [concat $slews $slew]]
+    }
+
+    dict set result slews $slews
+    dict set result loads $loads
+    foreach key {delay_rise delay_fall slew_rise slew_fall energy_qrise energy_qfall} {
+        set table {}
+        foreach slew $slews {
+            set row {}
+            foreach load $loads {
+                lappend row [dict get $::lintel::points($name,$corner,$slew,$load) $key]
+            }
+            lappend table $row
+        }
+        dict set result $key $table
+    }
+    set row {}
+    foreach slew $slews {
+        lappend row [dict get $::lintel::points($name,$corner,$slew,[lindex $loads 0]) energy_clkfall]
+    }
+    dict set result energy_clkfall $row
+
+    # CLK capacitance at the middle slew and the least load
+    set point $::lintel::points($name,$corner,[lindex $slews [expr {[llength $slews] / 2}]],[lindex $loads 0])
+    dict set result cap_clk_rise [dict get $point cap_clk_rise]
+    dict set result cap_clk_fall [dict get $point cap_clk_fall]
+    dict set result leakage $::lintel::points($name,$corner,leakage)
+    dict set result pulse $::lintel::pulses($name,$corner)
+
+    write_file [file join $root build char $name-$corner.dict] $result\n
+    array unset ::lintel::points $name,$corner,*
+}
+
+proc lintel::pulse_table {name corner polarity last} {
+    set guess [setting pulse_guess]
+    set widths {}
+    set slews {}
+    foreach share [setting pulse_shares] {
+        set slew [expr {$share * $last}]
+        set width [pulse_search [list [namespace current]::pulse_works $name $corner $polarity $slew] \
+            $guess [setting pulse_factor] [setting pulse_steps] [setting pulse_bisections] 1e-12]
+        lappend slews $slew
+        lappend widths $width
+        set guess $width
+    }
+    dict set ::lintel::pulses($name,$corner) slews $slews
+    dict set ::lintel::pulses($name,$corner) $polarity $widths
+}
+
+# Builds the cells whose extracted netlist is missing or older than their sources
+proc lintel::ensure_built {names} {
+    variable root
+    set sources [glob -nocomplain -directory [file join $root layout] *.tcl]
+    lappend sources [file join $root signoff lintel.toml]
+    set stale {}
+    foreach name $names {
+        set netlist [file join $root build extracted $name.spice]
+        if {![file isfile $netlist]} {
+            lappend stale $name
+            continue
+        }
+        set built [file mtime $netlist]
+        foreach source [concat $sources [glob -nocomplain -directory [file join $root cells $name] *]] {
+            if {[file mtime $source] > $built} {
+                lappend stale $name
+                break
+            }
+        }
+    }
+    if {[llength $stale] > 0} {
+        build {*}$stale
+    }
+}

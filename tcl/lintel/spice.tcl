@@ -1,0 +1,260 @@
+package require Tcl 8.6
+package provide lintel 0.1
+
+# Each ngspice run gets a folder of its own under build/runs/, holding the bench deck,
+# the corner, the cell and its parameters as include files, the kit's .spiceinit and
+# ngspice.log. A run can be repeated with `ngspice -b DECK` inside its folder (PDK=ihp-sg13g2).
+namespace eval lintel {
+    variable slots 0
+    variable queue {}
+    variable busy 0
+    variable runs 0
+}
+
+# Corners of the specification: model section, supply and temperature
+proc lintel::corners {} {
+    return {
+        tt {section mos_tt vdd 1.20 temp 25 lib lintel_tt_1p20V_25C}
+        ss {section mos_ss vdd 1.08 temp 125 lib lintel_ss_1p08V_125C}
+    }
+}
+
+proc lintel::corner {name} {
+    set corners [corners]
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name (known corners: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc lintel::cores {} {
+    variable slots
+    if {$slots > 0} {
+        return $slots
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        set count 1
+    }
+    return $count
+}
+
+# Ports of a subcircuit in a SPICE file, in order
+proc lintel::subckt_ports {path name} {
+    set text [string map {"\n+" " "} [read_file $path]]
+    set pattern "^\\s*\\.subckt\\s+[string map {. \\.} $name]\\s+(\[^\n\]*)$"
+    if {![regexp -nocase -line $pattern $text -> ports]} {
+        error "$path has no .subckt $name"
+    }
+    set result {}
+    foreach port $ports {
+        if {[string first = $port] >= 0} {
+            break
+        }
+        lappend result $port
+    }
+    return $result
+}
+
+# Writes a run folder and returns its path, relative to the project root.
+#   bench    a deck under bench/, copied as it is
+#   cell     the cell, instantiated from its extracted netlist as Xdut on nets named as its ports
+#   corner   tt or ss
+#   params   .param names and values for this run
+#   start    net and level (vdd or 0) pairs for the power-up state
+#   kind     ic (held at the start of a transient) or nodeset (a guess for an operating point)
+proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
+    variable root
+    set kit [kit_folder]
+    set settings [corner $corner]
+    set vdd [dict get $settings vdd]
+
+    set folder build/runs/$name
+    set path [file join $root $folder]
+    file delete -force $path
+    file mkdir $path
+
+    set deck [file join $root bench $bench.sp]
+    if {![file isfile $deck]} {
+        error "bench/$bench.sp is missing"
+    }
+    file copy $deck [file join $path $bench.sp]
+
+    # The kit's .spiceinit finds models through PDK_ROOT and PDK.
+    set init [file join $kit libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "$init is missing from the kit"
+    }
+    file copy $init [file join $path .spiceinit]
+
+    write_file [file join $path corner.spice] [join [list \
+        "* corner $corner" \
+        ".lib cornerMOSlv.lib [dict get $settings section]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd = $vdd" \
+        ".param vss = 0"] \n]\n
+
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        error "build/extracted/$cell.spice is missing (lintel::build $cell writes it)"
+    }
+    if {$kind ni {ic nodeset}} {
+        error "initial state kind must be ic or nodeset, not $kind"
+    }
+    set ports [subckt_ports $netlist $cell]
+    set lines [list "* $cell from build/extracted" [list .include $netlist] "Xdut $ports $cell"]
+    foreach {net level} $start {
+        switch -- $level {
+            vdd {set volts $vdd}
+            0 {set volts 0}
+            default {error "start level of $net must be vdd or 0, not $level"}
+        }
+        set net [string tolower $net]
+        if {$net ne "q"} {
+            set net xdut.$net
+        }
+        lappend lines ".$kind v($net) = $volts"
+    }
+    write_file [file join $path cell.spice] [join $lines \n]\n
+
+    set lines [list "* run $name"]
+    foreach {key value} $params {
+        lappend lines ".param $key = $value"
+    }
+    write_file [file join $path params.spice] [join $lines \n]\n
+    return $folder
+}
+
+# Figures a run printed as "figure NAME = VALUE" lines. The deck's last line of output
+# must be "figure done = 1", so a log cut short is told from one that ended.
+proc lintel::read_figures {folder {expected {}}} {
+    variable root
+    set log [file join $root $folder ngspice.log]
+    if {![file isfile $log]} {
+        error "$folder: ngspice wrote no log"
+    }
+    set figures {}
+    set ended 0
+    foreach line [split [read_file $log] \n] {
+        if {[regexp {^\s*(?:Error|ERROR)\M\s*:?\s*(.*)$} $line -> message]} {
+            error "$folder: ngspice reported an error: [string trimright $message] (see ngspice.log)"
+        }
+        if {![regexp {^figure\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        if {![regexp {^([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $rest -> key value]
+                || ![string is double -strict $value]
+                || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$folder: garbled figure line \"$line\" in ngspice.log"
+        }
+        if {$key eq "done"} {
+            set ended 1
+            continue
+        }
+        if {$ended} {
+            error "$folder: figure $key follows the end mark in ngspice.log"
+        }
+        dict set figures $key $value
+    }
+    if {!$ended} {
+        error "$folder: ngspice.log stops before the end mark (run cut short)"
+    }
+    foreach key $expected {
+        if {![dict exists $figures $key]} {
+            error "$folder: ngspice.log has no figure $key"
+        }
+    }
+    return $figures
+}
+
+# Runs ngspice in a run folder and returns its figures. Inside a coroutine the run
+# waits for a free slot and the coroutine yields meanwhile, so searches written as
+# plain loops share the cores; outside one it waits in the event loop.
+proc lintel::simulate {folder bench {expected {}}} {
+    variable queue
+    set caller [info coroutine]
+    if {$caller eq ""} {
+        set token [namespace current]::done[incr [namespace current]::runs]
+        set $token {}
+        lappend queue [list $folder $bench [list set $token]]
+        dispatch
+        vwait $token
+        set outcome [set $token]
+        unset $token
+    } else {
+        lappend queue [list $folder $bench $caller]
+        dispatch
+        set outcome [yield]
+    }
+    lassign $outcome status message
+    if {$status ne "ok"} {
+        error $message
+    }
+    return [read_figures $folder $expected]
+}
+
+proc lintel::dispatch {} {
+    variable queue
+    variable busy
+    variable root
+    while {$busy < [cores] && [llength $queue] > 0} {
+        set queue [lassign $queue job]
+        lassign $job folder bench reply
+        set path [file join $root $folder]
+        set command [list env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b "$2" > ngspice.log 2>&1} \
+            sh $path $bench.sp]
+        if {[catch {open |$command r} channel]} {
+            after 0 [list {*}$reply [list failed "$folder: ngspice could not be started: $channel"]]
+            continue
+        }
+        incr busy
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list [namespace current]::finished $channel $folder $reply]
+    }
+}
+
+proc lintel::finished {channel folder reply} {
+    variable busy
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set outcome [list ok {}]
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set outcome [list failed "$folder: ngspice exited with status [lindex $code 2] (see ngspice.log)"]
+        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+            set outcome [list failed "$folder: ngspice was killed by [lindex $code 2]"]
+        }
+    }
+    incr busy -1
+    dispatch
+    {*}$reply $outcome
+}
+
+# Runs each script in a coroutine of its own and waits for all of them. Every error
+# is collected, and the first is raised once all have ended.
+proc lintel::parallel {scripts} {
+    variable pending
+    set group [namespace current]::group[incr [namespace current]::runs]
+    set $group [dict create left [llength $scripts] errors {}]
+    set index 0
+    foreach script $scripts {
+        set name [namespace current]::task[incr [namespace current]::runs]
+        coroutine $name apply {{group script} {
+            if {[catch {uplevel #0 $script} message]} {
+                dict lappend $group errors $message
+            }
+            dict incr $group left -1
+        }} $group $script
+    }
+    while {[dict get [set $group] left] > 0} {
+        vwait $group
+    }
+    set errors [dict get [set $group] errors]
+    unset $group
+    if {[llength $errors] > 0} {
+        error [join $errors \n]
+    }
+}

@@ -1,0 +1,272 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require lintel
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lintel-char-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set real_root $lintel::root
+set real_path $env(PATH)
+
+# A stand-in for ngspice that prints its deck and exits with the status in the file
+# status, if there is one, so each case chooses what the pool sees.
+file mkdir [file join $scratch bin]
+lintel::write_file [file join $scratch bin ngspice] \
+    "#!/bin/sh\ncat \"\$2\"\nif \[ -f status \]; then exit \$(cat status); fi\nexit 0\n"
+file attributes [file join $scratch bin ngspice] -permissions 0755
+
+proc run_folder {name log {status ""}} {
+    set folder [file join $::scratch build runs $name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $log] [file join $folder deck.sp]
+    if {$status ne ""} {
+        lintel::write_file [file join $folder status] $status\n
+    }
+    return build/runs/$name
+}
+
+proc use_fake {} {
+    set lintel::root $::scratch
+    set ::env(PATH) [file join $::scratch bin]:$::real_path
+}
+
+proc use_real {} {
+    set lintel::root $::real_root
+    set ::env(PATH) $::real_path
+    set lintel::slots 0
+}
+
+# Counts the calls of a search's predicate and answers by a threshold.
+proc below {limit value} {
+    incr ::calls
+    return [expr {$value < $limit}]
+}
+
+proc above {limit value} {
+    incr ::calls
+    return [expr {$value >= $limit}]
+}
+
+# table reader
+
+test reader-good {figures come from the figure lines, and the end mark is not one} -setup {
+    use_fake
+    set folder [run_folder good log_good.log]
+    file copy [file join $cases log_good.log] [file join $scratch $folder ngspice.log]
+} -body {
+    lintel::read_figures $folder {delay_rise delay_fall}
+} -cleanup {
+    use_real
+} -result {delay_rise 9.06324E-11 delay_fall 1.30044E-10 slew_rise 2.52578E-11}
+
+foreach {name log message} {
+    cut-short log_cut_short.log {*stops before the end mark (run cut short)}
+    garbled log_garbled.log {*garbled figure line "figure slew_rise = 2.52578E-11ps"*}
+    empty-value log_empty_value.log {*garbled figure line "figure slew_rise ="*}
+    not-a-number log_nan.log {*garbled figure line "figure slew_rise = nan"*}
+    ngspice-error log_error.log {*ngspice reported an error: measure  slew_rise  trig(TRIG) : out of interval*}
+} {
+    test reader-$name "a log that is $name fails and names its run folder" -setup {
+        use_fake
+        set folder [run_folder $name $log]
+        file copy [file join $cases $log] [file join $scratch $folder ngspice.log]
+    } -body {
+        lintel::read_figures $folder
+    } -cleanup {
+        use_real
+    } -returnCodes error -match glob -result "build/runs/$name: $message"
+}
+
+test reader-missing-log {a run with no log fails} -setup {
+    use_fake
+    set folder [run_folder missing log_good.log]
+} -body {
+    lintel::read_figures $folder
+} -cleanup {
+    use_real
+} -returnCodes error -result {build/runs/missing: ngspice wrote no log}
+
+test reader-missing-figure {a figure that the caller expects and the log lacks fails} -setup {
+    use_fake
+    set folder [run_folder short log_good.log]
+    file copy [file join $cases log_good.log] [file join $scratch $folder ngspice.log]
+} -body {
+    lintel::read_figures $folder {delay_rise energy_qrise}
+} -cleanup {
+    use_real
+} -returnCodes error -result {build/runs/short: ngspice.log has no figure energy_qrise}
+
+# job pool
+
+test pool-exit-status {a run whose ngspice exits non-zero fails, even with good figures} -setup {
+    use_fake
+    set folder [run_folder status log_good.log 1]
+} -body {
+    lintel::simulate $folder deck
+} -cleanup {
+    use_real
+} -returnCodes error -result {build/runs/status: ngspice exited with status 1 (see ngspice.log)}
+
+test pool-parallel {jobs share two slots; one failure is raised after the others end} -setup {
+    use_fake
+    set lintel::slots 2
+    array unset ::results
+    set scripts {}
+    foreach index {1 2 3 4} {
+        run_folder job$index log_good.log
+        lappend scripts [list lintel::keep ::results($index) lintel::simulate build/runs/job$index deck]
+    }
+    run_folder job5 log_cut_short.log
+    lappend scripts [list lintel::keep ::results(5) lintel::simulate build/runs/job5 deck]
+} -body {
+    set caught [catch {lintel::parallel $scripts} message]
+    list $caught $message [lsort [array names ::results]] [dict get $::results(4) delay_fall]
+} -cleanup {
+    use_real
+} -result {1 {build/runs/job5: ngspice.log stops before the end mark (run cut short)} {1 2 3 4} 1.30044E-10}
+
+test pool-no-ngspice {a missing ngspice fails the run rather than giving figures} -setup {
+    use_fake
+    set env(PATH) /nonexistent
+    set folder [run_folder absent log_good.log]
+} -body {
+    lintel::simulate $folder deck
+} -cleanup {
+    use_real
+} -returnCodes error -match glob -result {build/runs/absent: *}
+
+# division
+
+test divides-good {alternating levels within 10 % of the rails divide} -body {
+    lintel::divides_by_two {0.0 1.2 0.0 1.2 0.119} 1.2
+} -result {1 {}}
+
+test divides-just-past-level {a level just past 10 % of VDD from its rail fails} -body {
+    lintel::divides_by_two {0.0 1.2 0.121 1.2} 1.2
+} -match glob -result {0 {Q level 2 is 0.121 V, not within 10 % of a rail}}
+
+test divides-just-inside-high {a high level just inside 90 % of VDD passes} -body {
+    lindex [lintel::divides_by_two {1.081 0.0 1.081} 1.2] 0
+} -result 1
+
+test divides-by-four {a divider that toggles every second edge fails} -body {
+    lintel::divides_by_two {0.0 0.0 1.2 1.2 0.0} 1.2
+} -result {0 {Q stays low across edge 1}}
+
+test divides-garbled {a level that is not a number is an error} -body {
+    lintel::divides_by_two {0.0 high 0.0} 1.2
+} -returnCodes error -result {Q level 1 is not a number: high}
+
+# slew search
+
+test slew-fails-at-last-step {a failure at the eighth lengthening is found} -setup {
+    set calls 0
+} -body {
+    # 20 ps * 1.5^8 = 512.6 ps fails, 341.7 ps divides
+    set result [lintel::slew_search {below 400e-12} 20e-12 1.5 8]
+    list [dict get $result status] [format %.1f [expr {[dict get $result slowest] * 1e12}]] $calls
+} -result {found 341.7 9}
+
+test slew-fails-just-past-limit {a cell that would fail one step past the limit gives no slowest slew} -setup {
+    set calls 0
+} -body {
+    set result [lintel::slew_search {below 600e-12} 20e-12 1.5 8]
+    list [dict get $result status] [dict exists $result slowest] [dict get $result reason] $calls
+} -result {limit 0 {divides at every slew up to 512.6 ps, the step limit (8 steps), so the slowest slew is not found} 9}
+
+test slew-fails-at-start {a cell that fails at the first slew is an error} -body {
+    lintel::slew_search {below 10e-12} 20e-12 1.5 8
+} -returnCodes error -result {does not divide at the first CLK slew, 20.0 ps}
+
+test slew-axis-least-first {the axis ends at half the least corner, tt least} -body {
+    lintel::slew_axis_end {tt {divides 300e-12} ss {divides 512e-12}}
+} -result 1.5e-10
+
+test slew-axis-least-second {the axis ends at half the least corner, ss least} -body {
+    lintel::slew_axis_end {tt {divides 512e-12} ss {divides 300e-12}}
+} -result 1.5e-10
+
+test slew-axis-garbled {a corner with no usable slew is an error} -body {
+    lintel::slew_axis_end {tt {divides 512e-12} ss {divides none}}
+} -returnCodes error -result {the slew search at ss gave none}
+
+# pulse-width search
+
+test pulse-bracket-at-limit {a bracket found at the last allowed step is bisected} -setup {
+    set calls 0
+} -body {
+    # from 100 ps, widths fall by 1.25 until 26.2 ps fails at the sixth step
+    set width [lintel::pulse_search {above 30e-12} 100e-12 1.25 6 4]
+    list [expr {$width >= 30e-12 && $width < 30e-12 * 1.25 ** (1.0 / 16) * 1.0001}] $calls
+} -result {1 11}
+
+test pulse-bracket-past-limit {a bracket that needs one more step than allowed fails with its reason} -body {
+    lintel::pulse_search {above 20e-12} 100e-12 1.25 6 4
+} -returnCodes error -result {the cell still works at 26.2 ps, no failing pulse width is found (step limit 6)}
+
+test pulse-never-works {no working width within the limit fails with its reason} -body {
+    lintel::pulse_search {above 1e-9} 100e-12 1.25 6 4
+} -returnCodes error -result {no pulse width up to 381.5 ps works (step limit 6)}
+
+test pulse-upward {a guess that fails steps up to a pass, then bisects} -body {
+    set width [lintel::pulse_search {above 150e-12} 100e-12 1.25 6 4]
+    expr {$width >= 150e-12 && $width < 150e-12 * 1.25 ** (1.0 / 16) * 1.0001}
+} -result 1
+
+# sharp bends
+
+test bends-steeper-left {a bend whose left segment is steeper adds a point on the left} -body {
+    lintel::sharp_bends {0 1 2 3} {0 100e-12 110e-12 120e-12}
+} -result 0
+
+test bends-steeper-right {a bend whose right segment is steeper adds a point on the right} -body {
+    lintel::sharp_bends {0 1 2 3} {0 10e-12 20e-12 120e-12}
+} -result 2
+
+test bends-straight {a straight curve has no bend} -body {
+    lintel::sharp_bends {0 1 2 3} {10e-12 20e-12 30e-12 40e-12}
+} -result {}
+
+test bends-just-under-share {a miss just under 5 % of the value is no bend} -body {
+    # chord through the neighbours gives 100 ps at the middle; 104.9 ps misses by 4.7 %
+    lintel::sharp_bends {0 1 2} {50e-12 104.9e-12 150e-12}
+} -result {}
+
+test bends-just-over-share {a miss just over 5 % of the value is a bend} -body {
+    lintel::sharp_bends {0 1 2} {50e-12 105.6e-12 150e-12}
+} -result 0
+
+# settings
+
+test start-agrees {each power-up state in spec/char.tcl is the start key of its cell in signoff/lintel.toml} -body {
+    set toml [lintel::read_file [file join $real_root signoff lintel.toml]]
+    set result {}
+    dict for {cell nets} [lintel::setting start] {
+        set pairs {}
+        foreach {net level} $nets {
+            lappend pairs "$net = \"$level\""
+        }
+        set expected "name = \"$cell\"\nstart = \{[join $pairs {, }]\}"
+        lappend result $cell [expr {[string first $expected $toml] >= 0}]
+    }
+    set result
+} -result {tspc_div2_x1 1}
+
+test options-unknown {an unknown option is refused and the known ones listed} -body {
+    lintel::char -cell tspc_div2_x1
+} -returnCodes error -result {unknown option -cell (options: -cells, -corners)}
+
+test options-odd {options that do not come in pairs are refused} -body {
+    lintel::views -cells
+} -returnCodes error -result {options come in pairs: -cells}
+
+test char-unknown-corner {a corner the specification lacks is refused before any run} -body {
+    lintel::char -cells tspc_div2_x1 -corners nokit
+} -returnCodes error -result {unknown corner nokit (known corners: tt, ss)}
+
+file delete -force $scratch
+cleanupTests

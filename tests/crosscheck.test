@@ -1,0 +1,142 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require lintel
+
+# Figures that signoff does not simulate again, or only within a factor of 1.35, are
+# held here against a hand calculation or a plain ngspice deck from tests/cases/ on
+# the characterised build. A build that is missing fails these tests.
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set root $lintel::root
+
+proc liberty {corner} {
+    set path [file join $::root build lib [dict get [lintel::corner $corner] lib].lib]
+    if {![file isfile $path]} {
+        error "$path is missing; make char writes it"
+    }
+    return [lintel::read_file $path]
+}
+
+proc leakage {text when} {
+    if {![regexp "when : \"[string map {& \\&} $when]\";\\s*value : (\[^;\]*);" $text -> value]} {
+        error "no leakage_power when $when"
+    }
+    return [expr {$value * 1e-12}]
+}
+
+proc attribute {text name} {
+    if {![regexp "\\m$name : (\[^;\]*);" $text -> value]} {
+        error "no $name"
+    }
+    return $value
+}
+
+# Runs a plain deck beside the kit's .spiceinit and the extracted cell, and returns
+# its "name = value" lines as a dict.
+proc plain_run {deck {extra {}} {tag ""}} {
+    set folder [file join $::root build runs crosscheck-[file rootname $deck]$tag]
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [file join $::root build extracted tspc_div2_x1.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist is missing; make cells writes it"
+    }
+    file copy $netlist [file join $folder netlist.spice]
+    file copy [file join [lintel::kit_folder] libs.tech ngspice .spiceinit] $folder
+    file copy [file join $::cases $deck] $folder
+    dict for {name text} $extra {
+        lintel::write_file [file join $folder $name] $text
+    }
+    set log [file join $folder ngspice.log]
+    set status [lintel::inside $folder {
+        lintel::run ngspice.log env PDK=ihp-sg13g2 ngspice -b $deck
+    }]
+    set text [lintel::read_file $log]
+    if {$status ne 0 || [regexp -line {^\s*Error} $text]} {
+        error "ngspice failed on $deck (exit $status), see $log"
+    }
+    set result {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        if {![string is double -strict $value]} {
+            error "$deck printed $name = $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc ratio {measured reference} {
+    return [format %.3f [expr {$measured / $reference}]]
+}
+
+test clk-capacitance-hand {CLK capacitance lies within 0.7 to 1.4 times a hand calculation from the CLK gates and wiring} -body {
+    # Gate oxide and overlap from the kit's PSP cards (sg13g2_moslv_parm.lib):
+    # toxo 2.2404 nm (nmos) and 1.9704 nm (pmos), lov 29.4 - 9.0 nm and 25.3 - 8.85 nm
+    # on extracted devices. Inversion charge is counted from a 0.4 V threshold to the
+    # rail through toxo plus 0.8 nm, the usual allowance for the inversion layer and
+    # poly depletion; overlap charge through toxo on both sides of each gate.
+    set permittivity [expr {3.9 * 8.854e-12}]
+    set oxide {sg13_lv_nmos 2.2404e-9 sg13_lv_pmos 1.9704e-9}
+    set overlap {sg13_lv_nmos 20.423e-9 sg13_lv_pmos 16.404e-9}
+    set vdd 1.2
+    set threshold 0.4
+    set netlist [lintel::read_file [file join $::root build extracted tspc_div2_x1.spice]]
+    set hand 0.0
+    set gates 0
+    foreach {- gate model width length} [regexp -all -inline -line \
+            {^X\d+ \S+ (\S+) \S+ \S+ (sg13_lv_[np]mos) .*\mw=([0-9.]+)u l=([0-9.]+)u} $netlist] {
+        if {$gate ne "CLK"} {
+            continue
+        }
+        incr gates
+        set tox [dict get $oxide $model]
+        set area [expr {$width * $length * 1e-12}]
+        set hand [expr {$hand + $permittivity * $area / ($tox + 0.8e-9) * ($vdd - $threshold) / $vdd
+            + 2 * $permittivity * $width * 1e-6 * [dict get $overlap $model] / $tox}]
+    }
+    foreach {- a b value} [regexp -all -inline -line {^Cw\d+ (\S+) (\S+) (\S+)$} $netlist] {
+        if {"CLK" in [list $a $b]} {
+            set hand [expr {$hand + $value}]
+        }
+    }
+    set measured [expr {[attribute [liberty tt] capacitance] * 1e-12}]
+    set share [ratio $measured $hand]
+    list $gates [expr {$share >= 0.7 && $share <= 1.4}] $share
+} -match glob -result {4 1 *}
+
+test leakage-second-simulation {stopped-clock leakage at tt within 2 % of a plain operating point, both CLK levels} -body {
+    set figures [plain_run leakage_op.sp]
+    set text [liberty tt]
+    list [ratio [leakage $text !CLK&!Q] [dict get $figures clk_low_w]] \
+        [ratio [leakage $text CLK&Q] [dict get $figures clk_high_w]]
+} -match regexp -result {^(0\.9[89]\d|1\.0[012]\d) (0\.9[89]\d|1\.0[012]\d)$}
+
+test energy-second-simulation {two cycles' supply energy at tt within 10 % of the Liberty's energies at 20 ps and 5 fF} -body {
+    set figures [plain_run energy_cycles.sp]
+    set text [liberty tt]
+    set slew 0.020
+    set load 0.005
+    set rise [lintel::liberty_lookup [lintel::liberty_table $text tspc_div2_x1 Q rise_power] $slew $load]
+    set fall [lintel::liberty_lookup [lintel::liberty_table $text tspc_div2_x1 Q fall_power] $slew $load]
+    set clock [lintel::liberty_lookup [lintel::liberty_table $text tspc_div2_x1 CLK fall_power] $slew]
+    # Q rises once and falls once, CLK falls twice, and the supply charges the 5 fF once.
+    set liberty [expr {($rise + $fall + 2 * $clock) * 1e-12 + 5e-15 * 1.2 * 1.2}]
+    set share [ratio $liberty [dict get $figures two_cycles_j]]
+    list [expr {$share >= 0.9 && $share <= 1.1}] $share
+} -match glob -result {1 *}
+
+foreach {corner section supply temp} {tt mos_tt 1.2 25 ss mos_ss 1.08 125} {
+    test max-transition-$corner "the cell divides at $corner with a CLK slew equal to its max_transition" -body {
+        set slew [attribute [liberty $corner] max_transition]
+        set figures [plain_run divides_at_slew.sp [list slew.spice [join [list \
+            ".lib cornerMOSlv.lib $section" ".temp $temp" ".param supply = $supply" ".param slew = ${slew}n"] \n]\n] -$corner]
+        set levels {}
+        foreach edge {2 3 4 5 6 7 8 9 10} {
+            lappend levels [dict get $figures q$edge]
+        }
+        lintel::divides_by_two $levels $supply
+    } -result {1 {}}
+}
+
+cleanupTests
