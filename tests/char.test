@@ -129,6 +129,17 @@ test pool-parallel {jobs share two slots; one failure is raised after the others
     use_real
 } -result {1 {build/runs/job5: ngspice.log stops before the end mark (run cut short)} {1 2 3 4} 1.30044E-10}
 
+test pool-stderr {a run whose command writes to standard error and exits 0 fails} -setup {
+    set lintel::busy 1
+    set ::outcome {}
+    set channel [open |[list sh -c {echo noise >&2; exit 0}] r]
+} -body {
+    lintel::finished $channel build/runs/noisy [list set ::outcome]
+    set ::outcome
+} -cleanup {
+    set lintel::busy 0
+} -result {failed {build/runs/noisy: ngspice run failed: noise}}
+
 test pool-no-ngspice {a missing ngspice fails the run rather than giving figures} -setup {
     use_fake
     set env(PATH) /nonexistent
@@ -138,6 +149,56 @@ test pool-no-ngspice {a missing ngspice fails the run rather than giving figures
 } -cleanup {
     use_real
 } -returnCodes error -match glob -result {build/runs/absent: *}
+
+# run folders
+
+proc scratch_cell {} {
+    file mkdir [file join $::scratch build extracted] [file join $::scratch bench]
+    lintel::write_file [file join $::scratch build extracted demo.spice] \
+        ".subckt demo CLK Q VDD VSS\nX0 Q qn VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends demo\n"
+    lintel::write_file [file join $::scratch bench probe.sp] "title\n.end\n"
+}
+
+test run-folder-start {a port of the cell is a bench net, and any other net is inside Xdut} -setup {
+    use_fake
+    scratch_cell
+} -body {
+    set folder [lintel::write_run demo-run probe demo ss {slew 2e-11} {Q vdd QN 0} nodeset]
+    set cell [lintel::read_file [file join $scratch $folder cell.spice]]
+    list [lrange [split $cell \n] 2 end-1] [lintel::read_file [file join $scratch $folder params.spice]] \
+        [string match "*mos_ss*.temp 125*vdd = 1.08*" [lintel::read_file [file join $scratch $folder corner.spice]]]
+} -cleanup {
+    use_real
+} -result {{{Xdut CLK Q VDD VSS demo} {.nodeset v(q) = 1.08} {.nodeset v(xdut.qn) = 0}} {* run demo-run
+.param slew = 2e-11
+} 1}
+
+test run-folder-bad-level {a start level other than vdd or 0 is refused} -setup {
+    use_fake
+    scratch_cell
+} -body {
+    lintel::write_run demo-run probe demo tt {} {QN high}
+} -cleanup {
+    use_real
+} -returnCodes error -result {start level of QN must be vdd or 0, not high}
+
+test run-folder-missing-netlist {a cell with no extracted netlist is refused with the command that writes it} -setup {
+    use_fake
+    scratch_cell
+} -body {
+    lintel::write_run other-run probe other tt {}
+} -cleanup {
+    use_real
+} -returnCodes error -result {build/extracted/other.spice is missing (lintel::build other writes it)}
+
+test run-folder-missing-bench {a bench that is not under bench/ is refused} -setup {
+    use_fake
+    scratch_cell
+} -body {
+    lintel::write_run demo-run nobench demo tt {}
+} -cleanup {
+    use_real
+} -returnCodes error -result {bench/nobench.sp is missing}
 
 # division
 

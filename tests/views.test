@@ -142,5 +142,70 @@ test verilog-missing-liberty {the Verilog writer needs the tt Liberty} -setup {
     use_real
 } -returnCodes error -match glob -result {build/lib/lintel_tt_1p20V_25C.lib is missing*}
 
+proc stub_char {} {
+    rename lintel::char saved_char
+    rename lintel::ensure_built saved_built
+    proc lintel::char {args} {
+        lappend ::chars $args
+    }
+    proc lintel::ensure_built {names} {}
+    set ::chars {}
+    file mkdir [file join $::scratch bench] [file join $::scratch spec] [file join $::scratch build extracted]
+    foreach file {bench/arc.sp spec/char.tcl build/extracted/demo.spice} {
+        lintel::write_file [file join $::scratch $file] "\n"
+        file mtime [file join $::scratch $file] 1000000000
+    }
+    foreach corner {tt ss} {
+        file copy -force [file join $::cases demo-tt.dict] [file join $::scratch build char demo-$corner.dict]
+        file mtime [file join $::scratch build char demo-$corner.dict] 1000000100
+    }
+}
+
+proc unstub_char {} {
+    rename lintel::char {}
+    rename lintel::ensure_built {}
+    rename saved_char lintel::char
+    rename saved_built lintel::ensure_built
+}
+
+test views-fresh-results {results newer than every source are not characterised again} -setup {
+    use_scratch
+    stub_char
+} -body {
+    lintel::ensure_characterised demo {tt ss}
+    set ::chars
+} -cleanup {
+    unstub_char
+    use_real
+} -result {}
+
+test views-stale-bench {a bench newer than the results characterises the cell again at every corner asked for} -setup {
+    use_scratch
+    stub_char
+    file mtime [file join $scratch bench arc.sp] 1000000200
+} -body {
+    lintel::ensure_characterised demo {tt ss}
+    set ::chars
+} -cleanup {
+    unstub_char
+    use_real
+} -result {{-cells demo -corners {tt ss}}}
+
+test views-missing-corner {a corner with no results characterises the cell} -setup {
+    use_scratch
+    stub_char
+    file delete [file join $scratch build char demo-ss.dict]
+} -body {
+    lintel::ensure_characterised demo {tt ss}
+    set ::chars
+} -cleanup {
+    unstub_char
+    use_real
+} -result {{-cells demo -corners {tt ss}}}
+
+test views-needs-tt {views without tt is refused, because the Verilog delays come from tt} -body {
+    lintel::views -corners ss
+} -returnCodes error -result {the Verilog delays come from tt, so -corners must include tt}
+
 file delete -force $scratch
 cleanupTests

@@ -187,8 +187,7 @@ proc lintel::slew_divides {cell corner slew} {
     foreach key $expected {
         lappend levels [dict get $figures $key]
     }
-    lassign [divides_by_two $levels $vdd [setting level_share]] good reason
-    return $good
+    return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
 }
 
 # Does the cell toggle correctly around a short CLK pulse? polarity is high or low.
@@ -200,9 +199,8 @@ proc lintel::pulse_works {cell corner polarity slew width} {
         [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half]] \
         [start_state $cell]]
     set figures [simulate $folder $bench {q1 q2 q3}]
-    lassign [divides_by_two [list [dict get $figures q1] [dict get $figures q2] [dict get $figures q3]] \
-        $vdd [setting level_share]] good
-    return $good
+    set levels [list [dict get $figures q1] [dict get $figures q2] [dict get $figures q3]]
+    return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
 }
 
 # One point of the CLK to Q tables
@@ -288,11 +286,13 @@ proc lintel::char {args} {
     ensure_built $names
     file mkdir [file join $root build char]
 
-    # slew bench at every corner; the axis ends at half the least result
+    # Slew bench at every corner of the specification, even where fewer corners are
+    # asked for, because the axis ends at half the least result and must be the same
+    # in every corner's Liberty.
     array unset ::lintel::slews
     set scripts {}
     foreach name $names {
-        foreach corner $corners {
+        foreach corner [dict keys [corners]] {
             lappend scripts [list [namespace current]::keep ::lintel::slews($name,$corner) \
                 [namespace current]::slew_limit $name $corner]
         }
@@ -302,7 +302,7 @@ proc lintel::char {args} {
     set scripts {}
     foreach name $names {
         set searches {}
-        foreach corner $corners {
+        foreach corner [dict keys [corners]] {
             dict set searches $corner $::lintel::slews($name,$corner)
         }
         set last [slew_axis_end $searches]
@@ -408,6 +408,35 @@ proc lintel::pulse_table {name corner polarity last} {
     }
     dict set ::lintel::pulses($name,$corner) slews $slews
     dict set ::lintel::pulses($name,$corner) $polarity $widths
+}
+
+# Characterises the cells whose results at a corner are missing or older than their
+# extracted netlist, the benches or spec/char.tcl
+proc lintel::ensure_characterised {names corners} {
+    variable root
+    ensure_built $names
+    set sources [glob -nocomplain -directory [file join $root bench] *.sp]
+    lappend sources [file join $root spec char.tcl]
+    set stale {}
+    foreach name $names {
+        foreach corner $corners {
+            set path [file join $root build char $name-$corner.dict]
+            if {![file isfile $path]} {
+                lappend stale $name
+                break
+            }
+            set written [file mtime $path]
+            foreach source [concat $sources [list [file join $root build extracted $name.spice]]] {
+                if {[file mtime $source] > $written} {
+                    lappend stale $name
+                    break
+                }
+            }
+        }
+    }
+    if {[llength $stale] > 0} {
+        char -cells [lsort -unique $stale] -corners $corners
+    }
 }
 
 # Builds the cells whose extracted netlist is missing or older than their sources

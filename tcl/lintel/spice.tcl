@@ -108,11 +108,11 @@ proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
             0 {set volts 0}
             default {error "start level of $net must be vdd or 0, not $level"}
         }
-        set net [string tolower $net]
-        if {$net ne "q"} {
+        # A port of the cell is a net of the bench; any other net is inside Xdut.
+        if {[lsearch -exact -nocase $ports $net] < 0} {
             set net xdut.$net
         }
-        lappend lines ".$kind v($net) = $volts"
+        lappend lines ".$kind v([string tolower $net]) = $volts"
     }
     write_file [file join $path cell.spice] [join $lines \n]\n
 
@@ -226,6 +226,8 @@ proc lintel::finished {channel folder reply} {
             set outcome [list failed "$folder: ngspice exited with status [lindex $code 2] (see ngspice.log)"]
         } elseif {[lindex $code 0] eq "CHILDKILLED"} {
             set outcome [list failed "$folder: ngspice was killed by [lindex $code 2]"]
+        } else {
+            set outcome [list failed "$folder: ngspice run failed: $message"]
         }
     }
     incr busy -1
@@ -233,13 +235,11 @@ proc lintel::finished {channel folder reply} {
     {*}$reply $outcome
 }
 
-# Runs each script in a coroutine of its own and waits for all of them. Every error
-# is collected, and the first is raised once all have ended.
+# Runs each script in a coroutine of its own and waits for all of them. Errors are
+# collected and raised together, one a line, once every script has ended.
 proc lintel::parallel {scripts} {
-    variable pending
     set group [namespace current]::group[incr [namespace current]::runs]
     set $group [dict create left [llength $scripts] errors {}]
-    set index 0
     foreach script $scripts {
         set name [namespace current]::task[incr [namespace current]::runs]
         coroutine $name apply {{group script} {

@@ -48,7 +48,7 @@ proc lintel::read_char {cell corner} {
     variable root
     set path [file join $root build char $cell-$corner.dict]
     if {![file isfile $path]} {
-        error "build/char/$cell-$corner.dict is missing (lintel::char -cells $cell -corners $corner writes it)"
+        error "build/char/$cell-$corner.dict is missing (lintel::views characterises first)"
     }
     set result [string trim [read_file $path]]
     if {[catch {dict size $result}] || ![dict exists $result pulse] || ![dict exists $result delay_rise]} {
@@ -314,7 +314,7 @@ proc lintel::verilog {{names all}} {
     set library [dict get [corner tt] lib]
     set path [file join $root build lib $library.lib]
     if {![file isfile $path]} {
-        error "build/lib/$library.lib is missing (lintel::liberty tt writes it)"
+        error "build/lib/$library.lib is missing (lintel::views writes it)"
     }
     set text [read_file $path]
     file mkdir [file join $root build verilog]
@@ -357,9 +357,14 @@ proc lintel::verilog {{names all}} {
     return $names
 }
 
-# Every view of the characterised cells: Liberty at each corner, then Verilog
+# Liberty at each corner, then Verilog, characterising first what is missing or stale
 proc lintel::views {args} {
     set options [options $args {-cells all -corners {tt ss}}]
+    set corners [dict get $options -corners]
+    if {"tt" ni $corners} {
+        error "the Verilog delays come from tt, so -corners must include tt"
+    }
+    ensure_characterised [cell_list [dict get $options -cells]] $corners
     set written {}
     foreach corner [dict get $options -corners] {
         lappend written [liberty $corner [dict get $options -cells]]
