@@ -23,10 +23,4 @@ namespace eval lintel::settings {
 
     # a Q level is good within this share of VDD from its rail
     variable level_share 0.1
-
-    # Nets at power-up, for the state that Liberty calls 0 (Q low); the same as the
-    # start key of each cell in signoff/lintel.toml
-    variable start {
-        tspc_div2_x1 {QN vdd}
-    }
 }

@@ -9,6 +9,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 set real_root $lintel::root
+file copy [file join $real_root signoff] [file join $scratch signoff]
 set real_path $env(PATH)
 
 # A stand-in for ngspice that prints its deck and exits with the status in the file
@@ -303,19 +304,49 @@ test bends-just-over-share {a miss just over 5 % of the value is a bend} -body {
 
 # settings
 
-test start-agrees {each power-up state in spec/char.tcl is the start key of its cell in signoff/lintel.toml} -body {
-    set toml [lintel::read_file [file join $real_root signoff lintel.toml]]
-    set result {}
-    dict for {cell nets} [lintel::setting start] {
-        set pairs {}
-        foreach {net level} $nets {
-            lappend pairs "$net = \"$level\""
-        }
-        set expected "name = \"$cell\"\nstart = \{[join $pairs {, }]\}"
-        lappend result $cell [expr {[string first $expected $toml] >= 0}]
-    }
-    set result
-} -result {tspc_div2_x1 1}
+test config-merged {entries of an array table merge by name across the included file, in file order} -setup {
+    set lintel::root $cases
+} -body {
+    lintel::config_tables config_main.toml corner
+} -cleanup {
+    use_real
+} -result {tt {name tt lib {build/lib/demo_tt.lib {build/lib/more # not a comment.lib}} process tt vdd 1.20 temp 25} cold {name cold process ff vdd 1.32 temp -40}}
+
+test config-inline-table {an inline table of strings becomes net and level pairs} -setup {
+    set lintel::root $cases
+} -body {
+    dict get [lintel::config_tables config_main.toml cell] demo start
+} -cleanup {
+    use_real
+} -result {QN vdd X 0}
+
+test config-garbled {a line inside an entry that does not parse is an error naming it} -setup {
+    set lintel::root $cases
+} -body {
+    lintel::config_tables config_garbled.toml corner
+} -cleanup {
+    use_real
+} -returnCodes error -result {config_garbled.toml line 4: 1.20 V is not a string, number, array or inline table}
+
+test config-missing-include {an included file that is missing is an error} -setup {
+    set lintel::root $cases
+} -body {
+    lintel::config_tables config_no_include.toml corner
+} -cleanup {
+    use_real
+} -returnCodes error -result {config_absent.toml is missing}
+
+test corners-from-config {the corners, with their model section and Liberty name, come from the sign-off configuration} -body {
+    lintel::corners
+} -result {tt {section mos_tt vdd 1.20 temp 25 lib lintel_tt_1p20V_25C} ss {section mos_ss vdd 1.08 temp 125 lib lintel_ss_1p08V_125C}}
+
+test start-from-config {a cell's power-up nets come from its start key in the sign-off configuration} -body {
+    lintel::start_state tspc_div2_x1
+} -result {QN vdd}
+
+test start-missing {a cell with no start key is an error} -body {
+    lintel::start_state nocell
+} -returnCodes error -result {signoff/lintel.toml gives no start for nocell}
 
 test options-unknown {an unknown option is refused and the known ones listed} -body {
     lintel::char -cell tspc_div2_x1

@@ -13,6 +13,7 @@ foreach file {demo/demo.sch demo/demo.tcl} {
 }
 lintel::write_file [file join $scratch build lef demo.lef] "MACRO demo\n  SIZE 5.760 BY 3.780 ;\nEND demo\n"
 set real_root $lintel::root
+file copy [file join $real_root signoff] [file join $scratch signoff]
 
 proc use_scratch {} {
     set lintel::root $::scratch
@@ -155,6 +156,9 @@ proc stub_char {} {
         lintel::write_file [file join $::scratch $file] "\n"
         file mtime [file join $::scratch $file] 1000000000
     }
+    foreach file [glob -directory [file join $::scratch signoff] *.toml] {
+        file mtime $file 1000000000
+    }
     foreach corner {tt ss} {
         file copy -force [file join $::cases demo-tt.dict] [file join $::scratch build char demo-$corner.dict]
         file mtime [file join $::scratch build char demo-$corner.dict] 1000000100
@@ -183,6 +187,18 @@ test views-stale-bench {a bench newer than the results characterises the cell ag
     use_scratch
     stub_char
     file mtime [file join $scratch bench arc.sp] 1000000200
+} -body {
+    lintel::ensure_characterised demo {tt ss}
+    set ::chars
+} -cleanup {
+    unstub_char
+    use_real
+} -result {{-cells demo -corners {tt ss}}}
+
+test views-stale-config {a sign-off configuration newer than the results characterises the cell again} -setup {
+    use_scratch
+    stub_char
+    file mtime [file join $scratch signoff lintel.limits.toml] 1000000200
 } -body {
     lintel::ensure_characterised demo {tt ss}
     set ::chars

@@ -20,12 +20,13 @@ proc lintel::setting {name} {
     return [set ::lintel::settings::$name]
 }
 
+# Power-up nets of a cell, from its start key in signoff/lintel.toml
 proc lintel::start_state {cell} {
-    set start [setting start]
-    if {![dict exists $start $cell]} {
-        error "spec/char.tcl gives no power-up state for $cell"
+    set cells [config_tables signoff/lintel.toml cell]
+    if {![dict exists $cells $cell start]} {
+        error "signoff/lintel.toml gives no start for $cell"
     }
-    return [dict get $start $cell]
+    return [dict get $cells $cell start]
 }
 
 # Checks Q levels sampled just before successive rising CLK edges: each within the
@@ -411,12 +412,13 @@ proc lintel::pulse_table {name corner polarity last} {
 }
 
 # Characterises the cells whose results at a corner are missing or older than their
-# extracted netlist, the benches or spec/char.tcl
+# extracted netlist, the benches, spec/char.tcl or the sign-off configuration, which
+# gives the corners and the power-up nets
 proc lintel::ensure_characterised {names corners} {
     variable root
     ensure_built $names
     set sources [glob -nocomplain -directory [file join $root bench] *.sp]
-    lappend sources [file join $root spec char.tcl]
+    lappend sources [file join $root spec char.tcl] {*}[glob -nocomplain -directory [file join $root signoff] *.toml]
     set stale {}
     foreach name $names {
         foreach corner $corners {

@@ -44,6 +44,101 @@ proc lintel::cell_list {names} {
     return [lsort -unique $result]
 }
 
+# Entries of the array table [[header]] in a sign-off configuration and the files it
+# includes, merged by their name key. Values may be strings, numbers, arrays of strings
+# and inline tables of strings; any other line inside such an entry is an error.
+proc lintel::config_tables {path header} {
+    variable root
+    set entries {}
+    set found {}
+    set files [list $path]
+    while {[llength $files] > 0} {
+        set files [lassign $files file]
+        set full [file join $root $file]
+        if {![file isfile $full]} {
+            error "$file is missing"
+        }
+        set inside 0
+        set number 0
+        foreach line [split [read_file $full] \n] {
+            incr number
+            set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+            if {$line eq ""} {
+                continue
+            }
+            if {[regexp {^\[\[\s*([\w.]+)\s*\]\]$} $line -> name] || [regexp {^\[\s*([\w.]+)\s*\]$} $line -> name]} {
+                if {$inside} {
+                    lappend found $entry
+                }
+                set inside [expr {[string match {\[\[*} $line] && $name eq $header}]
+                set entry {}
+                continue
+            }
+            if {!$inside} {
+                if {[regexp {^include\s*=\s*"([^"]*)"$} $line -> included]} {
+                    lappend files $included
+                }
+                continue
+            }
+            if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                error "$file line $number does not parse: $line"
+            }
+            dict set entry $key [config_value $value "$file line $number"]
+        }
+        if {$inside} {
+            lappend found $entry
+        }
+    }
+    foreach entry $found {
+        if {![dict exists $entry name]} {
+            error "an entry of \[\[$header\]\] in $path or its includes has no name"
+        }
+        set name [dict get $entry name]
+        if {[dict exists $entries $name]} {
+            set entry [dict merge [dict get $entries $name] $entry]
+        }
+        dict set entries $name $entry
+    }
+    return $entries
+}
+
+proc lintel::config_value {text where} {
+    if {[regexp {^"([^"]*)"$} $text -> string]} {
+        return $string
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set result {}
+        foreach item [split $inner ,] {
+            set item [string trim $item]
+            if {$item eq ""} {
+                continue
+            }
+            if {![regexp {^"([^"]*)"$} $item -> string]} {
+                error "$where: $item is not a string"
+            }
+            lappend result $string
+        }
+        return $result
+    }
+    if {[regexp {^\{(.*)\}$} $text -> inner]} {
+        set result {}
+        foreach pair [split $inner ,] {
+            if {[string trim $pair] eq ""} {
+                continue
+            }
+            if {![regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $pair -> key string]} {
+                error "$where: $pair is not a key and a string"
+            }
+            lappend result $key $string
+        }
+        return $result
+    }
+    error "$where: $text is not a string, number, array or inline table"
+}
+
 # Options given as -key value pairs over their defaults; an unknown key is an error
 proc lintel::options {given defaults} {
     if {[llength $given] % 2} {

@@ -8,15 +8,33 @@ namespace eval lintel {
     variable slots 0
     variable queue {}
     variable busy 0
-    variable runs 0
+    variable serial 0
 }
 
-# Corners of the specification: model section, supply and temperature
+# Corners of the specification, from signoff/lintel.toml and the limits it includes:
+# model section, supply, temperature and the name of the corner's Liberty
 proc lintel::corners {} {
-    return {
-        tt {section mos_tt vdd 1.20 temp 25 lib lintel_tt_1p20V_25C}
-        ss {section mos_ss vdd 1.08 temp 125 lib lintel_ss_1p08V_125C}
+    set result {}
+    dict for {name entry} [config_tables signoff/lintel.toml corner] {
+        foreach key {process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "corner $name in signoff/lintel.toml or its includes has no $key"
+            }
+            if {$key ne "process" && ![string is double -strict [dict get $entry $key]]} {
+                error "corner $name has $key [dict get $entry $key], not a number"
+            }
+        }
+        set vdd [dict get $entry vdd]
+        set temp [dict get $entry temp]
+        set supply [string map {. p} [format %.2f $vdd]]
+        set degrees [string map {- m} [format %g $temp]]
+        dict set result $name [dict create section mos_[dict get $entry process] vdd [format %.2f $vdd] \
+            temp $temp lib lintel_${name}_${supply}V_${degrees}C]
     }
+    if {[dict size $result] == 0} {
+        error "signoff/lintel.toml and its includes name no corner"
+    }
+    return $result
 }
 
 proc lintel::corner {name} {
@@ -90,8 +108,7 @@ proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
         "* corner $corner" \
         ".lib cornerMOSlv.lib [dict get $settings section]" \
         ".temp [dict get $settings temp]" \
-        ".param vdd = $vdd" \
-        ".param vss = 0"] \n]\n
+        ".param vdd = $vdd"] \n]\n
 
     set netlist [file join $root build extracted $cell.spice]
     if {![file isfile $netlist]} {
@@ -173,7 +190,7 @@ proc lintel::simulate {folder bench {expected {}}} {
     variable queue
     set caller [info coroutine]
     if {$caller eq ""} {
-        set token [namespace current]::done[incr [namespace current]::runs]
+        set token [namespace current]::done[incr [namespace current]::serial]
         set $token {}
         lappend queue [list $folder $bench [list set $token]]
         dispatch
@@ -238,10 +255,10 @@ proc lintel::finished {channel folder reply} {
 # Runs each script in a coroutine of its own and waits for all of them. Errors are
 # collected and raised together, one a line, once every script has ended.
 proc lintel::parallel {scripts} {
-    set group [namespace current]::group[incr [namespace current]::runs]
+    set group [namespace current]::group[incr [namespace current]::serial]
     set $group [dict create left [llength $scripts] errors {}]
     foreach script $scripts {
-        set name [namespace current]::task[incr [namespace current]::runs]
+        set name [namespace current]::task[incr [namespace current]::serial]
         coroutine $name apply {{group script} {
             if {[catch {uplevel #0 $script} message]} {
                 dict lappend $group errors $message

@@ -14,9 +14,9 @@ The pins CLK and Q are on Metal1, and Q sits on the Metal2 track at x = 0.96 um.
 
 ## Characterisation
 
-`lintel::char` simulates each cell with ngspice on the netlist that `signoff extract` writes, at tt (1.20 V, 25 C) and ss (1.08 V, 125 C), and `lintel::views` turns the results into build/lib/lintel_tt_1p20V_25C.lib, build/lib/lintel_ss_1p08V_125C.lib and build/verilog/CELL.v. The benches are plain decks under bench/. Each run gets a folder of its own under build/runs/ with the deck, its include files and ngspice.log, so any point can be rerun with `ngspice -b` inside that folder (PDK=ihp-sg13g2). Runs are spread over as many ngspice processes as there are cores, one thread each, and every search is limited by a count of steps.
+`lintel::char` simulates each cell with ngspice on the netlist that `signoff extract` writes, at the corners of the specification, tt (1.20 V, 25 C) and ss (1.08 V, 125 C), which it reads from signoff/lintel.limits.toml, and `lintel::views` turns the results into build/lib/lintel_tt_1p20V_25C.lib, build/lib/lintel_ss_1p08V_125C.lib and build/verilog/CELL.v. The benches are plain decks under bench/. Each run gets a folder of its own under build/runs/ with the deck, its include files and ngspice.log, so any point can be rerun with `ngspice -b` inside that folder (PDK=ihp-sg13g2). Runs are spread over as many ngspice processes as there are cores, one thread each, and every search is limited by a count of steps.
 
-The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. The cell powers up with Q low (net QN high), which Liberty and Verilog take as state 0.
+The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. The cell powers up with Q low (net QN high), which Liberty and Verilog take as state 0. The benches take these nets from the cell's start key in signoff/lintel.toml, which `signoff` reads too.
 
 | Bench | What it gives |
 |---|---|
