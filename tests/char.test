@@ -360,5 +360,21 @@ test char-unknown-corner {a corner the specification lacks is refused before any
     lintel::char -cells tspc_div2_x1 -corners nokit
 } -returnCodes error -result {unknown corner nokit (known corners: tt, ss)}
 
+test bend-point-none {straight curves add no slew} -body {
+    lintel::bend_point {10e-12 20e-12 40e-12} {{1e-10 2e-10 4e-10} {3e-10 3e-10 3e-10}}
+} -result {}
+
+test bend-point-least-first {of two bends, the lesser added slew is taken, first curve lesser} -body {
+    # the first curve bends at 20 ps with its steeper segment on the left (15 ps added),
+    # the second at 40 ps with its steeper segment on the right (60 ps added)
+    set slews {10e-12 20e-12 40e-12 80e-12}
+    lintel::bend_point $slews {{0 100e-12 110e-12 130e-12} {0 10e-12 30e-12 230e-12}}
+} -result 1.5e-11
+
+test bend-point-least-second {of two bends, the lesser added slew is taken, second curve lesser} -body {
+    set slews {10e-12 20e-12 40e-12 80e-12}
+    lintel::bend_point $slews {{0 10e-12 30e-12 230e-12} {0 100e-12 110e-12 130e-12}}
+} -result 1.5e-11
+
 file delete -force $scratch
 cleanupTests

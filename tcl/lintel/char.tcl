@@ -156,6 +156,21 @@ proc lintel::sharp_bends {axis values {share 0.05} {floor 2e-12}} {
     return [lsort -integer -unique $result]
 }
 
+# The slew to add to an axis: the middle of the steeper segment beside a sharp bend in
+# any of the curves (value lists over slews), the least such slew, or "" for none
+proc lintel::bend_point {slews curves} {
+    set added {}
+    foreach values $curves {
+        foreach index [sharp_bends $slews $values] {
+            lappend added [expr {([lindex $slews $index] + [lindex $slews [expr {$index + 1}]]) / 2.0}]
+        }
+    }
+    if {[llength $added] == 0} {
+        return ""
+    }
+    return [lindex [lsort -real $added] 0]
+}
+
 # Stores the result of a command in a variable, for scripts run by lintel::parallel
 proc lintel::keep {variable args} {
     set $variable [uplevel #0 $args]
@@ -342,19 +357,18 @@ proc lintel::char_cell {name corner last search} {
     parallel $scripts
 
     # a point where the slew axis bends sharply, at most one
+    set curves {}
     foreach load [list [lindex $loads 0] [lindex $loads end]] {
         foreach key {delay_rise delay_fall} {
             set values {}
             foreach slew $slews {
                 lappend values [dict get $::lintel::points($name,$corner,$slew,$load) $key]
             }
-            foreach index [sharp_bends $slews $values] {
-                lappend added [expr {([lindex $slews $index] + [lindex $slews $index + 1]) / 2.0}]
-            }
+            lappend curves $values
         }
     }
-    if {[info exists added]} {
-        set slew [lindex [lsort -real $added] 0]
+    set slew [bend_point $slews $curves]
+    if {$slew ne ""} {
         puts [format "%-16s %s adds CLK slew %.1f ps where the delay bends" $name $corner [expr {$slew * 1e12}]]
         set scripts {}
         foreach load $loads {
