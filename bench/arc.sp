@@ -45,11 +45,9 @@ let rise2 = t1 + period - guard
 let fall2 = t1 + period + half - guard
 let rise3 = t1 + 2 * period - guard
 let fall3 = t1 + 2 * period + half - guard
-let end3 = t1 + 3 * period - guard
 meas tran charge_qfall integ i(vdd) from=$&rise2 to=$&fall2
 meas tran charge_clkfall integ i(vdd) from=$&fall2 to=$&rise3
 meas tran charge_qrise integ i(vdd) from=$&rise3 to=$&fall3
-meas tran charge_clkfall3 integ i(vdd) from=$&fall3 to=$&end3
 
 * Leakage from the quiet last 200 ps of each half period.
 let quiet = 200p

@@ -8,8 +8,8 @@ lintel: architecture, and each row is kept with the test or run that covers it.
 
 So far one cell exists, with its schematic, layout, build, LEF, Liberty at tt
 and ss, and Verilog, and the sign-off run checks it for drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, rebuilt and faults. Four rows are
-covered now and two in part. The test for every other row belongs
+pex, lef, original, logic, liberty, arcs, rebuilt and faults. Three rows are
+covered now (R3, R4 and R5) and two in part (R6 and R7). The test for every other row belongs
 to a later part, named in the last column, and the row stands on the pending
 list (signoff/pending) under a ``plan:`` key until that part is built.
 

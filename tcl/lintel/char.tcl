@@ -3,17 +3,21 @@ package provide lintel 0.1
 
 namespace eval lintel {}
 
-proc lintel::load_settings {} {
-    variable root
-    set path [file join $root spec char.tcl]
-    if {![file isfile $path]} {
-        error "spec/char.tcl is missing"
-    }
-    uplevel #0 [list source $path]
-}
-
+# Settings from spec/char.tcl, read again only when the project root changes
 proc lintel::setting {name} {
-    load_settings
+    variable root
+    variable settings_root
+    if {![info exists settings_root] || $settings_root ne $root} {
+        set path [file join $root spec char.tcl]
+        if {![file isfile $path]} {
+            error "spec/char.tcl is missing"
+        }
+        if {[namespace exists ::lintel::settings]} {
+            namespace delete ::lintel::settings
+        }
+        uplevel #0 [list source $path]
+        set settings_root $root
+    }
     if {![info exists ::lintel::settings::$name]} {
         error "spec/char.tcl sets no $name"
     }

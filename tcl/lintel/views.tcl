@@ -101,17 +101,16 @@ proc lintel::liberty {corner {names all}} {
         "  default_leakage_power_density : 0;" \
         "  default_cell_leakage_power : 0;"]
 
+    set results {}
     foreach name $names {
         set data [read_char $name $corner]
         if {[dict get $data corner] ne $corner || [dict get $data cell] ne $name} {
             error "build/char/$name-$corner.dict holds [dict get $data cell] at [dict get $data corner]"
         }
+        dict set results $name $data
         set slews [dict get $data slews]
         set loads [dict get $data loads]
         set pulse [dict get $data pulse]
-        set count_slews [llength $slews]
-        set count_loads [llength $loads]
-        set count_pulse [llength [dict get $pulse slews]]
         lappend lines \
             "  lu_table_template (${name}_delay) \{" \
             "    variable_1 : input_net_transition;" \
@@ -135,8 +134,7 @@ proc lintel::liberty {corner {names all}} {
             "  \}"
     }
 
-    foreach name $names {
-        set data [read_char $name $corner]
+    dict for {name data} $results {
         lassign [lef_size [file join $root build lef $name.lef]] width height
         set area [expr {$width * $height}]
         set slews [dict get $data slews]
