@@ -122,7 +122,7 @@ spiceprefix=X
 C {lab_pin.sym} 200 -100 0 0 {name=l8 sig_type=std_logic lab=CLK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 60 0 0 {name=MN2
 l=0.13u
-w=0.5u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -131,7 +131,7 @@ spiceprefix=X
 C {lab_pin.sym} 200 60 0 0 {name=l9 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 140 0 0 {name=MN3
 l=0.13u
-w=0.5u
+w=0.72u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,7 +144,7 @@ C {lab_pin.sym} 300 -20 0 1 {name=l13 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 220 100 0 0 {name=l14 sig_type=std_logic lab=n2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -100 0 0 {name=MP4
 l=0.13u
-w=0.84u
+w=1.12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -153,7 +153,7 @@ spiceprefix=X
 C {lab_pin.sym} 440 -100 0 0 {name=l15 sig_type=std_logic lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 60 0 0 {name=MN4
 l=0.13u
-w=0.5u
+w=0.74u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -162,7 +162,7 @@ spiceprefix=X
 C {lab_pin.sym} 440 60 0 0 {name=l16 sig_type=std_logic lab=CLK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 140 0 0 {name=MN5
 l=0.13u
-w=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -175,7 +175,7 @@ C {lab_pin.sym} 540 -20 0 1 {name=l20 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 460 100 0 0 {name=l21 sig_type=std_logic lab=n3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -100 0 0 {name=MP5
 l=0.13u
-w=1.68u
+w=1.12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -183,7 +183,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=MN6
 l=0.13u
-w=1.0u
+w=1.42u
 ng=2
 m=1
 model=sg13_lv_nmos

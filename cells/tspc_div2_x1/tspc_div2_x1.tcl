@@ -5,51 +5,60 @@
 
 set width [draw::frame 12]
 
-set n_active {0.59 1.09}
-set p_active {2.34 3.18}
-set gate_bottom 0.41
 set gate_top 3.36
 
-# diffusion rows
-lassign $n_active bottom top
-draw::rect ndiff 0.30 $bottom 3.15 $top
-draw::rect ndiff 3.36 $bottom 5.21 $top
-lassign $p_active bottom top
-draw::rect pdiff 0.30 $bottom 2.13 $top
-draw::rect pdiff 2.34 $bottom 4.73 $top
+# diffusion rows, stepped for the wider devices
+# The inverter and stage-2 NMOS start at 0.48 rather than 0.59, which keeps their
+# tops clear of the poly contacts on track B.
+draw::rect ndiff 0.30 0.48 1.55 1.19
+draw::rect ndiff 1.55 0.59 2.40 1.19
+draw::rect ndiff 2.40 0.59 3.15 1.33
+draw::rect ndiff 3.36 0.59 3.98 1.09
+draw::rect ndiff 3.98 0.48 5.21 1.20
+draw::rect pdiff 0.30 2.62 1.43 3.18
+draw::rect pdiff 1.43 2.06 2.13 3.18
+draw::rect pdiff 2.34 2.34 4.73 3.18
 
 # gates: inverter fingers (QN), MP4/MN5 (Y), MP2/MN4 (CLK), MP1/MN1 (D),
 # MP3/MN3 (CLK), and MN2 (X) below the channel only
-foreach x {0.64 1.15 1.66 2.68 3.70 4.21} {
-    draw::gate $x $gate_bottom $gate_top
+foreach x {0.64 1.15 4.21} {
+    draw::gate $x 0.30 $gate_top
 }
-draw::gate 4.52 $gate_bottom 1.34
-draw::rect poly 0.64 0.28 1.28 0.41
+foreach x {1.66 2.68 3.70} {
+    draw::gate $x 0.41 $gate_top
+}
+draw::gate 4.52 0.30 1.34
+
+# The inverter fingers are joined above the PMOS row, because their NMOS
+# gates leave no room for a strap below.
+draw::rect poly 0.64 $gate_top 1.28 3.49
 
 # supply contacts
 foreach x {0.37 1.39 3.94} {
     draw::cuts ndiffc $x 0.66 1
     draw::rect metal1 [expr {$x - 0.05}] 0 [expr {$x + 0.21}] 0.82
-    draw::cuts pdiffc $x 2.61 2
-    draw::rect metal1 $x 2.56 [expr {$x + 0.16}] $template::height
 }
+foreach x {0.37 1.39} {
+    draw::cuts pdiffc $x 2.81 1
+    draw::rect metal1 $x 2.76 [expr {$x + 0.16}] $template::height
+}
+draw::cuts pdiffc 3.94 2.61 2
+draw::rect metal1 3.94 2.56 4.10 $template::height
 
 # Q, centred on the second pin track
 set q_left [expr {2 * $template::pin_pitch - 0.08}]
 set q_right [expr {$q_left + 0.16}]
 draw::cuts ndiffc $q_left 0.66 1
-draw::cuts pdiffc $q_left 2.61 2
+draw::cuts pdiffc $q_left 2.81 1
 draw::rect metal1 $q_left 0.61 $q_right 3.16
 
-# QN: inverter gate contacts on B and D, MP4 drain on D, MN4 drain and D gate on B
+# QN: inverter gate contact on B, MP4 drain on D, MN4 drain and D gate on B
 draw::poly_contact 1.22 1.34 y
-draw::poly_contact 1.22 2.02 y
-draw::rect poly 1.15 1.27 1.45 2.25
-draw::rect metal1 1.22 1.29 1.38 2.23
-draw::cuts pdiffc 1.90 2.61 2
+draw::rect metal1 1.22 1.29 1.38 2.18
+draw::cuts pdiffc 1.90 2.27 3
 draw::rect metal1 1.90 2.02 2.06 3.16
 draw::rect metal1 1.22 2.02 2.06 2.18
-draw::cuts ndiffc 2.92 0.66 1
+draw::cuts ndiffc 2.92 0.66 2
 draw::rect metal1 2.92 0.61 3.08 1.50
 draw::poly_contact 3.685 1.34
 draw::rect metal1 1.22 1.34 3.895 1.50
