@@ -6,7 +6,10 @@ VIEWS = lef:lef lib:lib verilog:v
 
 export TCLLIBPATH := $(CURDIR)/tcl
 
-.PHONY: all cells char views test clean
+.PHONY: all cells char views study test clean
+
+# divide-by-2 cells of the toggle-rate comparison, beside the kit's sg13g2_dfrbp_1
+RATE_CELLS = tspc_div2_x1 c2mos_div2_x1 tgms_div2_x1
 
 all:
 	$(LINTEL) 'lintel::build all' 'lintel::char' 'lintel::views' 'lintel::report'
@@ -16,6 +19,9 @@ cells:
 
 char:
 	$(LINTEL) 'lintel::char' 'lintel::views'
+
+study:
+	$(LINTEL) 'lintel::fmax -cells {$(RATE_CELLS)} -corners {tt ss}' 'lintel::fmin'
 
 # Never part of test, because the rebuilt check compares these folders with build/.
 views:
@@ -30,6 +36,7 @@ test:
 	@$(STAGE) characterise $(LINTEL) 'lintel::char' 'lintel::views'
 	@$(STAGE) block echo 'block progdiv is not built yet (pending: plan:block)'
 	@$(STAGE) signoff --tee build/signoff.log signoff run signoff/lintel.toml
+	@$(STAGE) study $(LINTEL) 'lintel::fmax -cells {$(RATE_CELLS)} -corners {tt ss}' 'lintel::fmin'
 	@$(STAGE) tests $(TCLSH) tests/all.tcl
 	@$(STAGE) report $(LINTEL) 'lintel::report'
 

@@ -7,9 +7,10 @@ budget. Table 1 lists what that reading found. Every fix is part of
 lintel: architecture, and each row is kept with the test or run that covers it.
 
 So far one cell exists, with its schematic, layout, build, LEF, Liberty at tt
-and ss, and Verilog, and the sign-off run checks it for drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, rebuilt and faults. Three rows are
-covered now (R3, R4 and R5) and two in part (R6 and R7). The test for every other row belongs
+and ss, Verilog and the specification rows of its rate and slew benches, and
+the sign-off run checks it for drc, abutment, lvs, pex, lef, original, logic,
+liberty, arcs, spec, rebuilt and faults. Four rows are covered now (R3, R4, R5
+and R7) and two in part (R1 and R6). The test for every other row belongs
 to a later part, named in the last column, and the row stands on the pending
 list (signoff/pending) under a ``plan:`` key until that part is built.
 
@@ -32,8 +33,11 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
      - The toggle-rate targets are stretch rows, and ``lintel::report``
        prints the topologies below them. The binding rows are floor rates per
        class, 2.5 and 1.5 GHz (TSPC cells 4.0 and 2.4 GHz).
-     - The fmax bench and the specification rows (later part). On the pending
-       list until then.
+     - In part. The floor-rate rows are binding and the toggle-rate targets
+       are stretch rows of tspc_div2_x1 in signoff/lintel.limits.toml, and
+       ``lintel::fmax`` and ``lintel::report`` print the cells below the
+       targets. The static cells, whose case this is, come later
+       (``plan:cell-c2mos_div2_x1``, ``plan:cell-tgms_div2_x1``).
    * - R2
      - The shared-offset fault patched our fallback offset writer, which
        never runs when the kit's statistical cards are used. The fault then
@@ -95,14 +99,15 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
        divides. The Liberty slew axis and the CLK max_transition stop at half
        of it, a binding row checks division at max_transition, and the block's
        SDC sets the same limit.
-     - In part. The slew bench and the axis are built (``make char``), and
-       tests/crosscheck.test runs a plain deck at max_transition at tt and ss.
-       With the present sizing the case did not occur: tspc_div2_x1 divided
-       at every step of the search up to 512.6 ps at both corners, and a
-       probe deck outside the project (not kept) divided at 2 ns. The search reaches its step limit, so the slowest slew is
-       not found and the axis ends at half of 512.6 ps (``plan:bench-slew``).
-       The binding row and the block's SDC come with the rate benches and the
-       block.
+     - The slew bench and the axis (``make char``), the binding row
+       tspc_div2_x1_clock_slew, which signoff runs at max_transition at tt
+       and ss, a test that holds the row's slew equal to the Liberty's
+       max_transition, and a plain deck at max_transition in
+       tests/crosscheck.test. With the present sizing the case did not occur:
+       tspc_div2_x1 divided at every step of the search up to 512.6 ps at
+       both corners, so the slowest slew is not found and the axis ends at
+       half of 512.6 ps (``plan:bench-slew``). The block's SDC comes with the
+       block (``plan:block``).
    * - R8
      - A kit copy with a missing or garbled mismatch include was taken to have
        no statistical parameters, so the assumed coefficients were used
@@ -151,8 +156,8 @@ Second review
 Five more cases were found by reading the plan and its specification
 (lintel: architecture, section "Specification"). Nothing was simulated for
 them. S1 extends the hold bench of R9, S4 the slew bench of R7, and S5
-replaces the Monte Carlo search of R10. None of the parts concerned is built
-yet, so each fix is written as a rule in that part's row of the pending list
+replaces the Monte Carlo search of R10. Where a part is not built yet, its fix
+is written as a rule in that part's row of the pending list
 (signoff/pending), under the key in table 2, until the part is built.
 
 .. list-table:: Table 2. Cases from the second reading
@@ -186,7 +191,10 @@ yet, so each fix is written as a rule in that part's row of the pending list
      - A binding fmin row at every corner, set by the slowest clock that any
        dynamic stage receives in either block. The minimum CLK_IN is stated,
        and dynamic cells are placed ahead of static ones in the chain.
-     - Not built yet. The rule and the case stand on the pending list as ``plan:fmin-row``.
+     - In part. tspc_div2_x1 has the binding row tspc_div2_x1_lowest_rate
+       (25 MHz at tt and ss), and ``lintel::fmin`` searches its lowest rate
+       for the study. The stated minimum CLK_IN and the order of the stages
+       come with the block and stay on the pending list as ``plan:fmin-row``.
    * - S3
      - The MC setup and hold tables have no MC slew axis. A 600 ps MC ramp
        that crosses 50 % 50 ps before CLK meets setup in timing analysis, yet
@@ -206,7 +214,10 @@ yet, so each fix is written as a rule in that part's row of the pending list
      - The slew bench and the binding clock-slew row apply to every divider,
        at every corner and both MC levels. Each cell's max_transition comes
        from its own result.
-     - Not built yet. The rule and the case stand on the pending list as ``plan:slew-static-cells``.
+     - In part. The slew bench and the clock-slew row run on tspc_div2_x1
+       at both corners. The static cells and both MC levels of the 2/3 cells
+       come with those cells, and the rule stands on the pending list as
+       ``plan:slew-static-cells``.
    * - S5
      - The Monte Carlo fmax search (start at 0.95 times nominal, one 5 % step,
        3 bisections) cannot bracket most samples. With a nominal 5.00 GHz, a
@@ -220,3 +231,99 @@ yet, so each fix is written as a rule in that part's row of the pending list
        sample left unbracketed counts as a failed run. The run time of
        ``lintel::mc`` is recomputed.
      - Not built yet. The rule and the case stand on the pending list as ``plan:mc-fmax-bracket``.
+
+Start of the fmax search
+------------------------
+
+The architecture starts each fmax search at 0.8 times the fmax in the
+committed Liberty header, or at 2 GHz for a new cell, and allows 16 steps of
+5 %. After tspc_div2_x1 was resized it divided at 5.1 GHz at tt, but 16 steps
+from 2 GHz reach only 4.37 GHz, so its first search stopped at the step limit
+and no header ever held a figure to start the next one from. A first fix kept
+the last search's result as a comment line in each Liberty header and started
+from 0.8 times that figure, or from the highest rate that divided. One reader,
+given only the architecture, the requirements of the rate benches and that
+fix, found the cases in table 3. We took the reader's fix: every search now
+starts at the cell's own floor rate at the corner (its binding row), or at
+2 GHz for a cell with no floor row such as sg13g2_dfrbp_1, and allows 20
+steps. From 4.0, 2.5, 2.4 and 1.5 GHz that reaches 10.6, 6.6, 6.4 and 4.0 GHz,
+each above its corner's toggle-rate target. The Liberty headers carry no
+fmax, and the search runs only in the study stage.
+
+.. list-table:: Table 3. Cases from the reading of the fmax start
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - F1
+     - With the search inside the view writer, the characterise stage runs
+       24 searches once every release-1 and release-2 cell exists (6
+       divide-by-2 cells and 3 2/3 cells at two MC levels, both corners), about
+       9 runs each from a known start and up to 23 from 2 GHz, 5 to 14 minutes
+       on 2 cores that the budget does not hold.
+     - high
+     - The search stays in the study stage, and the view writer never runs it.
+     - Built. ``make test`` runs ``lintel::fmax`` and ``lintel::fmin`` in the
+       study stage, which prints its run count and core-seconds.
+   * - F2
+     - A start kept in the committed Liberty is never checked, because the
+       rebuilt check ignores comments and CI never commits. A 5.1 GHz cell
+       stays without a figure on every CI run until someone commits new
+       views, a cell resized from 4.0 to 9 GHz reaches only 6.98 GHz, and the
+       built Liberty depends on the committed one.
+     - high
+     - Start at the cell's floor rate at the corner and allow 20 steps, so the
+       search has no history. No fmax line in the Liberty.
+     - Built. tests/fmax.test: the start comes from the floor rows (4.0 and
+       2.4 GHz for tspc_div2_x1, 2 GHz for sg13g2_dfrbp_1), a failure at the
+       twentieth step from 4.0 GHz gives a figure, a cell still dividing at
+       10.61 GHz gives none, and a 5.1 GHz cell gets its figure on the first
+       search.
+   * - F3
+     - ``lintel::mc`` starts each sample at the nominal fmax. A header with no
+       figure gives no nominal, and a start 48 % off (1.05 ** 8) leaves every
+       sample unbracketed, about 1,600 wasted runs for 200 samples.
+     - high
+     - ``lintel::mc`` runs its own nominal search first and stops with its
+       reason before any sample when that search has no figure.
+     - Not built yet (Monte Carlo). The rule stands on the pending list under
+       ``plan:mc-fmax-bracket``.
+   * - F4
+     - sg13g2_dfrbp_1 has no Liberty of ours, so its start is always 2 GHz. A
+       reference above 4.37 GHz (likely at the release-3 ff corner) would
+       never get a figure.
+     - medium
+     - 20 steps from 2 GHz reach 5.31 GHz. The reference measured 3.28 GHz
+       at tt and 1.98 GHz at ss (``make study``). The ff corner comes with
+       release 3.
+     - Covered at tt and ss by the study stage's figures. The ff case stands
+       with ``plan:corner-ff``.
+   * - F5
+     - A 2/3 cell has one start for both MC levels. If its two levels differ
+       by more than 48 %, the Monte Carlo samples of one level never bracket.
+     - medium
+     - Each MC level has its own floor row and its own search.
+     - Not built yet (tspc_div23_x1). The rule stands on the pending list
+       under ``plan:cell-tspc_div23_x1``.
+   * - F6
+     - ``lintel::fmax`` as the first command of a session would build the
+       whole Liberty first, about 660 runs, because the view writer ran the
+       search.
+     - medium
+     - Removed with F1. ``lintel::fmax`` builds and extracts only the cells
+       its decks place.
+     - Built. ``lintel::fmax`` as the first command in a fresh copy of the
+       project built tspc_div2_x1, extracted sg13g2_buf_4, sg13g2_inv_1 and
+       sg13g2_dfrbp_1, and ran only rate decks, 57 of them in 2 minutes on
+       8 cores.
+   * - F7
+     - A header line named a run folder that no other clone has, a reason
+       holding ``*/`` would end the comment early, and the driver-limited mark
+       was lost.
+     - low
+     - Removed with F2. The figures and their runs stay in build/char/.
+     - Built. No fmax line is written into any Liberty.

@@ -1,4 +1,5 @@
-# Characterisation grid and settings, read by lintel::char
+# Characterisation grid and rate-search settings, read by lintel::char, lintel::fmax
+# and lintel::fmin
 
 namespace eval lintel::settings {
     # CLK slew axis as shares of its last point, which is half the slowest CLK slew
@@ -23,4 +24,18 @@ namespace eval lintel::settings {
 
     # a Q level is good within this share of VDD from its rail
     variable level_share 0.1
+
+    # fmax search (GHz): from the cell's floor rate at the corner, or 2 GHz for a cell
+    # with no floor row; the start is halved at most 3 times until the cell divides,
+    # then the rate steps up by 5 % (at most 20 steps) and the last step is bisected 3 times
+    variable fmax_new 2.0
+    variable fmax_halvings 3
+    variable fmax_factor 1.05
+    variable fmax_steps 20
+    variable fmax_bisections 3
+
+    # fmin search (GHz): down by decades from 100 MHz, at most 6, then 2 bisections
+    variable fmin_start 0.1
+    variable fmin_decades 6
+    variable fmin_bisections 2
 }

@@ -66,6 +66,15 @@ proc plain_run {deck {extra {}} {tag ""}} {
     return $result
 }
 
+# Result of lintel's fmax search and Clk-Q point, from the study stage
+proc rate_result {cell corner} {
+    set path [file join $::root build char $cell-$corner-fmax.dict]
+    if {![file isfile $path]} {
+        error "$path is missing; lintel::fmax writes it"
+    }
+    return [lintel::read_rate_result $cell $corner fmax]
+}
+
 proc ratio {measured reference} {
     return [format %.3f [expr {$measured / $reference}]]
 }
@@ -138,5 +147,49 @@ foreach {corner section supply temp} {tt mos_tt 1.2 25 ss mos_ss 1.08 125} {
         lintel::divides_by_two $levels $supply
     } -result {1 {}}
 }
+
+# fmax against a plain deck at 0.97 and 1.03 times the search's tt figure
+foreach {tag share expected} {below 0.97 1 above 1.03 0} {
+    test fmax-second-simulation-$tag "a plain deck at $share times the tt fmax gives divides = $expected" -body {
+        set result [rate_result tspc_div2_x1 tt]
+        set period [expr {1e-9 / ($share * [dict get $result fmax])}]
+        set extra [list rate.spice [join [list ".lib cornerMOSlv.lib mos_tt" ".temp 25" ".param supply = 1.2" \
+            ".param period = $period" ".csparam period = {period}"] \n]\n]
+        foreach {file cell} {buf.spice sg13g2_buf_4 inv.spice sg13g2_inv_1} {
+            dict set extra $file [lintel::read_file [file join $::root build extracted $cell.spice]]
+        }
+        set figures [plain_run rate_plain.sp $extra -$tag]
+        set levels {}
+        for {set edge 4} {$edge <= 20} {incr edge} {
+            lappend levels [dict get $figures q$edge]
+        }
+        lindex [lintel::divides_by_two $levels 1.2] 0
+    } -result $expected
+}
+
+# Duty cycle against its hand calculation from the measured Clk-Q edges. The
+# swapped edges would move it by twice the distance from 50 %, which is over 1 %.
+foreach corner {tt ss} {
+    test duty-hand-$corner "duty cycle at $corner within 0.3 % of 50 % + (fall - rise) / (2 T)" -body {
+        set clkq [dict get [rate_result tspc_div2_x1 $corner] clkq]
+        set period_ps [expr {1e3 / [dict get $clkq rate]}]
+        set hand [expr {50 + 100 * ([dict get $clkq clkq_fall_ps] - [dict get $clkq clkq_rise_ps]) / (2 * $period_ps)}]
+        set miss [expr {abs($hand - [dict get $clkq duty_pct])}]
+        list [expr {$miss <= 0.3}] [expr {abs($hand - 50) > 0.5}] [format %.2f $hand] [format %.2f [dict get $clkq duty_pct]]
+    } -match glob -result {1 1 * *}
+}
+
+# The clock-slew row of the specification simulates the CLK max_transition of the
+# committed Liberty, at both corners.
+test clock-slew-row {the clock-slew row's slew equals the Liberty's CLK max_transition at tt and ss} -body {
+    set row [dict get [lintel::spec_rows] tspc_div2_x1_clock_slew]
+    set slews {}
+    foreach corner {tt ss} {
+        set path [file join $::root lib [dict get [lintel::corner $corner] lib].lib]
+        lappend slews [expr {1e3 * [attribute [lintel::read_file $path] max_transition]}]
+    }
+    list [expr {abs([dict get $row at slew_ps] - [lindex $slews 0]) < 0.01}] \
+        [expr {abs([lindex $slews 0] - [lindex $slews 1]) < 0.01}]
+} -result {1 1}
 
 cleanupTests

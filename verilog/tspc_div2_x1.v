@@ -14,8 +14,8 @@ module tspc_div2_x1 (CLK, Q);
     buf (Q, state);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.1157, 0.1535);
-        $width (posedge CLK, 0.0933);
-        $width (negedge CLK, 0.0323);
+        (posedge CLK => (Q : 1'bx)) = (0.1094, 0.1237);
+        $width (posedge CLK, 0.0677);
+        $width (negedge CLK, 0.0332);
     endspecify
 endmodule

@@ -104,3 +104,53 @@ proc lintel::build_cell {name xschemrc magicrc} {
         error "extraction of $name failed: signoff wrote no $extracted, see $log"
     }
 }
+
+# Extracts kit cells that the benches place (drivers, loads, the reference flip-flop)
+# with `signoff extract`, as signoff does for its own runs. A kit cell never changes,
+# so one that is extracted already is kept.
+proc lintel::extract_kit {names} {
+    variable root
+    set missing {}
+    foreach name $names {
+        if {![file isfile [file join $root build extracted $name.spice]]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] == 0} {
+        return
+    }
+    require_tools signoff
+    inside $root {
+        file mkdir build/runs/build-kit build/extracted
+        set log build/runs/build-kit/extract.log
+        progress [join $missing { }] extraction
+        set status [run $log signoff extract signoff/lintel.toml {*}$missing]
+        if {$status ne 0} {
+            error "extraction of [join $missing {, }] failed (signoff exit $status), see $log"
+        }
+        foreach name $missing {
+            if {![file isfile build/extracted/$name.spice]} {
+                error "extraction of $name failed: signoff wrote no build/extracted/$name.spice, see $log"
+            }
+        }
+    }
+}
+
+# Builds or extracts every cell that a plain deck (a path from the project root) places
+proc lintel::ensure_deck {deck} {
+    variable root
+    set text [inline_deck [file join $root $deck]]
+    set ours {}
+    set kit {}
+    foreach name [deck_cells $text] {
+        if {$name in [cells]} {
+            lappend ours $name
+        } else {
+            lappend kit $name
+        }
+    }
+    if {[llength $ours] > 0} {
+        ensure_built $ours
+    }
+    extract_kit $kit
+}

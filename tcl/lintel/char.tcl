@@ -195,19 +195,9 @@ proc lintel::seconds_text {value} {
 
 # Does the cell divide with this CLK slew? Used by the slew search.
 proc lintel::slew_divides {cell corner slew} {
-    set vdd [dict get [corner $corner] vdd]
-    set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
-    set folder [write_run [run_name $cell $corner slew slew $slew] slew $cell $corner \
-        [list slew [seconds_text $slew] half [seconds_text $half]] [start_state $cell]]
-    set levels {}
-    for {set edge 4} {$edge <= 20} {incr edge} {
-        lappend expected q$edge
-    }
-    set figures [simulate $folder slew $expected]
-    foreach key $expected {
-        lappend levels [dict get $figures $key]
-    }
-    return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
+    set folder [write_deck_run [run_name $cell $corner slew slew $slew] bench/slew_$cell.sp $corner \
+        [list slew_ps [format %.6g [expr {$slew * 1e12}]]]]
+    return [dict get [simulate $folder run divides ""] divides]
 }
 
 # Does the cell toggle correctly around a short CLK pulse? polarity is high or low.
@@ -304,6 +294,9 @@ proc lintel::char {args} {
     }
     require_tools ngspice
     ensure_built $names
+    foreach name $names {
+        ensure_deck bench/slew_$name.sp
+    }
     file mkdir [file join $root build char]
 
     # Slew bench at every corner of the specification, even where fewer corners are
@@ -435,7 +428,13 @@ proc lintel::pulse_table {name corner polarity last} {
 proc lintel::ensure_characterised {names corners} {
     variable root
     ensure_built $names
-    set sources [glob -nocomplain -directory [file join $root bench] *.sp]
+    # Every bench but the rate decks, which the characterisation never runs
+    set sources {}
+    foreach path [glob -nocomplain -directory [file join $root bench] *] {
+        if {![string match rate* [file tail $path]]} {
+            lappend sources $path
+        }
+    }
     lappend sources [file join $root spec char.tcl] {*}[glob -nocomplain -directory [file join $root signoff] *.toml]
     set stale {}
     foreach name $names {

@@ -45,8 +45,8 @@ proc lintel::cell_list {names} {
 }
 
 # Entries of the array table [[header]] in a sign-off configuration and the files it
-# includes, merged by their name key. Values may be strings, numbers, arrays of strings
-# and inline tables of strings; any other line inside such an entry is an error.
+# includes, merged by their name key. Values may be strings, numbers, booleans, arrays of
+# strings and inline tables of strings and numbers; any other line inside such an entry is an error.
 proc lintel::config_tables {path header} {
     variable root
     set entries {}
@@ -109,6 +109,9 @@ proc lintel::config_value {text where} {
     if {[string is double -strict $text]} {
         return $text
     }
+    if {$text in {true false}} {
+        return [expr {$text eq "true"}]
+    }
     if {[regexp {^\[(.*)\]$} $text -> inner]} {
         set result {}
         foreach item [split $inner ,] {
@@ -129,10 +132,14 @@ proc lintel::config_value {text where} {
             if {[string trim $pair] eq ""} {
                 continue
             }
-            if {![regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $pair -> key string]} {
-                error "$where: $pair is not a key and a string"
+            if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $pair -> key string]} {
+                lappend result $key $string
+            } elseif {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key number]
+                    && [string is double -strict $number]} {
+                lappend result $key $number
+            } else {
+                error "$where: $pair is not a key and a string or number"
             }
-            lappend result $key $string
         }
         return $result
     }

@@ -52,6 +52,40 @@ proc lintel::report {} {
         }
     }
 
+    # rate bench figures, as the last lintel::fmax left them
+    variable reference
+    puts ""
+    set results {}
+    foreach name [concat [cells] [list $reference]] {
+        foreach corner [dict keys [corners]] {
+            if {![file isfile [rate_result_path $name $corner fmax]]} {
+                puts [format "%-16s %-6s fmax not found (lintel::fmax makes it)" $name $corner]
+                continue
+            }
+            set result [read_rate_result $name $corner fmax]
+            dict set results $name $corner $result
+            set clkq [dict get $result clkq]
+            if {[dict get $clkq divides]} {
+                set line [format "Clk-Q rise %.1f ps, fall %.1f ps, duty %.2f %% at %s GHz" \
+                    [dict get $clkq clkq_rise_ps] [dict get $clkq clkq_fall_ps] [dict get $clkq duty_pct] [dict get $clkq rate]]
+            } else {
+                set line "does not divide at [dict get $clkq rate] GHz"
+            }
+            set run [expr {[dict exists $result pass_run] ? [dict get $result pass_run] : "no run"}]
+            puts [format "%-16s %-6s fmax %s GHz (%s), %s" $name $corner [fmax_text $result] $run $line]
+        }
+    }
+    puts ""
+    set misses [below_target $results]
+    if {[llength $misses] == 0} {
+        puts "below the toggle-rate target: none of the cells with results"
+    } else {
+        puts "below the toggle-rate target:"
+        foreach miss $misses {
+            puts "  $miss"
+        }
+    }
+
     # open items
     puts ""
     set path [file join $root signoff pending]

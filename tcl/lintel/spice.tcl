@@ -141,9 +141,130 @@ proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
     return $folder
 }
 
-# Figures a run printed as "figure NAME = VALUE" lines. The deck's last line of output
-# must be "figure done = 1", so a log cut short is told from one that ended.
-proc lintel::read_figures {folder {expected {}}} {
+# Text of a deck with its project includes in line: an include whose path starts with
+# $ROOT or is relative (to the including file) is replaced by the file, as signoff does.
+proc lintel::inline_deck {path {depth 0}} {
+    variable root
+    variable inlined
+    if {$depth == 0} {
+        set inlined {}
+    }
+    lappend inlined $path
+    if {$depth > 8} {
+        error "$path: includes nest deeper than 8 files"
+    }
+    if {![file isfile $path]} {
+        error "[string map [list $root/ {}] $path] is missing"
+    }
+    set lines {}
+    foreach line [split [string trimright [read_file $path] \n] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> target]} {
+            if {[string match {$ROOT/*} $target]} {
+                set target [file join $root [string range $target 6 end]]
+            } elseif {[file pathtype $target] eq "relative"} {
+                set target [file join [file dirname $path] $target]
+            } else {
+                lappend lines $line
+                continue
+            }
+            lappend lines {*}[split [inline_deck $target [expr {$depth + 1}]] \n]
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Files that make up a plain deck: the deck and every project file it includes
+proc lintel::deck_files {path} {
+    variable inlined
+    inline_deck $path
+    return [lsort -unique $inlined]
+}
+
+# Subcircuits that a deck places (the last bare word of each X line) and does not define
+proc lintel::deck_cells {text} {
+    set text [string map {"\n+" " "} $text]
+    set defined {}
+    set placed {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend defined [string tolower $name]
+        } elseif {[regexp -nocase {^\s*x\S*\s+(.*)$} $line -> rest]} {
+            set name ""
+            foreach word $rest {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                set name $word
+            }
+            if {$name ne ""} {
+                lappend placed $name
+            }
+        }
+    }
+    set result {}
+    foreach name [lsort -unique $placed] {
+        if {[string tolower $name] ni $defined} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Writes a run folder for a plain deck (a path from the project root) and returns its
+# path. The deck places its cells by name, and the run folder supplies what signoff
+# supplies: the corner, the parameters, and the netlist of every placed cell from
+# build/extracted/.
+proc lintel::write_deck_run {name deck corner params} {
+    variable root
+    set kit [kit_folder]
+    set settings [corner $corner]
+
+    set text [inline_deck [file join $root $deck]]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    foreach {key value} $params {
+        if {[string first "{$key}" $text] < 0} {
+            error "$deck never uses {$key}, which the run sets"
+        }
+        if {![string is double -strict $value]} {
+            error "parameter $key of run $name is $value, not a number"
+        }
+    }
+
+    set lines [list "lintel run $name: $deck at $corner" \
+        ".lib cornerMOSlv.lib [dict get $settings section]" \
+        ".temp [dict get $settings temp]" \
+        ".param vdd = [dict get $settings vdd]"]
+    foreach {key value} $params {
+        lappend lines ".param $key = $value"
+    }
+    foreach cell [deck_cells $body] {
+        set netlist [file join $root build extracted $cell.spice]
+        if {![file isfile $netlist]} {
+            error "build/extracted/$cell.spice is missing (lintel::build writes it)"
+        }
+        lappend lines [list .include $netlist]
+    }
+    lappend lines $body
+
+    set folder build/runs/$name
+    set path [file join $root $folder]
+    file delete -force $path
+    file mkdir $path
+    set init [file join $kit libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "$init is missing from the kit"
+    }
+    file copy $init [file join $path .spiceinit]
+    write_file [file join $path run.sp] [join $lines \n]\n
+    return $folder
+}
+
+# Figures a run printed as "figure NAME = VALUE" lines, or as "NAME = VALUE" lines when
+# prefix is empty (the plain decks, whose figures signoff reads too). The last figure
+# must be done = 1, so a log cut short is told from one that ended.
+proc lintel::read_figures {folder {expected {}} {prefix "figure "}} {
     variable root
     set log [file join $root $folder ngspice.log]
     if {![file isfile $log]} {
@@ -155,7 +276,15 @@ proc lintel::read_figures {folder {expected {}}} {
         if {[regexp {^\s*(?:Error|ERROR)\M\s*:?\s*(.*)$} $line -> message]} {
             error "$folder: ngspice reported an error: [string trimright $message] (see ngspice.log)"
         }
-        if {![regexp {^figure\s+(.*)$} $line -> rest]} {
+        if {$prefix ne ""} {
+            if {![string match "$prefix*" $line]} {
+                continue
+            }
+            set rest [string range $line [string length $prefix] end]
+        } elseif {[regexp {^[A-Za-z]\w* = \S*$} $line]} {
+            # ngspice pads the name of a measure it prints, so its own lines never match.
+            set rest $line
+        } else {
             continue
         }
         if {![regexp {^([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $rest -> key value]
@@ -186,7 +315,7 @@ proc lintel::read_figures {folder {expected {}}} {
 # Runs ngspice in a run folder and returns its figures. Inside a coroutine the run
 # waits for a free slot and the coroutine yields meanwhile, so searches written as
 # plain loops share the cores; outside one it waits in the event loop.
-proc lintel::simulate {folder bench {expected {}}} {
+proc lintel::simulate {folder bench {expected {}} {prefix "figure "}} {
     variable queue
     set caller [info coroutine]
     if {$caller eq ""} {
@@ -206,7 +335,7 @@ proc lintel::simulate {folder bench {expected {}}} {
     if {$status ne "ok"} {
         error $message
     }
-    return [read_figures $folder $expected]
+    return [read_figures $folder $expected $prefix]
 }
 
 proc lintel::dispatch {} {

@@ -1,0 +1,20 @@
+* Ideal dividers for the tests of the rate bench and its division judge. Each samples CLK
+* through an ADC bridge at clk_mid and drives Q through a DAC bridge whose high
+* level is q_top_volts, with the flip-flop delays q_rise_delay and q_fall_delay.
+.model clock_in adc_bridge(in_low = {clk_mid} in_high = {clk_mid} rise_delay = 1e-15 fall_delay = 1e-15)
+.model q_out dac_bridge(out_low = 0 out_high = {q_top_volts} out_undef = {q_top_volts / 2}
++ t_rise = 10p t_fall = 10p)
+.model flop d_dff(clk_delay = 1e-15 rise_delay = {q_rise_delay} fall_delay = {q_fall_delay} ic = 0)
+
+.subckt fake_div2 CLK Q VDD VSS
+Aclock [CLK] [clock] clock_in
+Aflop toggle clock NULL NULL state toggle flop
+Aout [state] [Q] q_out
+.ends
+
+.subckt fake_div4 CLK Q VDD VSS
+Aclock [CLK] [clock] clock_in
+Afirst first_toggle clock NULL NULL first first_toggle flop
+Asecond second_toggle first_toggle NULL NULL state second_toggle flop
+Aout [state] [Q] q_out
+.ends

@@ -1,0 +1,31 @@
+tspc_div2_x1 at a set input rate, a second simulation beside lintel's fmax search
+
+* Plain deck for tests/crosscheck.test, which copies it into a scratch folder beside
+* the kit's .spiceinit, the extracted netlists of the cell, sg13g2_buf_4 and
+* sg13g2_inv_1, and rate.spice, which sets the corner, supply and input period.
+* A 20 ps input ramp drives the buffer, the buffer drives CLK, one inverter loads Q,
+* and Q is printed 1 ps before each of 17 input edges after 4 settling periods.
+.include rate.spice
+.include netlist.spice
+.include buf.spice
+.include inv.spice
+
+Vdd VDD 0 {supply}
+Vss VSS 0 0
+Vin in 0 pulse(0 {supply} 0.3n 20p 20p {period / 2 - 20p} {period})
+Xbuf CLK in VDD VSS sg13g2_buf_4
+X1 CLK Q VDD VSS tspc_div2_x1
+Xload qb Q VDD VSS sg13g2_inv_1
+
+.control
+let stop = 0.3n + 21 * period
+tran 0.5p $&stop 0 0.5p
+let edge = 4
+while edge <= 20
+  let at = 0.3n + edge * period - 1p
+  meas tran level find v(q) at=$&at
+  echo "q$&edge = $&level"
+  let edge = edge + 1
+end
+.endc
+.end
