@@ -181,6 +181,17 @@ test row-rate-garbled {an at table whose value is neither a string nor a number 
     set lintel::root $root
 } -returnCodes error -result {signoff/lintel.toml line 6: rate_ghz = fast is not a key and a string or number}
 
+test rate-result-garbled {a kept rate result that does not hold a search is an error, and a missing one too} -setup {
+    file mkdir [file join $scratch build char]
+    lintel::write_file [file join $scratch build char demo-tt-fmax.dict] "cell demo corner tt fmax\n"
+    set lintel::root $scratch
+} -body {
+    list [catch {lintel::read_rate_result demo tt fmax} message] $message \
+        [catch {lintel::read_rate_result demo ss fmax} message] $message
+} -cleanup {
+    set lintel::root $root
+} -result {1 {build/char/demo-tt-fmax.dict does not hold a rate search} 1 {build/char/demo-ss-fmax.dict is missing}}
+
 # plain deck reader
 
 test plain-reader-good {figures come from "name = value" lines, and ngspice's own measure lines are passed over} -setup {

@@ -87,7 +87,7 @@ Table 3. Specification rows of tspc_div2_x1, as `signoff run signoff/lintel.toml
 | lowest rate, tt and ss | divides at 25 MHz | binding | divides |
 | area | at most 26 um2 | stretch | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline |
 
-tspc_div2_x1 is below both toggle-rate targets, so `lintel::fmax` and `lintel::report` list it. Before the resize it divided up to 4.24 GHz (tt) and 2.62 GHz (ss). Netlist-level sweeps of the old extracted netlist, with its wiring capacitors kept and diffusion areas scaled with width, reached 5.40 GHz (tt) and 3.43 GHz (ss) with a stage-2 stack 0.9 to 1.2 um wide, which a 3.78 um row cannot hold in one finger, and 6.2 GHz (tt) and 3.95 GHz (ss) with every wiring capacitor removed. The largest single wiring term is the 0.69 fF between QN and Y, which run side by side on Metal1 tracks B, C and D. Moving Y to Metal2 would cut it and is expected to reach about 3.5 GHz at ss, but it needs the QN wiring redrawn and was not built.
+tspc_div2_x1 is below both toggle-rate targets, so `lintel::fmax` and `lintel::report` list it. Before the resize it divided up to 4.24 GHz (tt) and 2.62 GHz (ss). Netlist-level sweeps of the old extracted netlist (scratch decks outside the project, not kept), with its wiring capacitors kept and diffusion areas scaled with width, reached 5.40 GHz (tt) and 3.43 GHz (ss) with a stage-2 stack 0.9 to 1.2 um wide, which a 3.78 um row cannot hold in one finger, and 6.2 GHz (tt) and 3.95 GHz (ss) with every wiring capacitor removed. The largest single wiring term is the 0.69 fF between QN and Y, which run side by side on Metal1 tracks B, C and D. With that term cut to 0.25 fF the same sweeps reached 5.46 GHz (tt) and 3.47 GHz (ss). Moving Y to Metal2 would cut it, but it needs the QN wiring redrawn and was not built.
 
 Table 4. tspc_div2_x1 from its Liberty files, written by `make char` on 2026-12-22 (build/lib/, committed in lib/)
 
@@ -106,6 +106,19 @@ Table 4. tspc_div2_x1 from its Liberty files, written by `make char` on 2026-12-
 The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter.
 
 The slew search found no slow edge that stops the cell: it divides at every step up to 512.6 ps at both corners, where the search ends after 8 steps. The axis therefore ends at half of 512.6 ps, a slew at which the cell is known to divide, and the slowest slew stays an open row (plan:bench-slew).
+
+Table 5. Cost of `bash .ci/run` on a clean clone of commit 6f8872f, on an 8-core machine (2026-12-22)
+
+| Stage | Wall (s) | Core-seconds | ngspice runs |
+|---|---|---|---|
+| build | 1.8 | 2.5 | 0 |
+| characterise | 143.2 | 289.6 | 165 |
+| signoff | 14.7 | 64.3 | 0 (signoff's own runs are not counted) |
+| study | 132.6 | 239.7 | 72 |
+| tests | 40.1 | 55.6 | 26 |
+| whole run | 335 | | |
+
+The study stage's searches run one after another within each cell and corner, so it uses 4 of the 8 cores. On a 2-core machine the core-seconds above come to about 6 minutes, plus the sign-off's own simulations.
 
 ## Tools
 
