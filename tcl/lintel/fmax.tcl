@@ -233,7 +233,7 @@ proc lintel::search_result {cell corner kind search} {
 }
 
 # fmax search and the Clk-Q point of one cell at one corner, kept in build/char/
-proc lintel::rate_study {cell corner} {
+proc lintel::fmax_study {cell corner} {
     set start [start_rate $cell $corner]
     unset -nocomplain ::lintel::rate_runs($cell,$corner,fmax)
     set search [fmax_search [list [namespace current]::rate_probe $cell $corner fmax] $start \
@@ -265,9 +265,9 @@ proc lintel::read_rate_result {cell corner kind} {
     return $result
 }
 
-# Runs the fmax search and Clk-Q point of each cell and corner whose result is missing
-# or stale, all at once on the job pool
-proc lintel::ensure_rates {names corners} {
+# Runs the search of kind fmax (with its Clk-Q point) or fmin for each cell and corner
+# whose result is missing or stale, all at once on the job pool
+proc lintel::ensure_rates {names corners kind} {
     variable root
     foreach name $names {
         ensure_deck bench/rate_$name.sp
@@ -276,12 +276,25 @@ proc lintel::ensure_rates {names corners} {
     set scripts {}
     foreach name $names {
         foreach corner $corners {
-            if {[rate_result_stale $name $corner fmax]} {
-                lappend scripts [list [namespace current]::rate_study $name $corner]
+            if {[rate_result_stale $name $corner $kind]} {
+                lappend scripts [list [namespace current]::${kind}_study $name $corner]
             }
         }
     }
     parallel $scripts
+}
+
+# Prints the cells below the toggle-rate target, from below_target
+proc lintel::print_misses {results} {
+    set misses [below_target $results]
+    if {[llength $misses] == 0} {
+        puts "below the toggle-rate target: none of the cells with results"
+        return
+    }
+    puts "below the toggle-rate target:"
+    foreach miss $misses {
+        puts "  $miss"
+    }
 }
 
 # Cells asked for by name, split into those that exist and a message for each that does not
@@ -336,7 +349,7 @@ proc lintel::fmax {args} {
     lappend names $reference
     require_tools ngspice
 
-    ensure_rates $names $corners
+    ensure_rates $names $corners fmax
 
     set results {}
     puts [format "%-16s %-6s %-22s %10s %8s %13s %13s %8s" cell corner fmax_GHz target_GHz \
@@ -358,13 +371,7 @@ proc lintel::fmax {args} {
         }
     }
 
-    set misses [below_target $results]
-    if {[llength $misses] > 0} {
-        puts "below the toggle-rate target:"
-        foreach miss $misses {
-            puts "  $miss"
-        }
-    }
+    print_misses $results
     foreach name $names {
         foreach corner $corners {
             set search [dict get $results $name $corner search]
@@ -377,7 +384,7 @@ proc lintel::fmax {args} {
 }
 
 # Lines for each cell and corner whose fmax misses its toggle-rate target row, or whose
-# search found no fmax; results maps cell and corner to a rate_study result
+# search found no fmax; results maps cell and corner to an fmax_study result
 proc lintel::below_target {results} {
     set lines {}
     dict for {name corners} $results {
@@ -411,7 +418,6 @@ proc lintel::fmin_study {cell corner} {
 # Lowest rate that divides, for each dynamic cell: a cell with a lowest-rate row in the
 # specification. This is a study; the binding row is the one fixed rate that signoff runs.
 proc lintel::fmin {args} {
-    variable root
     lassign [study_options $args] names corners
     set rows [spec_rows]
     set dynamic {}
@@ -423,17 +429,7 @@ proc lintel::fmin {args} {
         }
     }
     require_tools ngspice
-    file mkdir [file join $root build char]
-    set scripts {}
-    foreach name $dynamic {
-        ensure_deck bench/rate_$name.sp
-        foreach corner $corners {
-            if {[rate_result_stale $name $corner fmin]} {
-                lappend scripts [list [namespace current]::fmin_study $name $corner]
-            }
-        }
-    }
-    parallel $scripts
+    ensure_rates $dynamic $corners fmin
 
     set results {}
     puts [format "%-16s %-6s %10s %10s  %s" cell corner fmin_MHz row_MHz run]

@@ -76,15 +76,7 @@ proc lintel::report {} {
         }
     }
     puts ""
-    set misses [below_target $results]
-    if {[llength $misses] == 0} {
-        puts "below the toggle-rate target: none of the cells with results"
-    } else {
-        puts "below the toggle-rate target:"
-        foreach miss $misses {
-            puts "  $miss"
-        }
-    }
+    print_misses $results
 
     # open items
     puts ""

@@ -1,9 +1,10 @@
 package require Tcl 8.6
 package provide lintel 0.1
 
-# Each ngspice run gets a folder of its own under build/runs/, holding the bench deck,
-# the corner, the cell and its parameters as include files, the kit's .spiceinit and
-# ngspice.log. A run can be repeated with `ngspice -b DECK` inside its folder (PDK=ihp-sg13g2).
+# Each ngspice run gets a folder of its own under build/runs/, holding its deck, the
+# kit's .spiceinit and ngspice.log. A characterisation bench is copied beside include
+# files for the corner, the cell and its parameters; a plain deck is written out whole
+# as run.sp. A run can be repeated with `ngspice -b DECK` inside its folder (PDK=ihp-sg13g2).
 namespace eval lintel {
     variable slots 0
     variable queue {}
@@ -73,6 +74,29 @@ proc lintel::subckt_ports {path name} {
     return $result
 }
 
+# An empty run folder with the kit's .spiceinit, which finds models through PDK_ROOT
+# and PDK; returns its path relative to the project root
+proc lintel::new_run_folder {name} {
+    variable root
+    set init [file join [kit_folder] libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "$init is missing from the kit"
+    }
+    set folder build/runs/$name
+    set path [file join $root $folder]
+    file delete -force $path
+    file mkdir $path
+    file copy $init [file join $path .spiceinit]
+    return $folder
+}
+
+# Model section, temperature and supply of a corner, as deck lines
+proc lintel::corner_lines {corner} {
+    set settings [corner $corner]
+    return [list ".lib cornerMOSlv.lib [dict get $settings section]" ".temp [dict get $settings temp]" \
+        ".param vdd = [dict get $settings vdd]"]
+}
+
 # Writes a run folder and returns its path, relative to the project root.
 #   bench    a deck under bench/, copied as it is
 #   cell     the cell, instantiated from its extracted netlist as Xdut on nets named as its ports
@@ -82,33 +106,15 @@ proc lintel::subckt_ports {path name} {
 #   kind     ic (held at the start of a transient) or nodeset (a guess for an operating point)
 proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
     variable root
-    set kit [kit_folder]
-    set settings [corner $corner]
-    set vdd [dict get $settings vdd]
-
-    set folder build/runs/$name
-    set path [file join $root $folder]
-    file delete -force $path
-    file mkdir $path
-
+    set vdd [dict get [corner $corner] vdd]
     set deck [file join $root bench $bench.sp]
     if {![file isfile $deck]} {
         error "bench/$bench.sp is missing"
     }
+    set folder [new_run_folder $name]
+    set path [file join $root $folder]
     file copy $deck [file join $path $bench.sp]
-
-    # The kit's .spiceinit finds models through PDK_ROOT and PDK.
-    set init [file join $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        error "$init is missing from the kit"
-    }
-    file copy $init [file join $path .spiceinit]
-
-    write_file [file join $path corner.spice] [join [list \
-        "* corner $corner" \
-        ".lib cornerMOSlv.lib [dict get $settings section]" \
-        ".temp [dict get $settings temp]" \
-        ".param vdd = $vdd"] \n]\n
+    write_file [file join $path corner.spice] [join [concat [list "* corner $corner"] [corner_lines $corner]] \n]\n
 
     set netlist [file join $root build extracted $cell.spice]
     if {![file isfile $netlist]} {
@@ -218,9 +224,6 @@ proc lintel::deck_cells {text} {
 # build/extracted/.
 proc lintel::write_deck_run {name deck corner params} {
     variable root
-    set kit [kit_folder]
-    set settings [corner $corner]
-
     set text [inline_deck [file join $root $deck]]
     set body [join [lrange [split $text \n] 1 end] \n]
     foreach {key value} $params {
@@ -232,10 +235,7 @@ proc lintel::write_deck_run {name deck corner params} {
         }
     }
 
-    set lines [list "lintel run $name: $deck at $corner" \
-        ".lib cornerMOSlv.lib [dict get $settings section]" \
-        ".temp [dict get $settings temp]" \
-        ".param vdd = [dict get $settings vdd]"]
+    set lines [concat [list "lintel run $name: $deck at $corner"] [corner_lines $corner]]
     foreach {key value} $params {
         lappend lines ".param $key = $value"
     }
@@ -248,16 +248,8 @@ proc lintel::write_deck_run {name deck corner params} {
     }
     lappend lines $body
 
-    set folder build/runs/$name
-    set path [file join $root $folder]
-    file delete -force $path
-    file mkdir $path
-    set init [file join $kit libs.tech ngspice .spiceinit]
-    if {![file isfile $init]} {
-        error "$init is missing from the kit"
-    }
-    file copy $init [file join $path .spiceinit]
-    write_file [file join $path run.sp] [join $lines \n]\n
+    set folder [new_run_folder $name]
+    write_file [file join $root $folder run.sp] [join $lines \n]\n
     return $folder
 }
 
