@@ -179,17 +179,32 @@ foreach corner {tt ss} {
     } -match glob -result {1 1 * *}
 }
 
-# The clock-slew row of the specification simulates the CLK max_transition of the
-# committed Liberty, at both corners.
-test clock-slew-row {the clock-slew row's slew equals the Liberty's CLK max_transition at tt and ss} -body {
-    set row [dict get [lintel::spec_rows] tspc_div2_x1_clock_slew]
-    set slews {}
-    foreach corner {tt ss} {
-        set path [file join $::root lib [dict get [lintel::corner $corner] lib].lib]
-        lappend slews [expr {1e3 * [attribute [lintel::read_file $path] max_transition]}]
+# Text of one cell's group in a Liberty file
+proc cell_group {text cell} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        set start [string first "cell ($cell)" $text]
     }
-    list [expr {abs([dict get $row at slew_ps] - [lindex $slews 0]) < 0.01}] \
-        [expr {abs([lindex $slews 0] - [lindex $slews 1]) < 0.01}]
-} -result {1 1}
+    if {$start < 0} {
+        error "no cell $cell in the Liberty"
+    }
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+}
+
+# The clock-slew row of each cell simulates the CLK max_transition of the committed
+# Liberty, at both corners.
+foreach cell [lintel::cells] {
+    test clock-slew-row-$cell "the clock-slew row of $cell equals its CLK max_transition at tt and ss" -body {
+        set row [dict get [lintel::spec_rows] ${cell}_clock_slew]
+        set slews {}
+        foreach corner {tt ss} {
+            set path [file join $::root lib [dict get [lintel::corner $corner] lib].lib]
+            lappend slews [expr {1e3 * [attribute [cell_group [lintel::read_file $path] $cell] max_transition]}]
+        }
+        list [expr {abs([dict get $row at slew_ps] - [lindex $slews 0]) < 0.01}] \
+            [expr {abs([lindex $slews 0] - [lindex $slews 1]) < 0.01}]
+    } -result {1 1}
+}
 
 cleanupTests

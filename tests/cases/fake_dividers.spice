@@ -18,3 +18,28 @@ Afirst first_toggle clock NULL NULL first first_toggle flop
 Asecond second_toggle first_toggle NULL NULL state second_toggle flop
 Aout [state] [Q] q_out
 .ends
+
+* Ideal dividers whose Q is a stored node, driven from the flip-flop only while CLK is
+* high (float_low) or low (float_high). While it floats, Q settles towards
+* vdd * leak_down / (leak_up + leak_down) with the time constant store * (leak_up || leak_down).
+.model drive_switch sw(vt = {clk_mid} vh = 0 ron = 1 roff = 1e15)
+
+.subckt fake_float_low_div2 CLK Q VDD VSS
+Aclock [CLK] [clock] clock_in
+Aflop toggle clock NULL NULL state toggle flop
+Aout [state] [drive] q_out
+Sdrive drive Q CLK VSS drive_switch
+Cstore Q VSS {store}
+Rup VDD Q {leak_up}
+Rdown Q VSS {leak_down}
+.ends
+
+.subckt fake_float_high_div2 CLK Q VDD VSS
+Aclock [CLK] [clock] clock_in
+Aflop toggle clock NULL NULL state toggle flop
+Aout [state] [drive] q_out
+Sdrive drive Q VDD CLK drive_switch
+Cstore Q VSS {store}
+Rup VDD Q {leak_up}
+Rdown Q VSS {leak_down}
+.ends
