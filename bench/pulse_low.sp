@@ -1,10 +1,12 @@
-lintel pulse bench: a short low CLK pulse between two normal edges
+lintel pulse bench: short low CLK pulses between normal edges, from either state
 
 * Run inside a run folder that lintel::write_run fills. From the power-up state Q = 0,
-* a normal CLK edge sets Q = 1, the edge that ends the short low pulse (width, 50 % to
-* 50 %) must clear it, and the next normal edge must set it again. Q is printed before
-* each edge and at the end. A pulse narrower than the ramp is a triangle with the same
-* slopes, so its 50 % points are still width apart.
+* a normal CLK edge sets Q = 1, and the edge that ends the first short low pulse
+* (width, 50 % to 50 %) must clear it. Two normal edges follow, and the edge that ends
+* the second short pulse must then set Q from 0, so the pulse is judged in both states.
+* Q is printed before each rising edge after the first and at the end. A pulse
+* narrower than the ramp is a triangle with the same slopes, so its 50 % points are
+* still width apart.
 .include corner.spice
 .include params.spice
 .include cell.spice
@@ -17,16 +19,27 @@ lintel pulse bench: a short low CLK pulse between two normal edges
 .param t2 = {t1 + half}
 .param t3 = {t2 + width + half}
 .param t4 = {t3 + half}
-.param stop = {t4 + half}
+.param t5 = {t4 + half}
+.param t6 = {t5 + half}
+.param t7 = {t6 + half}
+.param t8 = {t7 + width + half}
+.param t9 = {t8 + half}
+.param stop = {t9 + half}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
+.csparam t6 = {t6}
+.csparam t7 = {t7}
+.csparam t8 = {t8}
 .csparam stop = {stop}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vclk CLK 0 pwl(0 0 {t1} 0 {t1 + ramp} {vdd}
 + {t2} {vdd} {t2 + climb} {dip} {t2 + bottom} {dip} {t2 + bottom + climb} {vdd}
-+ {t3} {vdd} {t3 + ramp} 0 {t4} 0 {t4 + ramp} {vdd} {stop + 1n} {vdd})
++ {t3} {vdd} {t3 + ramp} 0 {t4} 0 {t4 + ramp} {vdd}
++ {t5} {vdd} {t5 + ramp} 0 {t6} 0 {t6 + ramp} {vdd}
++ {t7} {vdd} {t7 + climb} {dip} {t7 + bottom} {dip} {t7 + bottom + climb} {vdd}
++ {t8} {vdd} {t8 + ramp} 0 {t9} 0 {t9 + ramp} {vdd} {stop + 1n} {vdd})
 Xload qb Q VDD VSS sg13g2_inv_1
 .include sg13g2_stdcell.spice
 
@@ -38,13 +51,22 @@ let tend = stop
 tran 1p $&tend 0 0.9731p
 let s1 = t2 - 5p
 let s2 = t3 - 5p
-let s3 = stop - 5p
+let s3 = t6 - 5p
+let s4 = t7 - 5p
+let s5 = t8 - 5p
+let s6 = stop - 5p
 meas tran q1 find v(q) at=$&s1
 meas tran q2 find v(q) at=$&s2
 meas tran q3 find v(q) at=$&s3
+meas tran q4 find v(q) at=$&s4
+meas tran q5 find v(q) at=$&s5
+meas tran q6 find v(q) at=$&s6
 echo figure q1 = $&q1
 echo figure q2 = $&q2
 echo figure q3 = $&q3
+echo figure q4 = $&q4
+echo figure q5 = $&q5
+echo figure q6 = $&q6
 echo figure done = 1
 .endc
 .end

@@ -6,13 +6,15 @@ in ordinary operation, at its limits and mode changes, and against the CI
 budget. Table 1 lists what that reading found. Every fix is part of
 lintel: architecture, and each row is kept with the test or run that covers it.
 
-So far one cell exists, with its schematic, layout, build, LEF, Liberty at tt
-and ss, Verilog and the specification rows of its rate and slew benches, and
-the sign-off run checks it for drc, abutment, lvs, pex, lef, original, logic,
-liberty, arcs, spec, rebuilt and faults. Four rows are covered now (R3, R4, R5
-and R7) and two in part (R1 and R6). The test for every other row belongs
-to a later part, named in the last column, and the row stands on the pending
-list (signoff/pending) under a ``plan:`` key until that part is built.
+Three cells exist now: tspc_div2_x1, c2mos_div2_x1 and tgms_div2_x1, each
+with its schematic, layout, build, LEF, Liberty at tt and ss, Verilog and the
+specification rows of its rate, slew and (for the static cells) hold
+benches. The sign-off run checks them for drc, abutment, lvs, pex, lef,
+original, logic, liberty, arcs, spec, rebuilt and faults. Six rows are
+covered now (R1, R3, R4, R5, R7 and R9) and one in part (R6). The test for
+every other row belongs to a later part, named in the last column, and the
+row stands on the pending list (signoff/pending) under a ``plan:`` key until
+that part is built.
 
 .. list-table:: Table 1. Findings from reading the plan
    :header-rows: 1
@@ -33,11 +35,10 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
      - The toggle-rate targets are stretch rows, and ``lintel::report``
        prints the topologies below them. The binding rows are floor rates per
        class, 2.5 and 1.5 GHz (TSPC cells 4.0 and 2.4 GHz).
-     - In part. The floor-rate rows are binding and the toggle-rate targets
-       are stretch rows of tspc_div2_x1 in signoff/lintel.limits.toml, and
-       ``lintel::fmax`` and ``lintel::report`` print the cells below the
-       targets. The static cells, whose case this is, come later
-       (``plan:cell-c2mos_div2_x1``, ``plan:cell-tgms_div2_x1``).
+     - The floor-rate rows are binding and the toggle-rate targets are
+       stretch rows of all three cells in signoff/lintel.limits.toml (2.5 and
+       1.5 GHz for c2mos_div2_x1 and tgms_div2_x1), and ``lintel::fmax`` and
+       ``lintel::report`` print the cells below the targets.
    * - R2
      - The shared-offset fault patched our fallback offset writer, which
        never runs when the kit's statistical cards are used. The fault then
@@ -125,8 +126,12 @@ list (signoff/pending) under a ``plan:`` key until that part is built.
      - medium
      - The hold bench stops CLK in each phase, after an even and after an odd
        number of edges, and judges Q against its own level at the stop.
-     - The static cells and the hold bench (later part). On the pending list
-       until then.
+     - The hold bench (bench/hold.inc) and the binding rows
+       ``CELL_static_hold`` and ``CELL_hold_sequence`` of both static cells.
+       The fault ``tgms_feedback_cut`` removes the slave feedback of
+       tgms_div2_x1 and fails ``tgms_div2_x1_static_hold``. tests/hold.test
+       holds the judge to hand figures on ideal dividers whose Q settles
+       towards either rail.
    * - R10
      - ``lintel::mc -runs 200`` with unseeded fmax searches takes
        about 110 s a sample, over 3 hours on 2 cores. The fmin search had no
@@ -214,8 +219,8 @@ is written as a rule in that part's row of the pending list
      - The slew bench and the binding clock-slew row apply to every divider,
        at every corner and both MC levels. Each cell's max_transition comes
        from its own result.
-     - In part. The slew bench and the clock-slew row run on tspc_div2_x1
-       at both corners. The static cells and both MC levels of the 2/3 cells
+     - In part. The slew bench and the clock-slew row run on all three
+       divide-by-2 cells at both corners. Both MC levels of the 2/3 cells
        come with those cells, and the rule stands on the pending list as
        ``plan:slew-static-cells``.
    * - S5

@@ -25,6 +25,14 @@ namespace eval lintel::settings {
     # a Q level is good within this share of VDD from its rail
     variable level_share 0.1
 
+    # Master nets of the static cells. The start key gives the levels with CLK low,
+    # where the master follows D and so holds the next state; with CLK high it holds
+    # the present one, so the leakage operating point with CLK high takes them inverted.
+    variable master_nets {
+        c2mos_div2_x1 {x1_m x1_mb}
+        tgms_div2_x1 {x1_m x1_mb}
+    }
+
     # fmax search (GHz): from the cell's floor rate at the corner, or 2 GHz for a cell
     # with no floor row; the start is halved at most 3 times until the cell divides,
     # then the rate steps up by 5 % (at most 20 steps) and the last step is bisected 3 times

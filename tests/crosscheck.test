@@ -18,6 +18,19 @@ proc liberty {corner} {
     return [lintel::read_file $path]
 }
 
+# Text of one cell's group in a Liberty file
+proc cell_group {text cell} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        set start [string first "cell ($cell)" $text]
+    }
+    if {$start < 0} {
+        error "no cell $cell in the Liberty"
+    }
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+}
+
 proc leakage {text when} {
     if {![regexp "when : \"[string map {& \\&} $when]\";\\s*value : (\[^;\]*);" $text -> value]} {
         error "no leakage_power when $when"
@@ -109,21 +122,53 @@ test clk-capacitance-hand {CLK capacitance lies within 0.7 to 1.4 times a hand c
             set hand [expr {$hand + $value}]
         }
     }
-    set measured [expr {[attribute [liberty tt] capacitance] * 1e-12}]
+    set measured [expr {[attribute [cell_group [liberty tt] tspc_div2_x1] capacitance] * 1e-12}]
     set share [ratio $measured $hand]
     list $gates [expr {$share >= 0.7 && $share <= 1.4}] $share
 } -match glob -result {4 1 *}
 
 test leakage-second-simulation {stopped-clock leakage at tt within 2 % of a plain operating point, both CLK levels} -body {
     set figures [plain_run leakage_op.sp]
-    set text [liberty tt]
+    set text [cell_group [liberty tt] tspc_div2_x1]
     list [ratio [leakage $text !CLK&!Q] [dict get $figures clk_low_w]] \
         [ratio [leakage $text CLK&Q] [dict get $figures clk_high_w]]
 } -match regexp -result {^(0\.9[89]\d|1\.0[012]\d) (0\.9[89]\d|1\.0[012]\d)$}
 
+# The leakage operating points of a static cell must hold the state they are labelled
+# with. With its master nets left at their CLK-low levels, c2mos_div2_x1 lands on Q
+# high in state 0 with CLK high, and tspc_div2_x1, taken as static, lands on Q high
+# with CLK stopped high as well; both are refused.
+proc leakage_with {master script} {
+    lintel::setting master_nets
+    set kept $::lintel::settings::master_nets
+    set ::lintel::settings::master_nets $master
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::lintel::settings::master_nets $kept
+    }
+}
+
+test leakage-static-states {each leakage operating point of c2mos_div2_x1 at tt holds its state} -body {
+    set result [lintel::leakage_point c2mos_div2_x1 tt]
+    set levels {}
+    foreach key {level_clk0_q0 level_clk1_q0 level_clk0_q1 level_clk1_q1} {
+        lappend levels [expr {round([dict get $result $key] / 1.2)}]
+    }
+    set levels
+} -result {0 0 1 1}
+
+test leakage-static-master-kept {with its master nets at their CLK-low levels, c2mos_div2_x1 is refused} -body {
+    leakage_with {c2mos_div2_x1 {}} {lintel::leakage_point c2mos_div2_x1 tt}
+} -returnCodes error -match glob -result {*c2mos_div2_x1 at tt with CLK high has Q at 1.200 V, not state 0}
+
+test leakage-static-wrong-high {tspc_div2_x1 taken as static is refused, because its Q rises with CLK stopped high} -body {
+    leakage_with {tspc_div2_x1 {}} {lintel::leakage_point tspc_div2_x1 tt}
+} -returnCodes error -match glob -result {*tspc_div2_x1 at tt with CLK high has Q at 1.200 V, not state 0}
+
 test energy-second-simulation {two cycles' supply energy at tt within 10 % of the Liberty's energies at 20 ps and 5 fF} -body {
     set figures [plain_run energy_cycles.sp]
-    set text [liberty tt]
+    set text [cell_group [liberty tt] tspc_div2_x1]
     set slew 0.020
     set load 0.005
     set rise [lintel::liberty_lookup [lintel::liberty_table $text tspc_div2_x1 Q rise_power] $slew $load]
@@ -137,7 +182,7 @@ test energy-second-simulation {two cycles' supply energy at tt within 10 % of th
 
 foreach {corner section supply temp} {tt mos_tt 1.2 25 ss mos_ss 1.08 125} {
     test max-transition-$corner "the cell divides at $corner with a CLK slew equal to its max_transition" -body {
-        set slew [attribute [liberty $corner] max_transition]
+        set slew [attribute [cell_group [liberty $corner] tspc_div2_x1] max_transition]
         set figures [plain_run divides_at_slew.sp [list slew.spice [join [list \
             ".lib cornerMOSlv.lib $section" ".temp $temp" ".param supply = $supply" ".param slew = ${slew}n"] \n]\n] -$corner]
         set levels {}
@@ -177,19 +222,6 @@ foreach corner {tt ss} {
         set miss [expr {abs($hand - [dict get $clkq duty_pct])}]
         list [expr {$miss <= 0.3}] [expr {abs($hand - 50) > 0.5}] [format %.2f $hand] [format %.2f [dict get $clkq duty_pct]]
     } -match glob -result {1 1 * *}
-}
-
-# Text of one cell's group in a Liberty file
-proc cell_group {text cell} {
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        set start [string first "cell ($cell)" $text]
-    }
-    if {$start < 0} {
-        error "no cell $cell in the Liberty"
-    }
-    set end [string first "\n  cell (" $text [expr {$start + 1}]]
-    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
 }
 
 # The clock-slew row of each cell simulates the CLK max_transition of the committed

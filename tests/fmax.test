@@ -271,8 +271,8 @@ test deck-run-missing-cell {a placed cell with no extracted netlist is refused w
 } -returnCodes error -result {build/extracted/absent_cell.spice is missing (lintel::build writes it)}
 
 test known-cells {a cell that is not drawn yet gives a message, not an error} -body {
-    lintel::known_cells {tspc_div2_x1 c2mos_div2_x1}
-} -result {tspc_div2_x1 {{c2mos_div2_x1 is not drawn yet (no cells/c2mos_div2_x1/c2mos_div2_x1.sch and c2mos_div2_x1.tcl), so it has no figures}}}
+    lintel::known_cells {tspc_div2_x1 tspc_div23_x1 c2mos_div2_x1}
+} -result {{c2mos_div2_x1 tspc_div2_x1} {{tspc_div23_x1 is not drawn yet (no cells/tspc_div23_x1/tspc_div23_x1.sch and tspc_div23_x1.tcl), so it has no figures}}}
 
 test report-not-found {a cell with no rate result is reported as not found, with the command that makes it} -setup {
     foreach file {lintel.toml lintel.limits.toml} {

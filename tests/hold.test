@@ -85,9 +85,9 @@ test hold-no-stops {with a clock that never stops, no move is printed and the ru
     lintel::read_figures $folders(running) {hold_move_pct} ""
 } -returnCodes error -match glob -result {*has no figure hold_move_pct}
 
-test hold-no-stops-cases {with a clock that never stops, no case is held} -body {
-    figure running hold_cases
-} -result 0
+test hold-no-stops-cases {with a clock that never stops, no case is held, so the sequence is not the exact one} -body {
+    list [figure running hold_cases] [figure running hold_sequence]
+} -result {0 0}
 
 # The bench on real cells: the dynamic tspc_div2_x1 loses its state within 1 ms and the
 # kit's static sg13g2_dfrbp_1 holds at ss

@@ -15,7 +15,7 @@ module tspc_div2_x1 (CLK, Q);
 
     specify
         (posedge CLK => (Q : 1'bx)) = (0.1094, 0.1237);
-        $width (posedge CLK, 0.0677);
-        $width (negedge CLK, 0.0332);
+        $width (posedge CLK, 0.0716);
+        $width (negedge CLK, 0.0337);
     endspecify
 endmodule

@@ -200,7 +200,8 @@ proc lintel::slew_divides {cell corner slew} {
     return [dict get [simulate $folder run divides ""] divides]
 }
 
-# Does the cell toggle correctly around a short CLK pulse? polarity is high or low.
+# Does the cell toggle correctly around a short CLK pulse, from either state? polarity
+# is high or low.
 proc lintel::pulse_works {cell corner polarity slew width} {
     set vdd [dict get [corner $corner] vdd]
     set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
@@ -208,8 +209,12 @@ proc lintel::pulse_works {cell corner polarity slew width} {
     set folder [write_run [run_name $cell $corner $bench slew $slew width $width] $bench $cell $corner \
         [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half]] \
         [start_state $cell]]
-    set figures [simulate $folder $bench {q1 q2 q3}]
-    set levels [list [dict get $figures q1] [dict get $figures q2] [dict get $figures q3]]
+    set names {q1 q2 q3 q4 q5 q6}
+    set figures [simulate $folder $bench $names]
+    set levels {}
+    foreach name $names {
+        lappend levels [dict get $figures $name]
+    }
     return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
 }
 
@@ -225,22 +230,45 @@ proc lintel::arc_point {cell corner slew load} {
 }
 
 # Leakage with CLK stopped low and high, in state 0 (the power-up nets) and state 1
-# (every power-up net inverted), keyed leak_clkC_qQ
+# (every power-up net inverted), keyed leak_clkC_qQ. Each operating point is a run of
+# its own, because a static cell's master nets take other levels with CLK high.
 proc lintel::leakage_point {cell corner} {
+    set vdd [dict get [corner $corner] vdd]
+    set share [setting level_share]
+    set master {}
+    set static [dict exists [setting master_nets] $cell]
+    if {$static} {
+        set master [dict get [setting master_nets] $cell]
+    }
     set result {}
     foreach state {0 1} {
-        set nets [list Q [expr {$state ? "vdd" : "0"}]]
-        foreach {net level} [start_state $cell] {
-            if {$state} {
-                set level [expr {$level eq "vdd" ? "0" : "vdd"}]
-            }
-            lappend nets $net $level
-        }
-        set folder [write_run [run_name $cell $corner leakage-q$state] leakage $cell $corner {} $nets nodeset]
-        set figures [simulate $folder leakage {leak_clk0 leak_clk1 q_clk0 q_clk1}]
         foreach clock {0 1} {
-            dict set result leak_clk${clock}_q$state [dict get $figures leak_clk$clock]
-            dict set result level_clk${clock}_q$state [dict get $figures q_clk$clock]
+            set nets [list Q [expr {$state ? "vdd" : "0"}]]
+            foreach {net level} [start_state $cell] {
+                set invert $state
+                if {$clock == 1 && [lsearch -exact -nocase $master $net] >= 0} {
+                    set invert [expr {!$invert}]
+                }
+                if {$invert} {
+                    set level [expr {$level eq "vdd" ? "0" : "vdd"}]
+                }
+                lappend nets $net $level
+            }
+            set folder [write_run [run_name $cell $corner leakage-clk$clock-q$state] leakage $cell $corner \
+                [list clock $clock] $nets nodeset]
+            set figures [simulate $folder leakage {leak q}]
+            set level [dict get $figures q]
+
+            # A static cell holds its state in both phases, so its Q must be the state's.
+            if {$static} {
+                set rail [expr {$state ? $vdd : 0.0}]
+                if {abs($level - $rail) > $share * $vdd} {
+                    error [format "%s: the operating point of %s at %s with CLK %s has Q at %.3f V, not state %d" \
+                        $folder $cell $corner [expr {$clock ? "high" : "low"}] $level $state]
+                }
+            }
+            dict set result leak_clk${clock}_q$state [dict get $figures leak]
+            dict set result level_clk${clock}_q$state $level
         }
     }
     return $result

@@ -7,8 +7,14 @@ lintel is a library of clock-divider cells for IHP SG13G2 and a Tcl package (`pa
 | Cell | Topology | Ports | Size |
 |---|---|---|---|
 | tspc_div2_x1 | positive edge-triggered TSPC flip-flop with QN fed back to D ("Latches and Flip-Flops", section "Master-Slave TSPC Flip-flops", (a)) | CLK, Q, VDD, VSS | 12 sites, 5.76 x 3.78 um |
+| c2mos_div2_x1 | positive edge-triggered C2MOS master-slave flip-flop with feedback for static operation and locally generated clock phases ("Latches and Flip-Flops", section "Master-Slave Latches", Case 2) | CLK, Q, VDD, VSS | 23 sites, 11.04 x 3.78 um |
+| tgms_div2_x1 | positive edge-triggered transmission-gate master-slave flip-flop with static feedback and locally generated clock phases ("Latches and Flip-Flops", section "T-G Master-Slave Latch") | CLK, Q, VDD, VSS | 20 sites, 9.60 x 3.78 um |
 
-Q toggles on every rising CLK. It is driven by a two-finger inverter (Wn 1.42 um, Wp 1.12 um), so a load never reaches the storage node QN. Every device is `sg13_lv_nmos` or `sg13_lv_pmos` with L = 0.13 um. The schematic (cells/tspc_div2_x1/) keeps the flip-flop core `tspc_dff` with D exposed, and the cell is its wrapper with QN tied to D.
+Q toggles on every rising CLK. In every cell Q is driven by an inverter of at least the kit's X1 size, so a load never reaches a storage node, and every device is `sg13_lv_nmos` or `sg13_lv_pmos` with L = 0.13 um. Each schematic (cells/CELL/) keeps the flip-flop core with D exposed (`tspc_dff`, `c2mos_dff`, `tgms_dff`), and the cell is its wrapper with QN tied to D. The pins CLK and Q are labelled on Metal1.
+
+tspc_div2_x1 is dynamic: its nodes hold their state only while the clock runs. The two master-slave cells are static. Each makes CKB from CLK with one inverter and CK from CKB with a second, so the CLK pin sees one small inverter.
+
+### tspc_div2_x1
 
 | Stage | Devices (W in um) |
 |---|---|
@@ -19,24 +25,63 @@ Q toggles on every rising CLK. It is driven by a two-finger inverter (Wn 1.42 um
 
 The stage-2 stack, MP4 and MN4 are wider than the first cut (every NMOS 0.5 um, every PMOS 0.84 um, inverter 2 x 0.5 and 2 x 0.84), because the Q-fall path (CLK, Y falls, QN rises, Q falls) has one stage more than the Q-rise path and put the duty cycle at 53.9 % at 2 GHz (tt), past the specification's 53 %. The resized cell keeps its 12 sites. Sizes that need taller diffusion than the 3.78 um row allows were tried only at netlist level (see Results).
 
-The pins CLK and Q are on Metal1, and Q sits on the Metal2 track at x = 0.96 um. Internal wiring is Metal1 except one short vertical Metal2 jumper on net X at x = 3.51 um, which the LEF lists as an obstruction.
+Q sits on the Metal2 track at x = 0.96 um. Internal wiring is Metal1 except one short vertical Metal2 jumper on net X at x = 3.51 um, which the LEF lists as an obstruction.
+
+### c2mos_div2_x1
+
+The master is transparent while CLK is low and drives M from D through a clocked inverter. The slave is transparent while CLK is high and drives S, the core's QN, from MB. Each latch holds its node with a minimum-width clocked inverter in the other phase. The slave reads MB rather than M so that, while both local phases are low or both are high, each latch can only pull up or only pull down, and no data races through. The clocked transistors sit next to the output node of each stack. Swapping them to the supply side on the extracted netlist left fmax in the same 4 % step and moved the duty cycle further from 50 % (49.60 and 49.21 % against 50.09 and 49.58 % at tt and ss).
+
+| Stage | Devices (W in um; gate) |
+|---|---|
+| clock inverters | MP1 1.08, MN1 0.77 (CLK, gives CKB); MP2 2 x 0.72, MN2 2 x 0.51 (CKB, gives CK) |
+| master input, D to M | MP3 0.72, MN3 0.51 (D); MP4 0.72 (CK), MN4 0.51 (CKB) |
+| master inverter, M to MB | MP5 2 x 0.42, MN5 2 x 0.30 |
+| master feedback, MB to M | MP6 0.15, MN6 0.15 (MB); MP7 0.15 (CKB), MN7 0.15 (CK) |
+| slave input, MB to QN | MP8 0.72, MN8 0.51 (MB); MP9 0.72 (CKB), MN9 0.51 (CK) |
+| slave inverter, QN to SB | MP10 0.42, MN10 0.30 |
+| slave feedback, SB to QN | MP11 0.15, MN11 0.15 (SB); MP12 0.15 (CK), MN12 0.15 (CKB) |
+| output inverter, QN to Q | MP13 2 x 0.72, MN13 2 x 0.37 |
+
+Every clocked transistor has a gate column of its own, either PMOS or NMOS, because the CK and CKB connections would otherwise cross in the channel, where there is no room. The CLK pin is centred at x = 0.48 um and Q at x = 10.08 um. Four short vertical Metal2 jumpers join the drains of CK, M, MB and QN across the channel. Magic's `lef write -hide` merges them into one Metal2 obstruction from x = 1.875 to 7.135 um, so a router cannot use Metal2 over that part of the cell.
+
+### tgms_div2_x1
+
+The master passes D to M through a transmission gate while CLK is low, and holds M with an inverter and a second transmission gate while CLK is high. The slave does the same on S in the other phase. Q is an inverter of S, and QN is a separate inverter of SB, so that QN, which feeds D, is a driven node and Q equals the sampled D. D stays unbuffered, as in the lecture's cell.
+
+| Stage | Devices (W in um; gate) |
+|---|---|
+| clock inverters | MP1 0.80, MN1 0.50 (CLK, gives CKB); MP2 0.88, MN2 0.70 (CKB, gives CK) |
+| master gate, D to M | MP3 0.60 (CK), MN3 0.50 (CKB) |
+| master inverter, M to MB | MP4 0.88, MN4 0.70 |
+| master feedback, MB to MF to M | MP5 0.30, MN5 0.31 (MB); MP6 0.30 (CKB), MN6 0.31 (CK) |
+| slave gate, MB to S | MP7 0.66 (CKB), MN7 0.31 (CK) |
+| slave inverter, S to SB | MP8 0.88, MN8 0.60 |
+| slave feedback, SB to SF to S | MP9 0.30, MN9 0.31 (SB); MP10 0.30 (CK), MN10 0.31 (CKB) |
+| output inverter, S to Q | MP11 2 x 0.84, MN11 2 x 0.37 |
+| QN inverter, SB to QN | MP12 0.88, MN12 0.60 |
+
+The slave gate's NMOS stays at 0.31 um, because its gate contact sits on the channel track just above the NMOS row. S therefore falls late, which the first layout showed as a duty cycle of 47.19 % (tt) and 47.40 % (ss); the wider output PMOS and the narrower slave-gate PMOS of the table bring it near 50 %. Every drain crosses the channel on a short vertical Metal2 strap (eleven in all), which the LEF lists as obstructions. The Q pin is a 0.30 x 0.35 um Metal1 shape on the NMOS side at x = 5.76 um, and the CLK pin a 0.6 um bar at x = 3.84 um.
 
 ## Characterisation
 
 `lintel::char` simulates each cell with ngspice on the netlist that `signoff extract` writes, at the corners of the specification, tt (1.20 V, 25 C) and ss (1.08 V, 125 C), which it reads from signoff/lintel.limits.toml, and `lintel::views` turns the results into build/lib/lintel_tt_1p20V_25C.lib, build/lib/lintel_ss_1p08V_125C.lib and build/verilog/CELL.v. The benches are plain decks under bench/. Each run gets a folder of its own under build/runs/ with the deck, its include files and ngspice.log, so any point can be rerun with `ngspice -b` inside that folder (PDK=ihp-sg13g2). Runs are spread over as many ngspice processes as there are cores, one thread each, and every search is limited by a count of steps.
 
-The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. The cell powers up with Q low (net QN high), which Liberty and Verilog take as state 0. The benches take these nets from the cell's start key in signoff/lintel.toml, which `signoff` reads too.
+The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. Every cell powers up with Q low (net QN high) and CLK low, which Liberty and Verilog take as state 0. The benches take the power-up nets from the cell's start key in signoff/lintel.toml, which `signoff` reads too. For the static cells these include both latches, and the master's nets carry the levels it has with CLK low, where it follows D (QN).
 
 | Bench | What it gives |
 |---|---|
 | bench/slew_CELL.sp with bench/slew.inc | whether the cell divides with a slow CLK edge on its pin; the search starts at 20 ps and lengthens by 1.5 times, at most 8 steps |
 | bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load |
-| bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections |
-| bench/leakage.sp | supply power at the operating point with CLK stopped low and high |
+| bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q, once from Q high and once from Q low; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections |
+| bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state |
 
 The CLK slew axis ends at half the slowest slew that divided, and the same end is used at both corners. The Q load axis runs from 1 to 100 fF. A point is added to the slew axis where the delay bends sharply (none was needed for tspc_div2_x1). Pulse-width tables have three CLK slews, and each search starts from its neighbour's result.
 
 The TSPC cell holds its state only while the clock runs. With CLK stopped, its floating nodes settle, so the leakage in the Liberty is that of the settled operating point. With CLK stopped low the cell ends with Q low. With CLK stopped high it ends with Q high and the precharged node Y at about 0.66 V (tt, printed from the operating point of build/runs/tspc_div2_x1-tt-leakage-q1 after the resize), which half opens both transistors of the third stage and draws a cross current. Table 4 gives both values.
+
+A static cell keeps its state in both phases, and lintel refuses a leakage operating point whose Q is not within 10 % of the state's rail. Its master holds the next state while CLK is low and the present one while CLK is high, so the operating point with CLK high takes the master's start levels inverted (the nets are listed in spec/char.tcl). With the CLK-low levels kept, the c2mos_div2_x1 operating point at tt and CLK high lands on the other state, which tests/crosscheck.test shows.
+
+The pulse benches judge each short pulse from both states, where the first benches tried it from Q high only. The first `signoff run` with the static cells failed the minimum high pulse of c2mos_div2_x1 at ss (209.4 ps in the table, still failing at 219.9 ps from CLK low and Q low). Its deck starts the pulse 48 ps after power-up, and the start key then gave the master the levels it holds with CLK high, which the master had not left by the time CLK rose. The start key now gives the CLK-low levels, which are the power-up state.
 
 ## Rate benches
 
@@ -53,59 +98,86 @@ The fmax search starts at the cell's floor rate at the corner, taken from its bi
 
 The rate decks integrate with Gear's method, because the trapezoidal rule stopped on the floating nodes of tspc_div2_x1 at 31.6 kHz (ss) with "timestep too small".
 
+## Hold bench
+
+A static cell must keep its state with the clock stopped. The hold bench (bench/hold_CELL.sp, with the shared body bench/hold.inc and its judge bench/hold_judge.inc) drives the cell as the rate bench does, at 500 MHz, and stops CLK for 1 ms four times: low after rising edges 4 and 7, and high at edges 10 and 13. A divide-by-2 changes state on every edge, so each clock phase is held once with Q low and once with Q high. Q is sampled just before every rising edge from the fourth on, and once after the last.
+
+| Figure | Meaning |
+|---|---|
+| `hold_move_pct` | worst move of Q within any stop, from its level half a period after the stop began, in % of VDD; not printed when no stop was found |
+| `hold_sequence` | 1 when every sample lies within 10 % of a rail, Q changes at every edge, across the stops too, and all four phase and state cases were held |
+| `hold_cases` | how many of the four cases were held |
+| `hold_offrail` | samples that were off both rails |
+
+The specification holds c2mos_div2_x1 and tgms_div2_x1 to a move below 10 % of VDD and an exact sequence at tt and ss. The kit's sg13g2_dfrbp_1 runs on bench/hold_sg13g2_dfrbp_1.sp as a static reference. tspc_div2_x1 is dynamic and has no hold row. Its deck, bench/hold_tspc_div2_x1.sp, serves tests/hold.test, which checks that the bench sees a cell that loses its state.
+
 ## Results
 
-Table 1. Area
+Table 1. Area, from the lvs figure `CELL.area_um2` of `signoff run signoff/lintel.toml` on 2026-12-22; sg13g2_dfrbp_1 from SIZE 13.92 BY 3.78 in the kit's sg13g2_stdcell.lef
 
-| Figure | tspc_div2_x1 | sg13g2_dfrbp_1 | Source |
-|---|---|---|---|
-| area (um2) | 21.773 | 52.62 | tspc_div2_x1: figure `tspc_div2_x1.area_um2` of the lvs check in `signoff run signoff/lintel.toml` (2026-12-22); sg13g2_dfrbp_1: SIZE 13.92 BY 3.78 in the kit's sg13g2_stdcell.lef |
+| Cell | Sites | Area (um2) |
+|---|---|---|
+| tspc_div2_x1 | 12 | 21.773 |
+| c2mos_div2_x1 | 23 | 41.731 |
+| tgms_div2_x1 | 20 | 36.288 |
+| sg13g2_dfrbp_1 | 29 | 52.62 |
 
-Table 2. Rate bench, from `make study` on 2026-12-22 (`lintel::fmax`, results in build/char/)
+Table 2. Rate bench, from `make study` on 2026-12-22 (`lintel::fmax`, results in build/char/, run folders in build/runs/). Clk-Q and duty are taken at 2 GHz (tt) and 1 GHz (ss).
 
-| Figure | tspc_div2_x1 tt | tspc_div2_x1 ss | sg13g2_dfrbp_1 tt | sg13g2_dfrbp_1 ss |
-|---|---|---|---|---|
-| fmax (GHz) | 5.11 | 3.20 | 3.28 | 1.98 |
-| run of the last rate that divided | tspc_div2_x1-tt-rate-5.10513GHz | tspc_div2_x1-ss-rate-3.19709GHz | sg13g2_dfrbp_1-tt-rate-3.27815GHz | sg13g2_dfrbp_1-ss-rate-1.97993GHz |
-| Clk-Q rise / fall (ps) at 2 GHz (tt) or 1 GHz (ss) | 95.6 / 114.2 | 155.6 / 185.7 | 165.5 / 165.3 | 265.2 / 269.6 |
-| duty cycle of Q (%), same point | 51.87 | 51.51 | 49.99 | 50.22 |
-| run of the Clk-Q point | tspc_div2_x1-tt-rate-2GHz | tspc_div2_x1-ss-rate-1GHz | sg13g2_dfrbp_1-tt-rate-2GHz | sg13g2_dfrbp_1-ss-rate-1GHz |
+| Cell | Corner | fmax (GHz) | Run of the last rate that divided | Clk-Q rise / fall (ps) | Duty (%) | Run of the Clk-Q point |
+|---|---|---|---|---|---|---|
+| tspc_div2_x1 | tt | 5.11 | tspc_div2_x1-tt-rate-5.10513GHz | 95.6 / 114.2 | 51.87 | tspc_div2_x1-tt-rate-2GHz |
+| tspc_div2_x1 | ss | 3.20 | tspc_div2_x1-ss-rate-3.19709GHz | 155.6 / 185.7 | 51.51 | tspc_div2_x1-ss-rate-1GHz |
+| c2mos_div2_x1 | tt | 3.02 | c2mos_div2_x1-tt-rate-3.02068GHz | 181.1 / 182.0 | 50.09 | c2mos_div2_x1-tt-rate-2GHz |
+| c2mos_div2_x1 | ss | 1.82 | c2mos_div2_x1-ss-rate-1.82326GHz | 302.3 / 293.8 | 49.57 | c2mos_div2_x1-ss-rate-1GHz |
+| tgms_div2_x1 | tt | 3.23 | tgms_div2_x1-tt-rate-3.23059GHz | 178.2 / 172.0 | 49.38 | tgms_div2_x1-tt-rate-2GHz |
+| tgms_div2_x1 | ss | 1.96 | tgms_div2_x1-ss-rate-1.96228GHz | 295.6 / 278.8 | 49.16 | tgms_div2_x1-ss-rate-1GHz |
+| sg13g2_dfrbp_1 | tt | 3.28 | sg13g2_dfrbp_1-tt-rate-3.27815GHz | 165.5 / 165.3 | 49.99 | sg13g2_dfrbp_1-tt-rate-2GHz |
+| sg13g2_dfrbp_1 | ss | 1.98 | sg13g2_dfrbp_1-ss-rate-1.97993GHz | 265.2 / 269.6 | 50.22 | sg13g2_dfrbp_1-ss-rate-1GHz |
 
-No fmax in table 2 is driver-limited. The buffer itself stops swinging to within 10 % of the rails between 8.7 and 12 GHz (an ideal divider on the rate bench, tests/fmax.test). The lowest rate at which tspc_div2_x1 divides is 10 kHz at tt and 100 kHz at ss (`lintel::fmin`, runs tspc_div2_x1-tt-rate-1e-05GHz and tspc_div2_x1-ss-rate-0.0001GHz), far below the 25 MHz row.
+No fmax in table 2 is driver-limited. The buffer itself stops swinging to within 10 % of the rails between 8.7 and 12 GHz (an ideal divider on the rate bench, tests/fmax.test). The lowest rate at which tspc_div2_x1 divides is 10 kHz at tt and 100 kHz at ss (`lintel::fmin`, runs tspc_div2_x1-tt-rate-1e-05GHz and tspc_div2_x1-ss-rate-0.0001GHz), far below the 25 MHz row. The static cells have no lowest rate.
 
-Table 3. Specification rows of tspc_div2_x1, as `signoff run signoff/lintel.toml` judged them on 2026-12-22
+Table 3. Specification rows, as `signoff run signoff/lintel.toml` judged them on 2026-12-22 (every binding row passed)
 
-| Row | Limit | Kind | Measured |
-|---|---|---|---|
-| floor rate, tt | divides at 4.0 GHz | binding | divides |
-| floor rate, ss | divides at 2.4 GHz | binding | divides |
-| toggle-rate target, tt | divides at 6.0 GHz | stretch | does not divide (fmax 5.11 GHz) |
-| toggle-rate target, ss | divides at 3.5 GHz | stretch | does not divide (fmax 3.20 GHz) |
-| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.87 % |
-| duty cycle, 1 GHz ss | 47 to 53 % | binding | 51.51 % |
-| clock slew, tt and ss | divides with a 256.289 ps CLK slew (the Liberty max_transition) | binding | divides |
-| lowest rate, tt and ss | divides at 25 MHz | binding | divides |
-| area | at most 26 um2 | stretch | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline |
+| Row | Limit | Kind | tspc_div2_x1 | c2mos_div2_x1 | tgms_div2_x1 |
+|---|---|---|---|---|---|
+| floor rate, tt | divides at 4.0 GHz (TSPC), 2.5 GHz (static) | binding | divides | divides | divides |
+| floor rate, ss | divides at 2.4 GHz (TSPC), 1.5 GHz (static) | binding | divides | divides | divides |
+| toggle-rate target, tt | divides at 6.0 GHz | stretch | no (fmax 5.11 GHz) | no (fmax 3.02 GHz) | no (fmax 3.23 GHz) |
+| toggle-rate target, ss | divides at 3.5 GHz | stretch | no (fmax 3.20 GHz) | no (fmax 1.82 GHz) | no (fmax 1.96 GHz) |
+| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.87 % | 50.09 % | 49.38 % |
+| duty cycle, 1 GHz ss | 47 to 53 % | binding | 51.51 % | 49.57 % | 49.16 % |
+| clock slew, tt and ss | divides with a 256.289 ps CLK slew (the Liberty max_transition) | binding | divides | divides | divides |
+| lowest rate, tt and ss | divides at 25 MHz | binding (dynamic cells) | divides | no row | no row |
+| static hold, tt and ss | Q moves less than 10 % of VDD | binding (static cells) | no row | 0.0042 % (tt), 0.0455 % (ss) | 0.0019 % (tt), 0.0056 % (ss) |
+| hold sequence, tt and ss | exact | binding (static cells) | no row | exact | exact |
+| area | at most 26 um2 | stretch | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline | 50.57 um2 (bounding box), 41.73 um2 (outline) | 44.25 um2 (bounding box), 36.29 um2 (outline) |
+
+All three cells are below both toggle-rate targets, so `lintel::fmax` and `lintel::report` list them. The static cells were expected to be: the kit's own master-slave flip-flop reaches 3.28 and 1.98 GHz on the same bench (design review, row R1).
 
 tspc_div2_x1 is below both toggle-rate targets, so `lintel::fmax` and `lintel::report` list it. Before the resize it divided up to 4.24 GHz (tt) and 2.62 GHz (ss). Netlist-level sweeps of the old extracted netlist (scratch decks outside the project, not kept), with its wiring capacitors kept and diffusion areas scaled with width, reached 5.40 GHz (tt) and 3.43 GHz (ss) with a stage-2 stack 0.9 to 1.2 um wide, which a 3.78 um row cannot hold in one finger, and 6.2 GHz (tt) and 3.95 GHz (ss) with every wiring capacitor removed. The largest single wiring term is the 0.69 fF between QN and Y, which run side by side on Metal1 tracks B, C and D. With that term cut to 0.25 fF the same sweeps reached 5.46 GHz (tt) and 3.47 GHz (ss). Moving Y to Metal2 would cut it, but it needs the QN wiring redrawn and was not built.
 
-Table 4. tspc_div2_x1 from its Liberty files, written by `make char` on 2026-12-22 (build/lib/, committed in lib/)
+c2mos_div2_x1 was resized once after its first layout (22 sites, clock inverters 0.72 / 0.51 um, feedback stacks 0.30 um, output PMOS 1.12 um), which divided between 2.81 and 2.92 GHz (tt) and between 1.70 and 1.77 GHz (ss) with a duty cycle of 46.43 % (tt) and 46.67 % (ss), below the 47 % row, because the Q-rise path passes one more clock inverter. Sweeps of that extracted netlist (widths and diffusion scaled, wiring kept) led to the sizes of the Cells section: a wider first clock inverter, minimum-width feedback, a second clock inverter 1.5 times wider and a 1.44 um output PMOS. A first clock inverter twice as wide reached 3.16 GHz at tt and nothing more at ss, and was not kept, because it doubles the CLK load. tgms_div2_x1 was resized once after its first extraction, whose duty cycle was 47.19 % (tt) and 47.40 % (ss). Of three mixes of a wider output PMOS, a narrower slave-gate PMOS and wider inverter NMOS, one reached 49.7 % and 49.5 % but no longer divided at 3.2 GHz (tt) and 1.95 GHz (ss), and the kept one gives the figures above. Both sizings were done with `signoff sim` runs and scratch decks outside the project, which were not kept.
 
-| Figure | tt | ss |
-|---|---|---|
-| Clk-Q, Q rising (ps), CLK slew 30.8 ps, load 5 fF | 109.4 | 170.1 |
-| Clk-Q, Q falling (ps), same point | 123.7 | 192.3 |
-| Q transition rising / falling (ps), same point | 39.8 / 21.6 | 63.0 / 34.4 |
-| CLK capacitance (fF) | 5.25 | 5.05 |
-| CLK max_transition (ps) | 256.3 | 256.3 |
-| CLK minimum pulse width high / low (ps), CLK slew 10.3 ps | 67.7 / 33.2 | 107.2 / 53.4 |
-| internal energy per Q rise / Q fall / CLK fall (fJ), same point as Clk-Q | 6.3 / 14.0 / 8.8 | 5.2 / 11.5 / 7.1 |
-| leakage, CLK stopped low (nW) | 269 | 2.3 |
-| leakage, CLK stopped high (uW) | 12.3 | 5.10 |
+Table 4. Liberty figures, written by `make char` on 2026-12-22 (build/lib/, committed in lib/)
 
-The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter.
+| Figure | tspc tt | tspc ss | c2mos tt | c2mos ss | tgms tt | tgms ss |
+|---|---|---|---|---|---|---|
+| Clk-Q, Q rising (ps), CLK slew 30.8 ps, load 5 fF | 109.4 | 170.1 | 200.5 | 322.2 | 192.5 | 310.7 |
+| Clk-Q, Q falling (ps), same point | 123.7 | 192.3 | 200.7 | 317.2 | 189.0 | 299.2 |
+| Q transition rising / falling (ps), same point | 39.8 / 21.6 | 62.9 / 34.4 | 41.5 / 54.7 | 66.3 / 87.5 | 40.1 / 50.6 | 64.4 / 81.7 |
+| CLK capacitance (fF) | 5.25 | 5.05 | 3.16 | 3.04 | 2.35 | 2.26 |
+| CLK max_transition (ps) | 256.3 | 256.3 | 256.3 | 256.3 | 256.3 | 256.3 |
+| CLK minimum pulse width high / low (ps), CLK slew 10.3 ps | 71.6 / 33.7 | 110.3 / 53.4 | 128.5 / 100.0 | 209.4 / 154.1 | 134.0 / 97.2 | 215.3 / 154.1 |
+| internal energy per Q rise / Q fall / CLK fall (fJ), same point as Clk-Q | 6.3 / 14.0 / 8.8 | 5.2 / 11.5 / 7.1 | 21.8 / 20.3 / 23.8 | 17.6 / 16.3 / 19.1 | 27.6 / 29.7 / 25.5 | 22.2 / 23.9 / 20.5 |
+| leakage, CLK low, Q low / Q high (nW) | 268.6 / 268.7 | 2.26 / 2.26 | 0.385 / 0.341 | 2.13 / 1.67 | 0.430 / 0.365 | 2.41 / 1.93 |
+| leakage, CLK high, Q low / Q high (nW) | 12322 / 12322 | 5095 / 5095 | 0.348 / 0.288 | 1.91 / 1.61 | 0.395 / 0.362 | 2.30 / 2.08 |
 
-The slew search found no slow edge that stops the cell: it divides at every step up to 512.6 ps at both corners, where the search ends after 8 steps. The axis therefore ends at half of 512.6 ps, a slew at which the cell is known to divide, and the slowest slew stays an open row (plan:bench-slew).
+The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter. The static cells leak about a thousandth of what tspc_div2_x1 leaks, whose settled nodes draw a cross current (section Characterisation).
+
+The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and the first slew, and 165.2 / 91.97 ps against 218.4 / 130.3 ps now at the last), so the earlier tables held the width for one state only.
+
+The slew search found no slow edge that stops any of the three cells: each divides at every step up to 512.6 ps at both corners, where the search ends after 8 steps. The axis therefore ends at half of 512.6 ps, a slew at which each cell is known to divide, and the slowest slew stays an open row (plan:bench-slew).
 
 Table 5. Cost of `bash .ci/run` on a clean clone of commit 6f8872f, on an 8-core machine (2026-12-22)
 
@@ -157,4 +229,4 @@ In Tcl, with `TCLLIBPATH` set to tcl/:
 
 `lintel::build CELL` (or `all`) writes the schematic netlist, the Magic layout, GDS and LEF, and the netlist that `signoff extract` writes, which is the one every simulation uses. `lintel::char -cells {CELL ...} -corners {tt ss}` characterises, building first any cell whose netlist is missing or older than its sources, and `lintel::views` writes the Liberty and Verilog.
 
-The tests (tests/all.tcl) end on a line "N passed, N failed". Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) that must divide at 0.97 times it and fail at 1.03 times; and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice), a divide-by-4 and Q or CLK levels just inside and just past 10 % of a rail among them.
+The tests (tests/all.tcl) end on a line "N passed, N failed". Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) that must divide at 0.97 times it and fail at 1.03 times; and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice), a divide-by-4 and Q or CLK levels just inside and just past 10 % of a rail among them. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench and that the kit's sg13g2_dfrbp_1 keeps it. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state.
