@@ -166,6 +166,26 @@ test leakage-static-wrong-high {tspc_div2_x1 taken as static is refused, because
     leakage_with {tspc_div2_x1 {}} {lintel::leakage_point tspc_div2_x1 tt}
 } -returnCodes error -match glob -result {*tspc_div2_x1 at tt with CLK high has Q at 1.200 V, not state 0}
 
+# The pulse benches judge a short pulse from both states. At the first CLK slew the
+# Liberty's minimum high pulse of tspc_div2_x1 must fail 3 % short of the table and
+# work 3 % past it; 67.7 ps, which the first bench found from Q high alone, must fail.
+proc pulse_table {corner cell} {
+    set text [cell_group [liberty $corner] $cell]
+    if {![regexp {timing_type : min_pulse_width;[^\}]*?index_1 \("([^"]*)"\);\s*values \("([^"]*)"\)} $text -> slews widths]} {
+        error "no min_pulse_width table for $cell"
+    }
+    return [list [split [string map {" " ""} $slews] ,] [split [string map {" " ""} $widths] ,]]
+}
+
+test pulse-high-both-states {the minimum high pulse of tspc_div2_x1 at tt fails 3 % short of the table, works 3 % past it, and fails at the one-state figure} -body {
+    lassign [pulse_table tt tspc_div2_x1] slews widths
+    set slew [expr {[lindex $slews 0] * 1e-9}]
+    set width [expr {[lindex $widths 0] * 1e-9}]
+    list [lintel::pulse_works tspc_div2_x1 tt high $slew [expr {0.97 * $width}]] \
+        [lintel::pulse_works tspc_div2_x1 tt high $slew [expr {1.03 * $width}]] \
+        [lintel::pulse_works tspc_div2_x1 tt high $slew 67.7e-12]
+} -result {0 1 0}
+
 test energy-second-simulation {two cycles' supply energy at tt within 10 % of the Liberty's energies at 20 ps and 5 fF} -body {
     set figures [plain_run energy_cycles.sp]
     set text [cell_group [liberty tt] tspc_div2_x1]

@@ -179,18 +179,18 @@ The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to ju
 
 The slew search found no slow edge that stops any of the three cells: each divides at every step up to 512.6 ps at both corners, where the search ends after 8 steps. The axis therefore ends at half of 512.6 ps, a slew at which each cell is known to divide, and the slowest slew stays an open row (plan:bench-slew).
 
-Table 5. Cost of `bash .ci/run` on a clean clone of commit 6f8872f, on an 8-core machine (2026-12-22)
+Table 5. Cost of `bash .ci/run` on a clean clone of commit bfd8f62, on an 8-core machine (2026-12-22)
 
 | Stage | Wall (s) | Core-seconds | ngspice runs |
 |---|---|---|---|
-| build | 1.8 | 2.5 | 0 |
-| characterise | 143.2 | 289.6 | 165 |
-| signoff | 14.7 | 64.3 | 0 (signoff's own runs are not counted) |
-| study | 132.6 | 239.7 | 72 |
-| tests | 40.1 | 55.6 | 26 |
-| whole run | 335 | | |
+| build | 4.9 | 7.0 | 0 |
+| characterise | 752.2 | 1987.9 | 492 |
+| signoff | 38.5 | 208.2 | 0 (signoff's own runs are not counted) |
+| study | 118.6 | 358.5 | 113 |
+| tests | 42.5 | 66.3 | 42 |
+| whole run | 959 | | |
 
-The study stage's searches run one after another within each cell and corner, so it uses 4 of the 8 cores. On a 2-core machine the core-seconds above come to about 6 minutes, plus the sign-off's own simulations.
+Characterisation took 289.6 core-seconds for tspc_div2_x1 alone (commit 6f8872f) and takes 1987.9 for the three cells, whose pulse benches now run twice as many edges. On a 2-core machine the core-seconds above come to about 22 minutes, plus the sign-off's own simulations.
 
 ## Tools
 
