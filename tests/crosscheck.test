@@ -169,18 +169,10 @@ test leakage-static-wrong-high {tspc_div2_x1 taken as static is refused, because
 # The pulse benches judge a short pulse from both states. At the first CLK slew the
 # Liberty's minimum high pulse of tspc_div2_x1 must fail 3 % short of the table and
 # work 3 % past it; 67.7 ps, which the first bench found from Q high alone, must fail.
-proc pulse_table {corner cell} {
-    set text [cell_group [liberty $corner] $cell]
-    if {![regexp {timing_type : min_pulse_width;[^\}]*?index_1 \("([^"]*)"\);\s*values \("([^"]*)"\)} $text -> slews widths]} {
-        error "no min_pulse_width table for $cell"
-    }
-    return [list [split [string map {" " ""} $slews] ,] [split [string map {" " ""} $widths] ,]]
-}
-
 test pulse-high-both-states {the minimum high pulse of tspc_div2_x1 at tt fails 3 % short of the table, works 3 % past it, and fails at the one-state figure} -body {
-    lassign [pulse_table tt tspc_div2_x1] slews widths
-    set slew [expr {[lindex $slews 0] * 1e-9}]
-    set width [expr {[lindex $widths 0] * 1e-9}]
+    set table [lintel::liberty_table [liberty tt] tspc_div2_x1 CLK rise_constraint]
+    set slew [expr {[lindex [dict get $table index_1] 0 0] * 1e-9}]
+    set width [expr {[lindex [dict get $table values] 0 0] * 1e-9}]
     list [lintel::pulse_works tspc_div2_x1 tt high $slew [expr {0.97 * $width}]] \
         [lintel::pulse_works tspc_div2_x1 tt high $slew [expr {1.03 * $width}]] \
         [lintel::pulse_works tspc_div2_x1 tt high $slew 67.7e-12]
