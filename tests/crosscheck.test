@@ -205,24 +205,121 @@ foreach {corner section supply temp} {tt mos_tt 1.2 25 ss mos_ss 1.08 125} {
     } -result {1 {}}
 }
 
-# fmax against a plain deck at 0.97 and 1.03 times the search's tt figure
+# Division judged by another method than bench/divides.inc, on Q as the plain deck
+# rate_plain.sp wrote it: over the 40 input periods after 4 settling ones, Q's period
+# from its first and last rising crossing of VDD/2 must be two input periods within
+# 1 %, and Q's greatest and least values must reach within 10 % of each rail.
+proc plain_division {folder supply period} {
+    set path [file join $folder q.txt]
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set begin [expr {0.3e-9 + 4 * $period}]
+    set mid [expr {$supply / 2.0}]
+    set rises {}
+    set top -1e9
+    set bottom 1e9
+    set last {}
+    foreach line [split [string trim [lintel::read_file $path]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            error "$path: garbled line \"$line\""
+        }
+        lassign $line time level
+        if {$time >= $begin} {
+            set top [expr {max($top, $level)}]
+            set bottom [expr {min($bottom, $level)}]
+            lassign $last before was
+            if {$last ne "" && $was <= $mid && $level > $mid} {
+                lappend rises [expr {$before + ($mid - $was) * ($time - $before) / ($level - $was)}]
+            }
+        }
+        set last [list $time $level]
+    }
+    set periods [expr {[llength $rises] - 1}]
+    set share ""
+    if {$periods > 0} {
+        set share [expr {([lindex $rises end] - [lindex $rises 0]) / $periods / (2 * $period)}]
+    }
+    set divides [expr {$share ne "" && abs($share - 1) <= 0.01
+        && $top >= 0.9 * $supply && $bottom <= 0.1 * $supply}]
+    return [dict create divides $divides rises [llength $rises] period_share $share top $top bottom $bottom]
+}
+
+proc plain_rate {rate tag} {
+    set period [expr {1e-9 / $rate}]
+    set extra [list rate.spice [join [list ".lib cornerMOSlv.lib mos_tt" ".temp 25" ".param supply = 1.2" \
+        ".param period = $period" ".csparam period = {period}"] \n]\n]
+    foreach {file cell} {buf.spice sg13g2_buf_4 inv.spice sg13g2_inv_1} {
+        dict set extra $file [lintel::read_file [file join $::root build extracted $cell.spice]]
+    }
+    plain_run rate_plain.sp $extra -$tag
+    plain_division [file join $::root build runs crosscheck-rate_plain-$tag] 1.2 $period
+}
+
+# fmax against the plain deck at 0.97 and 1.03 times the search's tt figure
 foreach {tag share expected} {below 0.97 1 above 1.03 0} {
-    test fmax-second-simulation-$tag "a plain deck at $share times the tt fmax gives divides = $expected" -body {
+    test fmax-second-simulation-$tag "the plain deck at $share times the tt fmax gives divides = $expected" -body {
         set result [rate_result tspc_div2_x1 tt]
-        set period [expr {1e-9 / ($share * [dict get $result fmax])}]
-        set extra [list rate.spice [join [list ".lib cornerMOSlv.lib mos_tt" ".temp 25" ".param supply = 1.2" \
-            ".param period = $period" ".csparam period = {period}"] \n]\n]
-        foreach {file cell} {buf.spice sg13g2_buf_4 inv.spice sg13g2_inv_1} {
-            dict set extra $file [lintel::read_file [file join $::root build extracted $cell.spice]]
-        }
-        set figures [plain_run rate_plain.sp $extra -$tag]
-        set levels {}
-        for {set edge 4} {$edge <= 20} {incr edge} {
-            lappend levels [dict get $figures q$edge]
-        }
-        lindex [lintel::divides_by_two $levels 1.2] 0
+        dict get [plain_rate [expr {$share * [dict get $result fmax]}] $tag] divides
     } -result $expected
 }
+
+# Design review J1: tspc_div2_x1 divides at 5.23275 GHz at tt, where the judge that
+# sampled Q at the input edges read a falling Q 11 ps after its crossing as off its rail.
+test judge-j1-second-simulation {the plain deck divides at 5.23275 GHz at tt} -body {
+    dict get [plain_rate 5.23275 j1] divides
+} -result 1
+
+test judge-j1-rate-bench {the rate bench divides at 5.23275 GHz at tt, with Q within 10 % of its rails} -body {
+    set figures [lintel::rate_point tspc_div2_x1 tt 5.23275]
+    list [dict get $figures divides] [dict get $figures q_rises] [dict get $figures q_mistimed] \
+        [expr {[dict get $figures q_level_pct] <= 10}]
+} -result {1 8 0 1}
+
+# The second method on written waves: a missing file and a garbled line fail, and a
+# divide-by-4 and a Q that stays 11 % from either rail do not divide, where 9 % does.
+proc wave_case {name lines} {
+    set folder [file join $::root build runs crosscheck-wave-$name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$lines ne ""} {
+        lintel::write_file [file join $folder q.txt] [join $lines \n]\n
+    }
+    return $folder
+}
+
+# A square Q of the given period (in input periods of 1 ns) and levels, 0.3 ns in
+proc square_wave {span top bottom} {
+    set lines {}
+    for {set step 0} {$step <= 440} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set phase [expr {fmod($time - 0.3e-9 + 100 * $span * 1e-9, $span * 1e-9) / ($span * 1e-9)}]
+        lappend lines [list $time [expr {$phase < 0.5 ? $top : $bottom}]]
+    }
+    return $lines
+}
+
+foreach {name span top bottom expected} {
+    divide-by-two 2 1.2 0.0 1
+    divide-by-four 4 1.2 0.0 0
+    near-vdd 2 1.092 0.0 1
+    short-of-vdd 2 1.068 0.0 0
+    near-ground 2 1.2 0.108 1
+    off-ground 2 1.2 0.132 0
+} {
+    test plain-division-$name "the second method on a written square Q ($name) gives divides = $expected" -body {
+        dict get [plain_division [wave_case $name [square_wave $span $top $bottom]] 1.2 1e-9] divides
+    } -result $expected
+}
+
+test plain-division-missing {a missing wave file fails} -body {
+    plain_division [wave_case missing {}] 1.2 1e-9
+} -returnCodes error -match glob -result {*q.txt is missing}
+
+test plain-division-garbled {a garbled wave line fails} -body {
+    plain_division [wave_case garbled {{0 0} {1e-10 x}}] 1.2 1e-9
+} -returnCodes error -match glob -result {*garbled line "1e-10 x"}
 
 # Duty cycle against its hand calculation from the measured Clk-Q edges. The
 # swapped edges would move it by twice the distance from 50 %, which is over 1 %.

@@ -40,11 +40,18 @@ proc deck_run {deck params} {
         append name -$key$value
     }
     set folder [lintel::write_deck_run $name tests/cases/$deck tt $params]
-    return [lintel::simulate $folder run {divides driver_swings q_rises q_offrail} ""]
+    return [lintel::simulate $folder run [lintel::judge_figures] ""]
 }
 
-proc fake_rate {deck rate rise fall {top 1.0}} {
-    deck_run $deck [list rate_ghz $rate q_top $top q_rise_ps $rise q_fall_ps $fall]
+proc fake_rate {deck rate rise fall {top 1.0} {bottom 0.0}} {
+    deck_run $deck [list rate_ghz $rate q_top $top q_bottom $bottom q_rise_ps $rise q_fall_ps $fall]
+}
+
+# A Q of set shape beside an ideal CLK at 2 GHz (tests/cases/judge_shaped.sp), as a
+# divide-by-2 unless the arguments say otherwise
+proc shaped {args} {
+    set params [dict merge {rate_ghz 2 divide_by 2 q_period 2 q_skew 0 q_sag 1 q_top 1 q_bottom 0} $args]
+    deck_run judge_shaped.sp $params
 }
 
 # fmax search
@@ -138,6 +145,32 @@ test target-no-figure {a search with no figure is listed with its reason, and a 
         sg13g2_dfrbp_1 [dict create tt [study 1.0]]]
 } -result {{tspc_div2_x1 tt: no fmax (step limit), target 6.0 GHz}}
 
+# A search whose last pass and first fail straddle the target, with the run at the target
+proc straddled {divides} {
+    dict create search {status found fmax 5.98 fail 6.02 driver_limited 0} pass_run build/runs/run-5.98 \
+        target_run [dict create rate 6.0 divides $divides folder build/runs/run-6]
+}
+
+test target-straddled-divides {a cell whose last pass is below the target but that divides at the target is not listed} -body {
+    lintel::below_target [dict create tspc_div2_x1 [dict create tt [straddled 1]]]
+} -result {}
+
+test target-straddled-fails {a cell that does not divide at the target inside its last step is listed} -body {
+    lintel::below_target [dict create tspc_div2_x1 [dict create tt [straddled 0]]]
+} -result {{tspc_div2_x1 tt: fmax 5.98 GHz, target 6.0 GHz (build/runs/run-5.98)}}
+
+foreach {name fmax fail expected} {
+    inside 5.98 6.02 1   below-pass 6.01 6.05 0   at-fail 5.95 6.0 0   above-fail 5.9 5.95 0
+} {
+    test straddles-$name "a bracket from $fmax to $fail GHz straddles a 6.0 GHz target: $expected" -body {
+        lintel::straddles [dict create status found fmax $fmax fail $fail] 6.0
+    } -result $expected
+}
+
+test straddles-no-figure {a search with no figure or a cell with no target row straddles nothing} -body {
+    list [lintel::straddles {status limit} 6.0] [lintel::straddles {status found fmax 5.98 fail 6.02} {}]
+} -result {0 0}
+
 # specification rows
 
 test clkq-rate-from-rows {the Clk-Q rate of each corner is that of its duty rows} -body {
@@ -202,7 +235,7 @@ test plain-reader-good {figures come from "name = value" lines, and ngspice's ow
     lintel::read_figures build/runs/plain {divides duty_pct} ""
 } -cleanup {
     set lintel::root $root
-} -result {divides 1 driver_swings 1 q_rises 8 q_offrail 0 clkq_rise_ps 102.83 clkq_fall_ps 141.33 duty_pct 53.866}
+} -result {divides 1 driver_swings 1 q_rises 8 q_mistimed 0 q_level_pct 0.840276 clkq_rise_ps 102.83 clkq_fall_ps 141.33 duty_pct 53.866}
 
 foreach {name log message} {
     empty log_plain_empty.log {*garbled figure line "duty_pct = "*}
@@ -223,9 +256,9 @@ foreach {name log message} {
 
 test inline-deck {project includes are put in line, $ROOT ones and those relative to their file} -body {
     set text [lintel::inline_deck [file join $root bench rate_tspc_div2_x1.sp]]
-    list [string match "lintel rate bench for tspc_div2_x1\n*" $text] [regexp -line {^let outputs = 8$} $text] \
+    list [string match "lintel rate bench for tspc_div2_x1\n*" $text] [regexp -line {^\s*let outputs = 8$} $text] [regexp -line {^let q_points = length\(time\)$} $text] \
         [regexp -nocase -line {^\s*\.include} $text] [lintel::deck_cells $text]
-} -result {1 1 0 {sg13g2_buf_4 sg13g2_inv_1 tspc_div2_x1}}
+} -result {1 1 1 0 {sg13g2_buf_4 sg13g2_inv_1 tspc_div2_x1}}
 
 test deck-files {the files of a deck are the deck and every project file it includes} -body {
     set files {}
@@ -233,7 +266,7 @@ test deck-files {the files of a deck are the deck and every project file it incl
         lappend files [file tail $path]
     }
     set files
-} -result {divides.inc rate.inc rate_tspc_div2_x1.sp}
+} -result {crossings.inc divides.inc rate.inc rate_tspc_div2_x1.sp}
 
 test deck-cells-defined {a subcircuit the deck defines is not a cell to supply} -body {
     lintel::deck_cells [lintel::inline_deck [file join $root tests cases judge_rate_div4.sp]]
@@ -290,28 +323,88 @@ sg13g2_dfrbp_1   ss     fmax not found (lintel::fmax makes it)*}
 
 lintel::extract_kit {sg13g2_buf_4 sg13g2_inv_1}
 
-test judge-divide-by-two {an ideal divide-by-2 divides, with 8 Q rises} -body {
-    rounded [fake_rate judge_rate_div2.sp 2 50 80] {divides driver_swings q_rises q_offrail}
+test judge-divide-by-two {an ideal divide-by-2 divides, with 8 Q rises on time} -body {
+    rounded [fake_rate judge_rate_div2.sp 2 50 80] {divides driver_swings q_rises q_mistimed}
 } -result {1 1 8 0}
 
-test judge-divide-by-four {an ideal divide-by-4 does not divide by 2} -body {
-    rounded [fake_rate judge_rate_div4.sp 2 50 80] {divides driver_swings}
-} -result {0 1}
+test judge-divide-by-three {an ideal divide-by-3 does not divide by 2: too few rises, each a period late} -body {
+    set figures [fake_rate judge_rate_div3.sp 2 50 80]
+    list [dict get $figures divides] [expr {[dict get $figures q_rises] in {5 6}}] \
+        [expr {[dict get $figures q_mistimed] == [dict get $figures q_rises] - 1}]
+} -result {0 1 1}
 
-test judge-level-just-inside {a Q high level at 91 % of VDD divides} -body {
-    dict get [fake_rate judge_rate_div2.sp 2 50 80 0.91] divides
-} -result 1
+test judge-divide-by-four {an ideal divide-by-4 does not divide by 2: 4 rises, each two periods late} -body {
+    rounded [fake_rate judge_rate_div4.sp 2 50 80] {divides driver_swings q_rises q_mistimed}
+} -result {0 1 4 3}
 
-test judge-level-just-past {a Q high level at 89 % of VDD does not} -body {
-    rounded [fake_rate judge_rate_div2.sp 2 50 80 0.89] {divides q_offrail}
-} -result {0 8}
+# Q levels just inside and just past 10 % of each rail; q_level_pct is the distance
+foreach {name top bottom expected level} {
+    top-inside 0.91 0.0 1 9   top-past 0.89 0.0 0 11
+    bottom-inside 1.0 0.09 1 9   bottom-past 1.0 0.11 0 11
+} {
+    test judge-level-$name "a Q from [expr {$bottom * 100}] to [expr {$top * 100}] % of VDD gives divides = $expected" -body {
+        set figures [fake_rate judge_rate_div2.sp 2 50 80 $top $bottom]
+        list [dict get $figures divides] [expr {abs([dict get $figures q_level_pct] - $level) < 0.01}]
+    } -result [list $expected 1]
+}
+
+# Design review J1: with an ideal CLK at 2 GHz, a flip-flop delay of 481.5 ps puts each
+# Q crossing 1 ps before the next CLK ramp starts, where a judge that samples Q at the
+# input edges reads it off its rail.
+test judge-edge-before-input-edge {a divider whose Q edges cross 1 ps before the input edges divides} -body {
+    set figures [deck_run judge_clock.sp {rate_ghz 2 clk_top 1.0 clk_bottom 0.0 q_rise_ps 481.5 q_fall_ps 481.5}]
+    list {*}[rounded $figures {divides q_rises q_mistimed}] \
+        [expr {abs([dict get $figures q_rise_lead_ps] - 1) < 0.3}] [expr {abs([dict get $figures q_fall_lead_ps] - 1) < 0.3}]
+} -result {1 8 0 1 1}
+
+# Rises that come alternately q_skew early and late, against the quarter period
+foreach {name skew expected mistimed} {inside 0.24 1 0 past 0.26 0 7} {
+    test judge-interval-$name "rises off by $skew input periods give divides = $expected" -body {
+        rounded [shaped q_skew $skew] {divides q_rises q_mistimed}
+    } -result [list $expected 8 $mistimed]
+}
+
+test judge-shaped-divider {the shaped Q as a clean divide-by-2 divides} -body {
+    rounded [shaped] {divides q_rises q_mistimed}
+} -result {1 8 0}
+
+# Design review V1: Q reaches VDD after each rise and sags linearly to 70 % of VDD by
+# its fall. The judge reads Q up to the guard of 100 ps before the fall crossing, at
+# 402.9 ps of the 500 ps high time, where the hand figure is 1.2 - 0.36 * 392.9 / 490
+# = 0.911 V, 24.05 % of VDD from the rail.
+test judge-sag {a Q that sags to 70 % of VDD before its fall does not divide} -body {
+    set figures [shaped q_sag 0.7]
+    list [dict get $figures divides] [dict get $figures q_rises] [expr {abs([dict get $figures q_level_pct] - 24.05) < 0.2}]
+} -result {0 8 1}
+
+# Every rise within a quarter period of its place, but 7 or 9 of them in the window
+foreach {name span rises} {seven 2.24 7 nine 1.78 9} {
+    test judge-rises-$name "a Q of period $span input periods rises $rises times and does not divide" -body {
+        rounded [shaped q_period $span] {divides q_rises q_mistimed}
+    } -result [list 0 $rises 0]
+}
+
+# Q held at VDD / 2 on both levels of the wave; rounding at its breakpoints can count
+# as crossings, so only the verdict and the level are fixed.
+test judge-mid-rail {a Q stopped at mid-rail does not divide} -body {
+    rounded [shaped q_top 0.5 q_bottom 0.5] {divides q_level_pct}
+} -result {0 50}
+
+test judge-missing-q {a bench with no net q fails, naming v(q)} -body {
+    deck_run judge_no_q.sp {rate_ghz 2}
+} -returnCodes error -match glob -result {*ngspice reported an error: RHS "length(v(q))" invalid*}
+
+test judge-garbled-ratio {a ratio that is not a whole number fails, naming ratio} -body {
+    shaped divide_by 2.5
+} -returnCodes error -match glob -result {*division judge: ratio is 2.5, not a whole number of input periods*}
 
 foreach {name top bottom expected} {
     top-inside 0.91 0.0 1   top-past 0.89 0.0 0
     bottom-inside 1.0 0.09 1   bottom-past 1.0 0.11 0
 } {
     test judge-driver-$name "a CLK from [expr {$bottom * 100}] to [expr {$top * 100}] % of VDD gives driver_swings = $expected" -body {
-        rounded [deck_run judge_swing.sp [list rate_ghz 2 clk_top $top clk_bottom $bottom]] {driver_swings divides}
+        rounded [deck_run judge_clock.sp [list rate_ghz 2 clk_top $top clk_bottom $bottom q_rise_ps 5 q_fall_ps 5]] \
+            {driver_swings divides}
     } -result [list $expected $expected]
 }
 

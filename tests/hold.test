@@ -9,7 +9,7 @@ set hold_ms 1.0
 set store_farads 100e-12
 
 lintel::extract_kit {sg13g2_buf_4 sg13g2_inv_1 sg13g2_dfrbp_1}
-lintel::ensure_built tspc_div2_x1
+lintel::ensure_built {tspc_div2_x1 c2mos_div2_x1 tgms_div2_x1}
 
 # Leak resistors that settle a floating Q towards level * VDD and move it by share of
 # VDD over one stop, on the side farther from level
@@ -32,6 +32,14 @@ set runs {
     running     tests/cases/judge_hold_running.sp     tt {delay_ps 50}
     tspc        bench/hold_tspc_div2_x1.sp            tt {}
     dfrbp       bench/hold_sg13g2_dfrbp_1.sp          ss {}
+    delay-50    tests/cases/judge_hold_running.sp     tt {delay_ps 50}
+    delay-150   tests/cases/judge_hold_running.sp     tt {delay_ps 150}
+    delay-1650  tests/cases/judge_hold_running.sp     tt {delay_ps 1650}
+    delay-1750  tests/cases/judge_hold_running.sp     tt {delay_ps 1750}
+    c2mos-tt    bench/hold_c2mos_div2_x1.sp           tt {}
+    c2mos-ss    bench/hold_c2mos_div2_x1.sp           ss {}
+    tgms-tt     bench/hold_tgms_div2_x1.sp            tt {}
+    tgms-ss     bench/hold_tgms_div2_x1.sp            ss {}
 }
 set scripts {}
 foreach {name deck corner params} $runs {
@@ -99,5 +107,28 @@ test hold-dynamic-cell {tspc_div2_x1 does not hold Q with CLK stopped for 1 ms} 
 test hold-kit-flop {sg13g2_dfrbp_1 holds Q at ss and keeps its sequence} -body {
     list [expr {[figure dfrbp hold_move_pct] < 1}] [figure dfrbp hold_sequence] [figure dfrbp hold_cases]
 } -result {1 1 4}
+
+# The hold judge samples Q at fixed times, 100 ps before each input edge, because the
+# clock stops. hold_q_gap_ps is the least time from a sample to a Q crossing. On the
+# running clock of judge_hold_running.sp, with its 10 ps steps, an edge 100 ps later
+# moves away from the sample before it and towards the sample after it. After a 1 ms
+# stop the steps across an ideal divider's 10 ps Q ramp can be far longer than the
+# ramp, so these cases do not use the stopped clock.
+test hold-gap-after-sample {a Q edge 100 ps later lies 100 ps farther from the sample before it} -body {
+    expr {abs([figure delay-150 hold_q_gap_ps] - [figure delay-50 hold_q_gap_ps] - 100) < 1}
+} -result 1
+
+test hold-gap-before-sample {a Q edge 100 ps later lies 100 ps nearer to the sample after it} -body {
+    expr {abs([figure delay-1650 hold_q_gap_ps] - [figure delay-1750 hold_q_gap_ps] - 100) < 1}
+} -result 1
+
+# The samples are kept only where the static cells' Q edges land at least 100 ps from
+# them, the guard that the division judge keeps around Q's own crossings.
+foreach name {c2mos-tt c2mos-ss tgms-tt tgms-ss} {
+    test hold-gap-$name "every Q crossing of $name on the hold bench lies at least 100 ps from a sample" -body {
+        set gap [figure $name hold_q_gap_ps]
+        list [expr {$gap >= 100}] [format %.1f $gap]
+    } -match glob -result {1 *}
+}
 
 cleanupTests

@@ -119,7 +119,7 @@ proc lintel::rate_run_name {cell corner rate} {
 proc lintel::rate_point {cell corner rate} {
     set name [rate_run_name $cell $corner $rate]
     set folder [write_deck_run $name bench/rate_$cell.sp $corner [list rate_ghz [format %.6g $rate]]]
-    set figures [simulate $folder run {divides driver_swings q_rises q_offrail} ""]
+    set figures [simulate $folder run [judge_figures] ""]
     if {[dict get $figures divides]} {
         foreach key {clkq_rise_ps clkq_fall_ps duty_pct} {
             if {![dict exists $figures $key]} {
@@ -129,6 +129,23 @@ proc lintel::rate_point {cell corner rate} {
     }
     dict set figures folder $folder
     return $figures
+}
+
+# Figures that bench/divides.inc prints for every run it judges
+proc lintel::judge_figures {} {
+    return {divides driver_swings q_rises q_mistimed q_level_pct}
+}
+
+# One line on a judged run: whether it divides, and the judge's figures where it does not
+proc lintel::division_text {figures} {
+    if {[dict get $figures divides]} {
+        return divides
+    }
+    set parts {}
+    foreach key [lrange [judge_figures] 1 end] {
+        lappend parts "$key [dict get $figures $key]"
+    }
+    return "does not divide ([join $parts {, }])"
 }
 
 # Specification rows of signoff/lintel.toml and its includes, by name
@@ -215,7 +232,11 @@ proc lintel::rate_result_stale {cell corner kind} {
 # A rate run for a search, which keeps the run folder of each rate it tries
 proc lintel::rate_probe {cell corner kind rate} {
     set figures [rate_point $cell $corner $rate]
-    dict set ::lintel::rate_runs($cell,$corner,$kind) [format %.6g $rate] [dict get $figures folder]
+    set folder [dict get $figures folder]
+    set text [division_text $figures]
+    dict set ::lintel::rate_runs($cell,$corner,$kind) [format %.6g $rate] [list $folder $text]
+    puts [format "%-16s %-4s %s %s GHz: %s (%s)" $cell $corner $kind [format %.6g $rate] $text $folder]
+    flush stdout
     return $figures
 }
 
@@ -226,8 +247,10 @@ proc lintel::search_result {cell corner kind search} {
     if {[dict get $search status] eq "found"} {
         set runs $::lintel::rate_runs($cell,$corner,$kind)
         dict set result $kind [dict get $search $kind]
-        dict set result pass_run [dict get $runs [format %.6g [dict get $search $kind]]]
-        dict set result fail_run [dict get $runs [format %.6g [dict get $search fail]]]
+        dict set result pass_run [lindex [dict get $runs [format %.6g [dict get $search $kind]]] 0]
+        lassign [dict get $runs [format %.6g [dict get $search fail]]] folder text
+        dict set result fail_run $folder
+        dict set result fail_text $text
     }
     return $result
 }
@@ -240,6 +263,15 @@ proc lintel::fmax_study {cell corner} {
         [setting fmax_halvings] [setting fmax_factor] [setting fmax_steps] [setting fmax_bisections]]
     set result [search_result $cell $corner fmax $search]
     dict set result start $start
+
+    # The search's last pass and first fail can straddle the toggle-rate target, and
+    # then one run at the target says which side of it the cell is on.
+    set target [row_rate ${cell}_target_$corner]
+    if {[straddles $search $target]} {
+        set point [rate_point $cell $corner $target]
+        dict set result target_run [dict create rate $target divides [dict get $point divides] \
+            folder [dict get $point folder]]
+    }
 
     set rate [clkq_rate $corner]
     set point [rate_point $cell $corner $rate]
@@ -337,6 +369,10 @@ proc lintel::fmax_text {result} {
     if {[dict get $search driver_limited]} {
         append text " driver-limited"
     }
+    if {[dict exists $result target_run]} {
+        set run [dict get $result target_run]
+        append text ", [expr {[dict get $run divides] ? "divides" : "fails"}] at [dict get $run rate]"
+    }
     return $text
 }
 
@@ -352,7 +388,7 @@ proc lintel::fmax {args} {
     ensure_rates $names $corners fmax
 
     set results {}
-    puts [format "%-16s %-6s %-22s %10s %8s %13s %13s %8s" cell corner fmax_GHz target_GHz \
+    puts [format "%-16s %-6s %-26s %10s %8s %13s %13s %8s" cell corner fmax_GHz target_GHz \
         clkq_GHz clkq_rise_ps clkq_fall_ps duty_pct]
     foreach name $names {
         foreach corner $corners {
@@ -366,25 +402,45 @@ proc lintel::fmax {args} {
             } else {
                 set figures {"no division" - -}
             }
-            puts [format "%-16s %-6s %-22s %10s %8s %13s %13s %8s" $name $corner [fmax_text $result] \
+            puts [format "%-16s %-6s %-26s %10s %8s %13s %13s %8s" $name $corner [fmax_text $result] \
                 [expr {$target eq "" ? "-" : $target}] [dict get $clkq rate] {*}$figures]
         }
     }
 
     print_misses $results
+    puts "first rate that does not divide:"
     foreach name $names {
         foreach corner $corners {
-            set search [dict get $results $name $corner search]
+            set result [dict get $results $name $corner]
+            set search [dict get $result search]
             if {[dict get $search status] ne "found"} {
-                puts "$name $corner: [dict get $search reason]"
+                puts "  $name $corner: [dict get $search reason]"
+            } else {
+                puts [format "  %s %s: %.6g GHz %s (%s)" $name $corner [dict get $search fail] \
+                    [dict get $result fail_text] [dict get $result fail_run]]
+            }
+            if {[dict exists $result target_run]} {
+                set run [dict get $result target_run]
+                puts [format "  %s %s: the target %s GHz lies inside the last step; %s there (%s)" $name $corner \
+                    [dict get $run rate] [expr {[dict get $run divides] ? "divides" : "does not divide"}] \
+                    [dict get $run folder]]
             }
         }
     }
     return $results
 }
 
+# Does a search's bracket hold the target strictly between its last pass and first fail?
+proc lintel::straddles {search target} {
+    if {$target eq "" || [dict get $search status] ne "found"} {
+        return 0
+    }
+    expr {[dict get $search fmax] < $target && $target < [dict get $search fail]}
+}
+
 # Lines for each cell and corner whose fmax misses its toggle-rate target row, or whose
-# search found no fmax; results maps cell and corner to an fmax_study result
+# search found no fmax; results maps cell and corner to an fmax_study result. A cell
+# whose run at the target divides meets it, whatever the search's last pass.
 proc lintel::below_target {results} {
     set lines {}
     dict for {name corners} $results {
@@ -396,6 +452,8 @@ proc lintel::below_target {results} {
             set search [dict get $result search]
             if {[dict get $search status] ne "found"} {
                 lappend lines "$name $corner: no fmax ([dict get $search reason]), target $target GHz"
+            } elseif {[dict exists $result target_run] && [dict get $result target_run divides]} {
+                continue
             } elseif {[dict get $search fmax] < $target} {
                 lappend lines [format "%s %s: fmax %.3g GHz, target %s GHz (%s)" $name $corner \
                     [dict get $search fmax] $target [dict get $result pass_run]]

@@ -2,6 +2,7 @@ hold bench on an ideal divide-by-2 whose Q floats while CLK is low, for tests/ho
 .param ratio = 2
 .param clk_mid = {vdd / 2}
 .param q_top_volts = {vdd}
+.param q_bottom_volts = 0
 .param q_rise_delay = 50p
 .param q_fall_delay = 50p
 .param store = 100p

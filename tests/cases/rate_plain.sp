@@ -3,8 +3,9 @@ tspc_div2_x1 at a set input rate, a second simulation beside lintel's fmax searc
 * Plain deck for tests/crosscheck.test, which copies it into a scratch folder beside
 * the kit's .spiceinit, the extracted netlists of the cell, sg13g2_buf_4 and
 * sg13g2_inv_1, and rate.spice, which sets the corner, supply and input period.
-* A 20 ps input ramp drives the buffer, the buffer drives CLK, one inverter loads Q,
-* and Q is printed 1 ps before each of 17 input edges after 4 settling periods.
+* A 20 ps input ramp drives the buffer, the buffer drives CLK and one inverter loads Q.
+* The run lasts 4 settling periods and 40 more, and Q is written to q.txt, from which
+* the test takes Q's period and extremes.
 .include rate.spice
 .include netlist.spice
 .include buf.spice
@@ -18,14 +19,8 @@ X1 CLK Q VDD VSS tspc_div2_x1
 Xload qb Q VDD VSS sg13g2_inv_1
 
 .control
-let stop = 0.3n + 21 * period
+let stop = 0.3n + 44 * period
 tran 0.5p $&stop 0 0.5p
-let edge = 4
-while edge <= 20
-  let at = 0.3n + edge * period - 1p
-  meas tran level find v(q) at=$&at
-  echo "q$&edge = $&level"
-  let edge = edge + 1
-end
+wrdata q.txt v(q)
 .endc
 .end
