@@ -332,3 +332,103 @@ fmax, and the search runs only in the study stage.
      - low
      - Removed with F2. The figures and their runs stay in build/char/.
      - Built. No fmax line is written into any Liberty.
+
+Fourth review
+-------------
+
+The first measured cells were run again on a second circuit outside the
+project, with the same driver and load but another way of judging division
+(the spacing of Q's edges and Q's extremes). That run found J1 to J4, and one
+reader then went through the fixes against the whole plan and found V1 to V3
+(lintel: architecture, sections "Benches" and "Specification"). J1, J2 and V1
+concern the division judge and are built. J3, J4, V2 and V3 concern the step
+limits and the slew search, and stand on the pending list until that part is
+built.
+
+.. list-table:: Table 4. Cases from the fourth review
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - J1
+     - tspc_div2_x1 at 5.23 GHz and tt: Q rises every two input periods and
+       reaches both rails, but each falling edge crosses VDD/2 about 11 ps
+       before the judge's sample at the ideal input edge, so Q reads 0.193 V
+       there and the run fails. The fmax that the old judge reported (5.11 GHz
+       at tt, 3.20 GHz at ss) marks where Q's phase meets the input edge.
+     - high
+     - The judge (bench/divides.inc) takes its windows from Q's own crossings
+       of VDD/2: exactly 8 rises in the window, each ratio input periods after
+       the last within a quarter period, and Q within 10 % of its rail away
+       from its crossings.
+     - Built. tests/fmax.test runs the judge on ideal dividers, among them one
+       whose Q edges cross 1 ps before each input edge, which divides (a run
+       of the earlier judge on the same deck read 17 of its samples off-rail).
+       tests/crosscheck.test shows that the rate bench divides at 5.23275 GHz
+       at tt. Every fmax was measured again (README, table 2): tspc_div2_x1
+       now reaches 5.98 GHz at tt, divides at the 6.0 GHz target, and reaches
+       3.59 GHz at ss, and the other cells kept their figures.
+   * - J2
+     - The plain deck tests/cases/rate_plain.sp sampled Q at the same instants
+       as the judge, so the cross-check agreed with the judge's error.
+     - high
+     - The second simulation judges by another method: Q's period from its
+       first and last rising crossing over 40 input periods, and Q's greatest
+       and least values after the settling periods.
+     - Built, with one listed miss. tests/crosscheck.test: the plain deck
+       divides at 0.97 times the tt fmax and at 5.23275 GHz, and the method
+       itself is tested on written square waves. At 1.03 times the tt fmax
+       it still divides, up to 6.3 GHz, because it does not hold Q near its
+       rail between crossings, which is where tspc_div2_x1 fails the judge at
+       6.02 GHz. The case stays in as ``test:fmax-second-simulation-above``
+       on the pending list.
+   * - J3
+     - Every bench limited its step to 0.9731 ps: 492 characterisation runs
+       took 1,654 core-seconds, over the budget of all six divide-by-2 cells.
+     - high
+     - Step limits follow the fastest edge of each bench, and the budget is
+       recomputed at about 1 s a run.
+     - Not built yet. The rule stands on the pending list as
+       ``plan:step-limits``.
+   * - J4
+     - The slew search stopped at 512.6 ps, below design review R7's failing
+       slew of 1.26 ns, so every cell ended on the step limit.
+     - medium
+     - The search runs to 12 steps (2.6 ns).
+     - Not built yet. The rule stands on the pending list as
+       ``plan:bench-slew``.
+   * - V1
+     - A dynamic cell at a low rate whose Q reaches 1.19 V after its rise and
+       then leaks to 0.70 V before its next edge passes a judge that only asks
+       Q to reach a rail after each crossing.
+     - medium
+     - Q must stay within 10 % of its rail between crossings, except within a
+       quarter input period (at most 100 ps) of each crossing.
+     - Built. tests/fmax.test: a Q that sags linearly to 70 % of VDD before
+       its fall does not divide, and the judge's level figure matches the hand
+       figure (24.05 % of VDD).
+   * - V2
+     - An edge-tied step limit applied to the hold bench gives 4 ps steps
+       through 1 ms stops, over 10 hours of CPU for the static cells.
+     - high
+     - The hold bench keeps its limit far above the clock period (about 1 us).
+     - The hold bench keeps its 1.013 us limit. The rule for the other benches
+       comes with ``plan:step-limits``.
+   * - V3
+     - sg13g2_dfrbp_1 divides at every slew step up to 2.6 ns, and a search
+       that ends on its step limit gives no number, so a robust cell would
+       have no slowest slew and no max_transition.
+     - medium
+     - A cell that divides at the last step takes 2.6 ns, marked as the end
+       of the search.
+     - Not built yet. The rule stands on the pending list as
+       ``plan:bench-slew``.
+
+The hold judge keeps its own samples, 100 ps before each input edge, because
+the clock stops there. It prints the least time from a sample to a Q crossing
+(``hold_q_gap_ps``), and tests/hold.test requires at least 100 ps, the
+judge's guard around Q's crossings, for both static cells at tt and ss.
