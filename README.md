@@ -193,18 +193,18 @@ The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to ju
 
 The slew search found no slow edge that stops any of the three cells: each divides at every step up to 512.6 ps at both corners, where the search ends after 8 steps. The axis therefore ends at half of 512.6 ps, a slew at which each cell is known to divide, and the slowest slew stays an open row (plan:bench-slew).
 
-Table 5. Cost of `bash .ci/run` on a clean clone of commit bfd8f62, on an 8-core machine (2026-12-22)
+Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit ff6b71a, on an 8-core machine (2026-12-22)
 
 | Stage | Wall (s) | Core-seconds | ngspice runs |
 |---|---|---|---|
-| build | 4.9 | 7.0 | 0 |
-| characterise | 752.2 | 1987.9 | 492 |
-| signoff | 38.5 | 208.2 | 0 (signoff's own runs are not counted) |
-| study | 118.6 | 358.5 | 113 |
-| tests | 42.5 | 66.3 | 42 |
-| whole run | 959 | | |
+| build | 3.9 | 6.1 | 0 |
+| characterise | 742.8 | 1954.3 | 492 |
+| signoff | 40.5 | 215.4 | 0 (signoff's own runs are not counted) |
+| study | 127.2 | 405.0 | 120 |
+| tests | 69.8 | 114.2 | 68 |
+| whole run | 987 | | |
 
-Characterisation took 289.6 core-seconds for tspc_div2_x1 alone (commit 6f8872f) and takes 1987.9 for the three cells, whose pulse benches now run twice as many edges. On a 2-core machine the core-seconds above come to about 22 minutes, plus the sign-off's own simulations.
+Characterisation took 289.6 core-seconds for tspc_div2_x1 alone (commit 6f8872f) and takes 1954.3 for the three cells, whose pulse benches run twice as many edges. The study runs 7 more rate decks than with the earlier judge (113 runs on commit bfd8f62), because tspc_div2_x1 now climbs further and runs its target once more. On a 2-core machine the core-seconds above come to about 23 minutes, plus the sign-off's own simulations.
 
 ## Tools
 
