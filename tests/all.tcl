@@ -12,9 +12,15 @@ set pending [file join [file dirname $folder] signoff pending]
 if {[file isfile $pending]} {
     set channel [open $pending]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^test:(\S+)\s} $line -> name]} {
-            lappend misses $name
+        if {![string match test:* $line]} {
+            continue
         }
+        if {![regexp {^test:(\S+)\s+\S} $line -> name]} {
+            puts "signoff/pending: a test row without a name and a reason: \"$line\""
+            incr failed
+            continue
+        }
+        lappend misses $name
     }
     close $channel
 }

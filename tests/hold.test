@@ -32,7 +32,6 @@ set runs {
     running     tests/cases/judge_hold_running.sp     tt {delay_ps 50}
     tspc        bench/hold_tspc_div2_x1.sp            tt {}
     dfrbp       bench/hold_sg13g2_dfrbp_1.sp          ss {}
-    delay-50    tests/cases/judge_hold_running.sp     tt {delay_ps 50}
     delay-150   tests/cases/judge_hold_running.sp     tt {delay_ps 150}
     delay-1650  tests/cases/judge_hold_running.sp     tt {delay_ps 1650}
     delay-1750  tests/cases/judge_hold_running.sp     tt {delay_ps 1750}
@@ -110,12 +109,13 @@ test hold-kit-flop {sg13g2_dfrbp_1 holds Q at ss and keeps its sequence} -body {
 
 # The hold judge samples Q at fixed times, 100 ps before each input edge, because the
 # clock stops. hold_q_gap_ps is the least time from a sample to a Q crossing. On the
-# running clock of judge_hold_running.sp, with its 10 ps steps, an edge 100 ps later
+# running clock of judge_hold_running.sp, with its 10 ps steps (the run running has a
+# 50 ps flip-flop delay), an edge 100 ps later
 # moves away from the sample before it and towards the sample after it. After a 1 ms
 # stop the steps across an ideal divider's 10 ps Q ramp can be far longer than the
 # ramp, so these cases do not use the stopped clock.
 test hold-gap-after-sample {a Q edge 100 ps later lies 100 ps farther from the sample before it} -body {
-    expr {abs([figure delay-150 hold_q_gap_ps] - [figure delay-50 hold_q_gap_ps] - 100) < 1}
+    expr {abs([figure delay-150 hold_q_gap_ps] - [figure running hold_q_gap_ps] - 100) < 1}
 } -result 1
 
 test hold-gap-before-sample {a Q edge 100 ps later lies 100 ps nearer to the sample after it} -body {

@@ -32,7 +32,7 @@ proc run_with {pending} {
     catch {exec [info nameofexecutable] [file join $::scratch tests all.tcl] 2>@1} output
     set lines {}
     foreach line [split $output \n] {
-        if {[regexp {passed, \d+ failed$|miss} $line]} {
+        if {[regexp {passed, \d+ failed$|miss|signoff/pending} $line]} {
             lappend lines $line
         }
     }
@@ -58,6 +58,10 @@ test runner-listed-pass {a listed test that passes counts as a failure, because 
 test runner-listed-absent {a listed test that does not exist counts as a failure} -body {
     run_with "test:absent    no such test\ntest:bad    fails on purpose\n"
 } -result {{test absent is listed as a miss in signoff/pending, but it did not fail; its row must go} {listed misses (signoff/pending): bad} {1 passed, 1 failed}}
+
+test runner-row-without-reason {a test: row with no reason counts as a failure and lists nothing} -body {
+    run_with "test:bad\n"
+} -result {{signoff/pending: a test row without a name and a reason: "test:bad"} {1 passed, 2 failed}}
 
 file delete -force $scratch
 cleanupTests
