@@ -21,7 +21,7 @@ char:
 	$(LINTEL) 'lintel::char' 'lintel::views'
 
 study:
-	$(LINTEL) 'lintel::fmax -cells {$(RATE_CELLS)} -corners {tt ss}' 'lintel::fmin'
+	$(LINTEL) 'lintel::fmax -cells {$(RATE_CELLS)} -corners {tt ss}' 'lintel::fmin' 'lintel::slews'
 
 # Never part of test, because the rebuilt check compares these folders with build/.
 views:
@@ -36,7 +36,7 @@ test:
 	@$(STAGE) characterise $(LINTEL) 'lintel::char' 'lintel::views'
 	@$(STAGE) block echo 'block progdiv is not built yet (pending: plan:block)'
 	@$(STAGE) signoff --tee build/signoff.log signoff run signoff/lintel.toml
-	@$(STAGE) study $(LINTEL) 'lintel::fmax -cells {$(RATE_CELLS)} -corners {tt ss}' 'lintel::fmin'
+	@$(STAGE) study $(LINTEL) 'lintel::fmax -cells {$(RATE_CELLS)} -corners {tt ss}' 'lintel::fmin' 'lintel::slews'
 	@$(STAGE) tests $(TCLSH) tests/all.tcl
 	@$(STAGE) report $(LINTEL) 'lintel::report'
 

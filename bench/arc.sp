@@ -16,6 +16,7 @@ lintel arc bench: CLK to Q delay, transition, internal energy and CLK charge at 
 .csparam period = {period}
 .csparam t1 = {t1}
 .csparam cload = {cload}
+.csparam qedge = {qedge}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -25,9 +26,13 @@ Cload Q 0 {cload}
 .control
 set num_threads=1
 let stop = t1 + 3 * period
-* The step limit is kept off round numbers: with steps of exactly 1 ps, ngspice 45
-* can land 1e-24 s short of a source breakpoint and stop with "timestep too small".
-tran 1p $&stop 0 0.9731p
+* The step limit is a fifth of the faster of the CLK ramp and qedge, the fastest Q
+* edge that the bench resolves (14 ps, spec/char.tcl), kept off round numbers:
+* with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint
+* and stop with "timestep too small". A limit of a fifth of the ramp alone put Q's 20
+* to 80 % points up to 20 % off at slow ramps and light loads.
+let step = 0.19731 * min(ramp, qedge)
+tran $&step $&stop 0 $&step
 
 let mid = supply / 2
 let low = 0.2 * supply

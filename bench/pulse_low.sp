@@ -31,6 +31,8 @@ lintel pulse bench: short low CLK pulses between normal edges, from either state
 .csparam t7 = {t7}
 .csparam t8 = {t8}
 .csparam stop = {stop}
+.csparam ramp = {ramp}
+.csparam width = {width}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -41,14 +43,16 @@ Vclk CLK 0 pwl(0 0 {t1} 0 {t1 + ramp} {vdd}
 + {t7} {vdd} {t7 + climb} {dip} {t7 + bottom} {dip} {t7 + bottom + climb} {vdd}
 + {t8} {vdd} {t8 + ramp} 0 {t9} 0 {t9 + ramp} {vdd} {stop + 1n} {vdd})
 Xload qb Q VDD VSS sg13g2_inv_1
-.include sg13g2_stdcell.spice
 
 .control
 set num_threads=1
 let tend = stop
-* The step limit is kept off round numbers: with steps of exactly 1 ps, ngspice 45
-* can land 1e-24 s short of a source breakpoint and stop with "timestep too small".
-tran 1p $&tend 0 0.9731p
+* The step limit is a fifth of the faster of the CLK ramp and the short pulse, the
+* fastest edges that this bench has to resolve (Q is read only as a level, before each
+* edge), kept off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s
+* short of a source breakpoint and stop with "timestep too small".
+let step = 0.19731 * min(ramp, width)
+tran $&step $&tend 0 $&step
 let s1 = t2 - 5p
 let s2 = t3 - 5p
 let s3 = t6 - 5p

@@ -341,9 +341,8 @@ project, with the same driver and load but another way of judging division
 (the spacing of Q's edges and Q's extremes). That run found J1 to J4, and one
 reader then went through the fixes against the whole plan and found V1 to V3
 (lintel: architecture, sections "Benches" and "Specification"). J1, J2 and V1
-concern the division judge and are built. J3, J4, V2 and V3 concern the step
-limits and the slew search, and stand on the pending list until that part is
-built.
+concern the division judge, and J3, J4, V2 and V3 the step limits and the
+slew search. All seven are built.
 
 .. list-table:: Table 4. Cases from the fourth review
    :header-rows: 1
@@ -392,15 +391,29 @@ built.
      - high
      - Step limits follow the fastest edge of each bench, and the budget is
        recomputed at about 1 s a run.
-     - Not built yet. The rule stands on the pending list as
-       ``plan:step-limits``.
+     - Built. Each limit is a fifth of the bench's fastest edge: the CLK ramp,
+       at most 14 ps on the arc bench (the fastest Q edge in our Liberty is
+       14.8 ps) and at most the short pulse on the pulse benches; a fiftieth
+       of the period on the rate bench, at most a fifth of its 20 ps input
+       ramp from 500 MHz up, where Clk-Q is read. A one-off comparison of
+       every Liberty value of the three cells at tt and ss, old limits
+       against new on the 8-step slew axis, put all 1,936 values inside their
+       bands (README, section Characterisation); a limit that grew with the
+       load put 8 energies past 2 % and was not kept. Every fmax stayed
+       within one bisection step. ``make char`` on 4 cores took 420.5
+       core-seconds for 503 runs with the 12-step search (0.84 s a run).
    * - J4
      - The slew search stopped at 512.6 ps, below design review R7's failing
        slew of 1.26 ns, so every cell ended on the step limit.
      - medium
      - The search runs to 12 steps (2.6 ns).
-     - Not built yet. The rule stands on the pending list as
-       ``plan:bench-slew``.
+     - Built. tests/char.test runs the search to its twelfth step. ``make
+       char``: tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at tt
+       and ss (runs tspc_div2_x1-tt-slew-slew2594.93 and -ss-); the static
+       cells divide at every step. R7's 1.26 ns lies between the steps at
+       1153.3 and 1730.0 ps, where every cell divides. The same 12 decks at
+       the last two steps, rerun with the old 0.9731 ps limit, gave the same
+       verdicts.
    * - V1
      - A dynamic cell at a low rate whose Q reaches 1.19 V after its rise and
        then leaks to 0.70 V before its next edge passes a judge that only asks
@@ -416,8 +429,9 @@ built.
        through 1 ms stops, over 10 hours of CPU for the static cells.
      - high
      - The hold bench keeps its limit far above the clock period (about 1 us).
-     - The hold bench keeps its 1.013 us limit. The rule for the other benches
-       comes with ``plan:step-limits``.
+     - Built. The hold bench keeps its 1.013 us limit, and the rate bench
+       follows its period at every rate, fmin included. The tests stage of CI,
+       which holds the hold runs, took HOLD_COST (README, table 5).
    * - V3
      - sg13g2_dfrbp_1 divides at every slew step up to 2.6 ns, and a search
        that ends on its step limit gives no number, so a robust cell would
@@ -425,8 +439,11 @@ built.
      - medium
      - A cell that divides at the last step takes 2.6 ns, marked as the end
        of the search.
-     - Not built yet. The rule stands on the pending list as
-       ``plan:bench-slew``.
+     - Built. c2mos_div2_x1 and tgms_div2_x1 divide at every step to
+       2594.9 ps at tt and ss, which ``make char`` prints as the end of the
+       search; their CLK max_transition is 1297.5 ps. ``make study``
+       (``lintel::slews``) runs sg13g2_dfrbp_1 on the same bench, and it too
+       divides at every step at both corners.
 
 The hold judge keeps its own samples, 100 ps before each input edge, because
 the clock stops there. It prints the least time from a sample to a Q crossing

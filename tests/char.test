@@ -233,12 +233,28 @@ test slew-fails-at-last-step {a failure at the eighth lengthening is found} -set
     list [dict get $result status] [format %.1f [expr {[dict get $result slowest] * 1e12}]] $calls
 } -result {found 341.7 9}
 
-test slew-fails-just-past-limit {a cell that would fail one step past the limit gives no slowest slew} -setup {
+test slew-fails-just-past-end {a cell that would fail one step past the end takes the last slew, marked as the end} -setup {
     set calls 0
 } -body {
     set result [lintel::slew_search {below 600e-12} 20e-12 1.5 8]
-    list [dict get $result status] [dict exists $result slowest] [dict get $result reason] $calls
-} -result {limit 0 {divides at every slew up to 512.6 ps, the step limit (8 steps), so the slowest slew is not found} 9}
+    list [dict get $result status] [format %.1f [expr {[dict get $result slowest] * 1e12}]] [dict get $result reason] $calls
+} -result {end 512.6 {divides at every slew up to 512.6 ps, the end of the search (8 steps), which is taken as its slowest slew} 9}
+
+test slew-end-at-twelve-steps {the search of spec/char.tcl ends at 2.6 ns after 13 runs} -setup {
+    set calls 0
+} -body {
+    set result [lintel::slew_search {below 3e-9} [lintel::setting slew_start] [lintel::setting slew_factor] \
+        [lintel::setting slew_steps]]
+    list [dict get $result status] [format %.1f [expr {[dict get $result slowest] * 1e12}]] $calls
+} -result {end 2594.9 13}
+
+test slew-fails-at-twelfth-step {a failure at the last lengthening is found, not taken as the end} -setup {
+    set calls 0
+} -body {
+    set result [lintel::slew_search {below 2.5e-9} 20e-12 1.5 12]
+    list [dict get $result status] [format %.1f [expr {[dict get $result slowest] * 1e12}]] \
+        [format %.1f [expr {[dict get $result failed] * 1e12}]] $calls
+} -result {found 1730.0 2594.9 13}
 
 test slew-fails-at-start {a cell that fails at the first slew is an error} -body {
     lintel::slew_search {below 10e-12} 20e-12 1.5 8
@@ -375,6 +391,62 @@ test bend-point-least-second {of two bends, the lesser added slew is taken, seco
     set slews {10e-12 20e-12 40e-12 80e-12}
     lintel::bend_point $slews {{0 10e-12 30e-12 230e-12} {0 100e-12 110e-12 130e-12}}
 } -result 1.5e-11
+
+# The arc bench assumes Q edges no faster than q_edge in spec/char.tcl (14 ps).
+set edge_slews {10e-12 100e-12}
+set edge_loads {0.001 0.1}
+set edge_rise {{20e-12 200e-12} {21e-12 201e-12}}
+
+test q-edge-at-bound {transitions equal to the assumed fastest edge pass} -body {
+    lintel::check_q_edges tspc_div2_x1 tt $edge_slews $edge_loads \
+        [list rise $edge_rise fall {{14e-12 14e-12} {14e-12 14e-12}}]
+} -result {}
+
+test q-edge-just-past-bound {a fall 0.1 ps faster than the assumed edge stops, naming the point} -body {
+    lintel::check_q_edges tspc_div2_x1 tt $edge_slews $edge_loads \
+        [list rise $edge_rise fall {{20e-12 200e-12} {20e-12 13.9e-12}}]
+} -returnCodes error -result {tspc_div2_x1 tt: Q fall transition 13.90 ps at CLK slew 100.0 ps and load 0.1 pF is faster than the 14.00 ps that the arc bench's step limit assumes (q_edge in spec/char.tcl)}
+
+test q-edge-rise {a rise just under 14 ps stops} -body {
+    lintel::check_q_edges c2mos_div2_x1 ss $edge_slews $edge_loads \
+        [list rise {{13.9e-12 200e-12} {21e-12 201e-12}} fall $edge_rise]
+} -returnCodes error -result {c2mos_div2_x1 ss: Q rise transition 13.90 ps at CLK slew 10.0 ps and load 0.001 pF is faster than the 14.00 ps that the arc bench's step limit assumes (q_edge in spec/char.tcl)}
+
+test q-edge-garbled {a transition that is not a number stops} -body {
+    lintel::check_q_edges tspc_div2_x1 tt $edge_slews $edge_loads \
+        [list rise {{20e-12 failed} {21e-12 201e-12}} fall $edge_rise]
+} -returnCodes error -result {tspc_div2_x1 tt: the rise transition at slew 10e-12, load 0.1 pF is not a number: failed}
+
+test q-edge-short-row {a row with a value missing stops} -body {
+    lintel::check_q_edges tspc_div2_x1 tt $edge_slews $edge_loads \
+        [list rise {{20e-12} {21e-12 201e-12}} fall $edge_rise]
+} -returnCodes error -result {tspc_div2_x1 tt: the rise transition row at slew 10e-12 has 1 values for 2 loads}
+
+test q-edge-missing-row {a table with a row missing stops} -body {
+    lintel::check_q_edges tspc_div2_x1 tt $edge_slews $edge_loads \
+        [list rise {{20e-12 200e-12}} fall $edge_rise]
+} -returnCodes error -result {tspc_div2_x1 tt: the rise transition table has 1 rows for 2 slews}
+
+test slew-rows-found-and-end {the slews table marks a found slew and the end of the search} -body {
+    join [lintel::slew_rows {
+        tspc_div2_x1 tt {status found slowest 1.72995e-09 failed 2.59493e-09 steps 12} build/char/a.dict
+        sg13g2_dfrbp_1 ss {status end slowest 2.59493e-09 steps 12 reason r} build/char/b.dict
+    }] \n
+} -result {cell             corner   slowest_ps  search
+tspc_div2_x1     tt           1730.0  fails at 2594.9 ps
+sg13g2_dfrbp_1   ss           2594.9  end of the search}
+
+test slew-rows-limit-status {a search that ended without a figure stops, naming its file} -body {
+    lintel::slew_rows {tgms_div2_x1 tt {status limit steps 8 reason r} build/char/tgms_div2_x1-tt.dict}
+} -returnCodes error -result {build/char/tgms_div2_x1-tt.dict holds no slew search}
+
+test slew-rows-garbled {a garbled search result stops, naming its file} -body {
+    lintel::slew_rows {c2mos_div2_x1 ss {status found slowest} build/char/c2mos_div2_x1-ss.dict}
+} -returnCodes error -result {build/char/c2mos_div2_x1-ss.dict holds no slew search}
+
+test slew-rows-no-failing-slew {a found search without its failing slew stops} -body {
+    lintel::slew_rows {c2mos_div2_x1 ss {status found slowest 1e-9} build/char/c2mos_div2_x1-ss.dict}
+} -returnCodes error -result {build/char/c2mos_div2_x1-ss.dict holds no failing slew}
 
 file delete -force $scratch
 cleanupTests

@@ -14,8 +14,8 @@ module tgms_div2_x1 (CLK, Q);
     buf (Q, state);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.1925, 0.1890);
-        $width (posedge CLK, 0.1340);
-        $width (negedge CLK, 0.0972);
+        (posedge CLK => (Q : 1'bx)) = (0.2476, 0.2432);
+        $width (posedge CLK, 0.1417);
+        $width (negedge CLK, 0.1134);
     endspecify
 endmodule

@@ -14,8 +14,8 @@ module tspc_div2_x1 (CLK, Q);
     buf (Q, state);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.1094, 0.1237);
-        $width (posedge CLK, 0.0716);
-        $width (negedge CLK, 0.0337);
+        (posedge CLK => (Q : 1'bx)) = (0.1393, 0.1517);
+        $width (posedge CLK, 0.0920);
+        $width (negedge CLK, 0.0541);
     endspecify
 endmodule

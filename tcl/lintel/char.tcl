@@ -65,7 +65,7 @@ proc lintel::divides_by_two {levels vdd {share 0.1}} {
 # Slowest slew search: start, start * factor, ... for at most steps lengthenings.
 # divides is a command prefix that takes a slew and returns 1 or 0. Returns a dict:
 #   status found   slowest (last slew that divides), failed (first that does not)
-#   status limit   bound (the last slew tried, which divided), reason
+#   status end     slowest (the last slew of the search, which divided), reason
 proc lintel::slew_search {divides start factor steps} {
     set slew $start
     set last ""
@@ -79,8 +79,8 @@ proc lintel::slew_search {divides start factor steps} {
         set last $slew
         set slew [expr {$slew * $factor}]
     }
-    return [dict create status limit bound $last steps $steps reason [format \
-        "divides at every slew up to %.1f ps, the step limit (%d steps), so the slowest slew is not found" \
+    return [dict create status end slowest $last steps $steps reason [format \
+        "divides at every slew up to %.1f ps, the end of the search (%d steps), which is taken as its slowest slew" \
         [expr {$last * 1e12}] $steps]]
 }
 
@@ -218,13 +218,45 @@ proc lintel::pulse_works {cell corner polarity slew width} {
     return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
 }
 
+# Fastest Q edge (s) that the arc bench resolves at a load (pF)
+proc lintel::q_edge {load} {
+    lassign [setting q_edge] floor per_pf
+    return [expr {$floor + $per_pf * $load}]
+}
+
+# Stops where a Q transition in the tables (s; rows by slew, columns by load in pF) is
+# faster than the arc bench's step limit assumes
+proc lintel::check_q_edges {cell corner slews loads tables} {
+    foreach {sense table} $tables {
+        if {[llength $table] != [llength $slews]} {
+            error "$cell $corner: the $sense transition table has [llength $table] rows for [llength $slews] slews"
+        }
+        foreach slew $slews row $table {
+            if {[llength $row] != [llength $loads]} {
+                error "$cell $corner: the $sense transition row at slew $slew has [llength $row] values for [llength $loads] loads"
+            }
+            foreach load $loads value $row {
+                if {![string is double -strict $value]} {
+                    error "$cell $corner: the $sense transition at slew $slew, load $load pF is not a number: $value"
+                }
+                set edge [q_edge $load]
+                if {$value < $edge * (1 - 1e-9)} {
+                    error [format "%s %s: Q %s transition %.2f ps at CLK slew %.1f ps and load %g pF is faster than the %.2f ps that the arc bench's step limit assumes (q_edge in spec/char.tcl)" \
+                        $cell $corner $sense [expr {$value * 1e12}] [expr {$slew * 1e12}] $load [expr {$edge * 1e12}]]
+                }
+            }
+        }
+    }
+}
+
 # One point of the CLK to Q tables
 proc lintel::arc_point {cell corner slew load} {
     # Q must settle well before each half period ends, because the leakage that is taken
     # off the energy comes from the last 200 ps: 20 ns per pF covers about 15 Q time constants.
     set half [expr {1.0e-9 + $slew / 0.6 + $load * 20e-9}]
     set folder [write_run [run_name $cell $corner arc slew $slew load [expr {$load * 1e-12}]] arc $cell $corner \
-        [list slew [seconds_text $slew] cload ${load}p half [seconds_text $half]] [start_state $cell]]
+        [list slew [seconds_text $slew] cload ${load}p half [seconds_text $half] \
+            qedge [seconds_text [q_edge $load]]] [start_state $cell]]
     return [simulate $folder arc {delay_rise delay_fall slew_rise slew_fall energy_qrise energy_qfall
         energy_clkfall cap_clk_rise cap_clk_fall}]
 }
@@ -278,15 +310,83 @@ proc lintel::leakage_point {cell corner} {
 proc lintel::slew_limit {cell corner} {
     set result [slew_search [list [namespace current]::slew_divides $cell $corner] \
         [setting slew_start] [setting slew_factor] [setting slew_steps]]
+    set divides [dict get $result slowest]
     if {[dict get $result status] eq "found"} {
-        set divides [dict get $result slowest]
-        puts [format "%-16s %s slowest CLK slew that divides %.1f ps" $cell $corner [expr {$divides * 1e12}]]
+        puts [format "%-16s %s slowest CLK slew that divides %.1f ps, fails at %.1f ps" $cell $corner \
+            [expr {$divides * 1e12}] [expr {[dict get $result failed] * 1e12}]]
     } else {
-        set divides [dict get $result bound]
         puts [format "%-16s %s %s" $cell $corner [dict get $result reason]]
     }
     dict set result divides $divides
     return $result
+}
+
+# Slowest CLK slew that divides, for each cell and corner beside the kit's
+# sg13g2_dfrbp_1. Our cells take it from their characterisation, and the reference
+# from a search of its own on the same bench, kept in build/char/.
+proc lintel::slews {args} {
+    variable root
+    variable reference
+    lassign [study_options $args] names corners
+    require_tools ngspice
+    ensure_characterised $names $corners
+    ensure_deck bench/slew_$reference.sp
+    set scripts {}
+    foreach corner $corners {
+        set path [file join $root build char $reference-$corner-slew.dict]
+        if {[result_stale $path bench/slew_$reference.sp]} {
+            lappend scripts [list [namespace current]::reference_slew $reference $corner $path]
+        }
+    }
+    parallel $scripts
+
+    set searches {}
+    foreach name [concat $names [list $reference]] {
+        foreach corner $corners {
+            if {$name eq $reference} {
+                set path [file join $root build char $reference-$corner-slew.dict]
+                set search [string trim [read_file $path]]
+            } else {
+                set path [file join $root build char $name-$corner.dict]
+                set search [string trim [read_file $path]]
+                if {[catch {dict get $search slew_search} search]} {
+                    error "build/char/[file tail $path] holds no slew search"
+                }
+            }
+            lappend searches $name $corner $search build/char/[file tail $path]
+        }
+    }
+    puts [join [slew_rows $searches] \n]
+    set results {}
+    foreach {name corner search path} $searches {
+        dict set results $name $corner $search
+    }
+    return $results
+}
+
+# Lines of the slews table from name, corner, search result and file, four at a time
+proc lintel::slew_rows {searches} {
+    set lines [list [format "%-16s %-6s %12s  %s" cell corner slowest_ps search]]
+    foreach {name corner search path} $searches {
+        if {[catch {dict get $search status} status] || $status ni {found end}
+                || [catch {dict get $search slowest} slowest] || ![string is double -strict $slowest]} {
+            error "$path holds no slew search"
+        }
+        if {$status eq "found"} {
+            if {[catch {dict get $search failed} failed] || ![string is double -strict $failed]} {
+                error "$path holds no failing slew"
+            }
+            set text [format "fails at %.1f ps" [expr {$failed * 1e12}]]
+        } else {
+            set text "end of the search"
+        }
+        lappend lines [format "%-16s %-6s %12.1f  %s" $name $corner [expr {$slowest * 1e12}] $text]
+    }
+    return $lines
+}
+
+proc lintel::reference_slew {cell corner path} {
+    write_file $path [slew_limit $cell $corner]\n
 }
 
 # End of the CLK slew axis: half the least slew that divided at any corner, so every
@@ -324,6 +424,9 @@ proc lintel::char {args} {
     ensure_built $names
     foreach name $names {
         ensure_deck bench/slew_$name.sp
+    }
+    foreach bench {arc pulse_high pulse_low leakage} {
+        extract_kit [deck_cells [read_file [file join $root bench $bench.sp]]]
     }
     file mkdir [file join $root build char]
 
@@ -417,6 +520,8 @@ proc lintel::char_cell {name corner last search} {
         }
         dict set result $key $table
     }
+    check_q_edges $name $corner $slews $loads \
+        [list rise [dict get $result slew_rise] fall [dict get $result slew_fall]]
     set row {}
     foreach slew $slews {
         lappend row [dict get $::lintel::points($name,$corner,$slew,[lindex $loads 0]) energy_clkfall]
@@ -456,10 +561,13 @@ proc lintel::pulse_table {name corner polarity last} {
 proc lintel::ensure_characterised {names corners} {
     variable root
     ensure_built $names
-    # Every bench but the rate decks, which the characterisation never runs
+    # Every bench but the rate decks and the reference's decks, which the
+    # characterisation never runs
+    variable reference
     set sources {}
     foreach path [glob -nocomplain -directory [file join $root bench] *] {
-        if {![string match rate* [file tail $path]]} {
+        set tail [file tail $path]
+        if {![string match rate* $tail] && ![string match *_$reference.sp $tail]} {
             lappend sources $path
         }
     }

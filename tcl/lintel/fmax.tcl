@@ -209,12 +209,18 @@ proc lintel::rate_result_path {cell corner kind} {
 
 # Is a rate result missing or older than what it was made from?
 proc lintel::rate_result_stale {cell corner kind} {
+    return [result_stale [rate_result_path $cell $corner $kind] bench/rate_$cell.sp]
+}
+
+# Is a result file missing or older than its deck (a path from the project root), the
+# files the deck includes, the netlists of the cells it places, the settings or the
+# sign-off configuration?
+proc lintel::result_stale {path deck} {
     variable root
-    set path [rate_result_path $cell $corner $kind]
     if {![file isfile $path]} {
         return 1
     }
-    set deck [file join $root bench rate_$cell.sp]
+    set deck [file join $root $deck]
     set sources [deck_files $deck]
     lappend sources [file join $root spec char.tcl] {*}[glob -nocomplain -directory [file join $root signoff] *.toml]
     foreach name [deck_cells [inline_deck $deck]] {

@@ -6,4 +6,5 @@ package ifneeded lintel 0.1 [list apply {{dir} {
     source [file join $dir fmax.tcl]
     source [file join $dir views.tcl]
     source [file join $dir report.tcl]
+    source [file join $dir compare.tcl]
 }} $dir]

@@ -125,6 +125,15 @@ proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
     }
     set ports [subckt_ports $netlist $cell]
     set lines [list "* $cell from build/extracted" [list .include $netlist] "Xdut $ports $cell"]
+
+    # kit cells that the bench places, such as its Q load, extracted as signoff does
+    foreach name [deck_cells [read_file $deck]] {
+        set kit [file join $root build extracted $name.spice]
+        if {![file isfile $kit]} {
+            error "build/extracted/$name.spice is missing (lintel::extract_kit writes it)"
+        }
+        lappend lines [list .include $kit]
+    }
     foreach {net level} $start {
         switch -- $level {
             vdd {set volts $vdd}

@@ -68,14 +68,33 @@ The slave gate's NMOS stays at 0.31 um, because its gate contact sits on the cha
 
 The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. Every cell powers up with Q low (net QN high) and CLK low, which Liberty and Verilog take as state 0. The benches take the power-up nets from the cell's start key in signoff/lintel.toml, which `signoff` reads too. For the static cells these include both latches, and the master's nets carry the levels it has with CLK low, where it follows D (QN).
 
-| Bench | What it gives |
-|---|---|
-| bench/slew_CELL.sp with bench/slew.inc | whether the cell divides with a slow CLK edge on its pin; the search starts at 20 ps and lengthens by 1.5 times, at most 8 steps |
-| bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load |
-| bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q, once from Q high and once from Q low; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections |
-| bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state |
+| Bench | What it gives | Step limit |
+|---|---|---|
+| bench/slew_CELL.sp with bench/slew.inc | whether the cell divides with a slow CLK edge on its pin; the search starts at 20 ps and lengthens by 1.5 times, at most 12 steps (2594.9 ps) | a fifth of the CLK ramp, at most a fifth of the 100 ps that the division judge leaves around each Q crossing |
+| bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load | a fifth of the CLK ramp, at most a fifth of 14 ps, the fastest Q edge that the bench resolves (spec/char.tcl) |
+| bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q, once from Q high and once from Q low; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections | a fifth of the CLK ramp or of the short pulse, whichever is shorter |
+| bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state | none (operating point) |
 
-The CLK slew axis ends at half the slowest slew that divided, and the same end is used at both corners. The Q load axis runs from 1 to 100 fF. A point is added to the slew axis where the delay bends sharply (none was needed for tspc_div2_x1). Pulse-width tables have three CLK slews, and each search starts from its neighbour's result.
+Each step limit is multiplied by 0.19731, not 0.2, to keep it off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint and stop with "timestep too small". The pulse benches place the extracted `sg13g2_inv_1` as the Q load, as the rate and slew benches do, and lintel stops if a Q transition in the tables is faster than the 14 ps that the arc bench's limit assumes. A search that divides at every slew up to its twelfth step takes 2594.9 ps as its slowest slew, marked as the end of the search.
+
+The CLK slew axis ends at half the slowest slew that divided, and the same end is used at both corners: 864.976 ps for tspc_div2_x1 and 1297.46 ps for the static cells. The Q load axis runs from 1 to 100 fF. A point is added to the slew axis where the delay bends sharply (tspc_div2_x1 adds 168.7 ps at tt and 354.6 ps at ss). Pulse-width tables have three CLK slews, and each search starts from its neighbour's result.
+
+### Step-limit comparison
+
+Until commit fdd1c83 every characterisation bench limited its step to 0.9731 ps and the rate bench to a 257th of its period. The limits of the tables above were compared once with those, value by value, with `lintel::compare` (tcl/lintel/compare.tcl, tests in tests/compare.test) on 2026-12-23. The old Liberty is lib/ of fdd1c83, from `make char` in a checkout of that commit. The new one is from `make char` in a checkout of fdd1c83 with only the step limits of bench/arc.sp, bench/pulse_high.sp, bench/pulse_low.sp, bench/slew.inc and bench/rate.inc changed to the new ones, so both use the 8-step slew search (axis end 256.289 ps) and the same Q load in the pulse benches. The bands are the issue's: delays and transitions within 1 % or 0.5 ps, energies and capacitances within 2 %, pulse widths within one bisection step (a ratio of 1.25^(1/16), 1.014), and every other value (indexes, leakage, areas, functions, max_transition) identical.
+
+| Kind | Values (tt and ss) | Outside the band | Worst, in % | Worst, in ps |
+|---|---|---|---|---|
+| delay | 300 | 0 | 0.093 % (tspc_div2_x1 tt, cell_rise at 10.3 ps and 1 fF, 82.91 to 82.83 ps) | 0.109 ps (tspc_div2_x1 ss, cell_rise at 10.3 ps and 100 fF) |
+| transition | 300 | 0 | 0.91 % (tspc_div2_x1 tt, fall_transition at 69.2 ps and 1 fF, 14.99 to 15.13 ps) | 0.137 ps (the same value) |
+| energy | 360 | 0 | 0.115 % (tspc_div2_x1 tt, CLK fall_power at 10.3 ps) | |
+| capacitance | 18 | 0 | 0.036 % (tgms_div2_x1 ss, CLK fall_capacitance) | |
+| pulse width | 36 | 0 | one bisection step, 1.405 % (tspc_div2_x1 tt high pulse at 69.2 ps, 121.56 to 119.88 ps) | 4.17 ps (three of the ss pulses at 256.3 ps, 300.95 to 296.78 ps) |
+| every other value | 922 | 0 | identical | |
+
+The fmax of every cell and of sg13g2_dfrbp_1 at tt and ss stayed within one bisection step: c2mos_div2_x1 at tt went from 3.021 to 3.039 GHz and tspc_div2_x1 at ss from 3.590 to 3.612 GHz, and the other six are unchanged (`lintel::compare -fmax`, build/char of `make study` in both checkouts). The fmin is 10 kHz at tt and 100 kHz at ss with both limits. The slew bench is judged by its verdict, which no Liberty value shows: the 12 slew decks of `make char` at 1730.0 and 2594.9 ps (each cell at tt and ss) were run again with the old 0.9731 ps limit, and all 12 verdicts were the same (tspc_div2_x1 fails at 2594.9 ps under both; at ss its Q strays 13.2 % of VDD from its rail with the new limit and 15.5 % with the old).
+
+A first try tied the arc bench's limit to the load, a fifth of 12 ps plus 1.4 ps a fF, which is under every Q transition in our Liberty. It kept delays and transitions inside their bands but put 8 internal energies at 40 and 100 fF between 2.15 % and 4.18 % off (c2mos_div2_x1 tt rise_power at 256.3 ps and 100 fF, 22.21 to 23.13 fJ), so the arc bench keeps the 14 ps limit at every load. The pulse benches were also checked on the 12-step axis, where no old run exists: the two runs either side of the low-pulse width of tspc_div2_x1 at tt and 865.0 ps (85.78 and 84.59 ps) and of the high-pulse width of c2mos_div2_x1 at ss and 1297.5 ps (621.51 and 612.91 ps), run again with the 0.9731 ps limit, gave the same pass and fail, with every Q level within 3 mV of the new run's. The quiet spans of the pulse benches (half periods of at least 1 ns) were not shortened, because the limits alone brought the cost under its target.
 
 The TSPC cell holds its state only while the clock runs. With CLK stopped, its floating nodes settle, so the leakage in the Liberty is that of the settled operating point. With CLK stopped low the cell ends with Q low. With CLK stopped high it ends with Q high and the precharged node Y at about 0.66 V (tt, printed from the operating point of build/runs/tspc_div2_x1-tt-leakage-q1 after the resize), which half opens both transistors of the third stage and draws a cross current. Table 4 gives both values.
 
@@ -105,11 +124,11 @@ Each cell has its own small decks, bench/rate_CELL.sp and bench/slew_CELL.sp, wh
 
 The fmax search starts at the cell's floor rate at the corner, taken from its binding row (4.0 GHz at tt and 2.4 GHz at ss for tspc_div2_x1), or at 2 GHz for a cell with no floor row. A start that does not divide is halved, at most 3 times. The rate then steps up by 5 % until the first failure, at most 20 steps, and the last step is bisected 3 times. The search never bisects a wide bracket, because a failing divider can divide by 4 and still toggle at a higher rate. The fmin search goes down by decades from 100 MHz, at most 6, and bisects the last decade twice. A search that reaches a step limit gives no figure, only its reason. Every setting is in spec/char.tcl, and results are kept in build/char/ with the run folder of each figure.
 
-The rate decks integrate with Gear's method, because the trapezoidal rule stopped on the floating nodes of tspc_div2_x1 at 31.6 kHz (ss) with "timestep too small".
+The rate decks integrate with Gear's method, because the trapezoidal rule stopped on the floating nodes of tspc_div2_x1 at 31.6 kHz (ss) with "timestep too small". Their step limit is a fiftieth of the input period (times 0.19731 / 0.2, as on the other benches), so a slow rate costs no more steps than a fast one. From 500 MHz up it is at most a fifth of the 20 ps input ramp, because Clk-Q and the duty cycle are read there (at 1 and 2 GHz by the specification, at fmax by the study): with a fiftieth alone, an ideal divider's Clk-Q read 10 ps late at 2 GHz (tests/fmax.test, cases judge-clkq). A five-hundredth of the period below 500 MHz was tried and stopped tspc_div2_x1 at 31.6 kHz (ss) with "timestep too small" on node x1_n1.
 
 ## Hold bench
 
-A static cell must keep its state with the clock stopped. The hold bench (bench/hold_CELL.sp, with the shared body bench/hold.inc and its judge bench/hold_judge.inc) drives the cell as the rate bench does, at 500 MHz, and stops CLK for 1 ms four times: low after rising edges 4 and 7, and high at edges 10 and 13. A divide-by-2 changes state on every edge, so each clock phase is held once with Q low and once with Q high. Q is sampled 100 ps before every rising edge from the fourth on, and once after the last. These samples stay at fixed times, unlike the rate judge's windows, because the clock stops. tests/hold.test requires every Q crossing of both static cells to lie at least 100 ps from a sample at tt and ss, which is the guard the rate judge keeps around Q's crossings.
+A static cell must keep its state with the clock stopped. The hold bench (bench/hold_CELL.sp, with the shared body bench/hold.inc and its judge bench/hold_judge.inc) drives the cell as the rate bench does, at 500 MHz, and stops CLK for 1 ms four times: low after rising edges 4 and 7, and high at edges 10 and 13. Its step limit stays at 1.013 us, far above its 2 ns clock period, because a limit tied to the edges would take 4 ps steps through each 1 ms stop (design review V2). The hold judge reads Q only as levels at its samples. A divide-by-2 changes state on every edge, so each clock phase is held once with Q low and once with Q high. Q is sampled 100 ps before every rising edge from the fourth on, and once after the last. These samples stay at fixed times, unlike the rate judge's windows, because the clock stops. tests/hold.test requires every Q crossing of both static cells to lie at least 100 ps from a sample at tt and ss, which is the guard the rate judge keeps around Q's crossings.
 
 | Figure | Meaning |
 |---|---|
@@ -132,36 +151,36 @@ Table 1. Area, from the lvs figure `CELL.area_um2` of `signoff run signoff/linte
 | tgms_div2_x1 | 20 | 36.288 |
 | sg13g2_dfrbp_1 | 29 | 52.62 |
 
-Table 2. Rate bench, from `make study` on 2026-12-22 with the division judge of the section "Rate benches" (`lintel::fmax`, results in build/char/, run folders in build/runs/). Clk-Q and duty are taken at 2 GHz (tt) and 1 GHz (ss).
+Table 2. Rate bench, from `make study` on 2026-12-23 with the division judge of the section "Rate benches" and the step limits of the section "Characterisation" (`lintel::fmax`, results in build/char/, run folders in build/runs/). Clk-Q and duty are taken at 2 GHz (tt) and 1 GHz (ss).
 
 | Cell | Corner | fmax (GHz) | Run of the last rate that divided | First rate that failed, and why | Clk-Q rise / fall (ps) | Duty (%) | Run of the Clk-Q point |
 |---|---|---|---|---|---|---|---|
-| tspc_div2_x1 | tt | 5.98 | tspc_div2_x1-tt-rate-5.98369GHz | 6.02063 GHz: swing, Q still 10.63 % of VDD above ground a quarter period after its falling crossing | 95.6 / 114.2 | 51.87 | tspc_div2_x1-tt-rate-2GHz |
-| tspc_div2_x1 | ss | 3.59 | tspc_div2_x1-ss-rate-3.59022GHz | 3.61238 GHz: swing, Q 10.62 % of VDD from its rail | 155.6 / 185.7 | 51.51 | tspc_div2_x1-ss-rate-1GHz |
-| c2mos_div2_x1 | tt | 3.02 | c2mos_div2_x1-tt-rate-3.02068GHz | 3.03877 GHz: ratio, 5 rises, 3 of them off their time | 181.1 / 182.0 | 50.09 | c2mos_div2_x1-tt-rate-2GHz |
-| c2mos_div2_x1 | ss | 1.82 | c2mos_div2_x1-ss-rate-1.82326GHz | 1.83465 GHz: ratio, 6 rises, 2 off their time | 302.3 / 293.8 | 49.57 | c2mos_div2_x1-ss-rate-1GHz |
-| tgms_div2_x1 | tt | 3.23 | tgms_div2_x1-tt-rate-3.23059GHz | 3.25053 GHz: ratio, 6 rises, 2 off their time | 178.2 / 172.0 | 49.38 | tgms_div2_x1-tt-rate-2GHz |
+| tspc_div2_x1 | tt | 5.98 | tspc_div2_x1-tt-rate-5.98369GHz | 6.02063 GHz: swing, Q still 10.58 % of VDD above ground a quarter period after its falling crossing | 95.8 / 114.4 | 51.88 | tspc_div2_x1-tt-rate-2GHz |
+| tspc_div2_x1 | ss | 3.61 | tspc_div2_x1-ss-rate-3.61238GHz | 3.63454 GHz: swing, Q 12.42 % of VDD from its rail | 155.7 / 185.7 | 51.51 | tspc_div2_x1-ss-rate-1GHz |
+| c2mos_div2_x1 | tt | 3.04 | c2mos_div2_x1-tt-rate-3.03877GHz | 3.05776 GHz: ratio, 5 rises, 4 of them off their time | 181.3 / 182.2 | 50.08 | c2mos_div2_x1-tt-rate-2GHz |
+| c2mos_div2_x1 | ss | 1.82 | c2mos_div2_x1-ss-rate-1.82326GHz | 1.83465 GHz: ratio, 5 rises, 3 off their time | 302.3 / 293.8 | 49.57 | c2mos_div2_x1-ss-rate-1GHz |
+| tgms_div2_x1 | tt | 3.23 | tgms_div2_x1-tt-rate-3.23059GHz | 3.25053 GHz: ratio, 7 rises, 4 off their time | 178.4 / 172.2 | 49.37 | tgms_div2_x1-tt-rate-2GHz |
 | tgms_div2_x1 | ss | 1.96 | tgms_div2_x1-ss-rate-1.96228GHz | 1.97425 GHz: ratio, 6 rises, 2 off their time | 295.6 / 278.8 | 49.16 | tgms_div2_x1-ss-rate-1GHz |
-| sg13g2_dfrbp_1 | tt | 3.28 | sg13g2_dfrbp_1-tt-rate-3.27815GHz | 3.29851 GHz: ratio, 7 rises, 1 off its time | 165.5 / 165.3 | 49.99 | sg13g2_dfrbp_1-tt-rate-2GHz |
-| sg13g2_dfrbp_1 | ss | 1.98 | sg13g2_dfrbp_1-ss-rate-1.97993GHz | 1.99231 GHz: ratio, 8 rises, 1 off its time | 265.2 / 269.6 | 50.22 | sg13g2_dfrbp_1-ss-rate-1GHz |
+| sg13g2_dfrbp_1 | tt | 3.28 | sg13g2_dfrbp_1-tt-rate-3.27815GHz | 3.29851 GHz: ratio, 9 rises, 2 off their time | 165.7 / 165.7 | 50.00 | sg13g2_dfrbp_1-tt-rate-2GHz |
+| sg13g2_dfrbp_1 | ss | 1.98 | sg13g2_dfrbp_1-ss-rate-1.97993GHz | 1.99231 GHz: ratio, 9 rises, 2 off their time | 265.2 / 269.6 | 50.22 | sg13g2_dfrbp_1-ss-rate-1GHz |
 
-The search brackets tspc_div2_x1 at tt between 5.98369 and 6.02063 GHz, with the 6.0 GHz target inside, so `lintel::fmax` runs the target once more and the cell divides there (run tspc_div2_x1-tt-rate-6GHz), as it does in the sign-off run's stretch row. Every figure except tspc_div2_x1's fmax is what the judge that sampled Q at the input edges gave (the earlier table, with the same runs). That judge put tspc_div2_x1 at 5.11 GHz (tt) and 3.20 GHz (ss), because a Q edge that crossed VDD/2 just before an input edge read as off its rail (design review J1). Clk-Q and duty are unchanged, because they come from the same transients and their measures did not change: the runs tspc_div2_x1-tt-rate-2GHz and -ss-rate-1GHz give 95.6 / 114.2 ps and 51.87 %, and 155.6 / 185.7 ps and 51.51 %, under both judges.
+The search brackets tspc_div2_x1 at tt between 5.98369 and 6.02063 GHz, with the 6.0 GHz target inside, so `lintel::fmax` runs the target once more and the cell divides there (run tspc_div2_x1-tt-rate-6GHz), as it does in the sign-off run's stretch row. With the step limits of the section "Characterisation" in place of a 257th of the period, c2mos_div2_x1 at tt moved from 3.02 to 3.04 GHz and tspc_div2_x1 at ss from 3.59 to 3.61 GHz, one bisection step each, and every Clk-Q moved by at most 0.4 ps and every duty cycle by at most 0.01 % (the table of 2026-12-22 against this one). Before that, the judge that sampled Q at the input edges put tspc_div2_x1 at 5.11 GHz (tt) and 3.20 GHz (ss), because a Q edge that crossed VDD/2 just before an input edge read as off its rail (design review J1).
 
 tspc_div2_x1 stops on its swing and not on its ratio. At 6.02 GHz and tt it still gives exactly 8 rises on time, but QN no longer reaches VDD: node Y is precharged again before QN has risen, so QN floats near 0.77 V and the output inverter pulls Q down slowly against its half-open PMOS. Netlist-level runs of the extracted netlist at tt (scratch decks outside the project, not kept, 2 % steps without bisection) found that widening MN3, the clocked foot of the precharged stage, by 15 % makes the cell divide at 6.10 GHz, where the drawn sizes fail, and that a wider output inverter does not help (an MP5 15 % wider fails at 5.98 GHz). This was not built. The plain deck of tests/crosscheck.test, which judges by Q's period and extremes and not by Q's level between crossings, still divides at 6.3 GHz and fails at 6.4 GHz at tt, where Q's low no longer reaches within 10 % of ground (runs crosscheck-rate_plain-probe-6.3 and -6.4, made with that deck).
 
 No fmax in table 2 is driver-limited. The buffer itself stops swinging to within 10 % of the rails between 8.7 and 12 GHz (an ideal divider on the rate bench, tests/fmax.test). The lowest rate at which tspc_div2_x1 divides is 10 kHz at tt and 100 kHz at ss (`lintel::fmin`, runs tspc_div2_x1-tt-rate-1e-05GHz and tspc_div2_x1-ss-rate-0.0001GHz), far below the 25 MHz row. Below it, at 5.6 kHz (tt) and 56 kHz (ss), Q still rises 8 times on time but sags 14.7 % and 14.2 % of VDD from its rail between crossings, the leak of design review V1. The static cells have no lowest rate.
 
-Table 3. Specification rows, as `signoff run signoff/lintel.toml` judged them on 2026-12-22 with the division judge of the section "Rate benches" (every binding row passed)
+Table 3. Specification rows, as `signoff run signoff/lintel.toml` judged them on 2026-12-23 with the division judge of the section "Rate benches" and the step limits of the section "Characterisation" (every binding row passed; SIGNOFF OPEN, with only the routed block open)
 
 | Row | Limit | Kind | tspc_div2_x1 | c2mos_div2_x1 | tgms_div2_x1 |
 |---|---|---|---|---|---|
 | floor rate, tt | divides at 4.0 GHz (TSPC), 2.5 GHz (static) | binding | divides | divides | divides |
 | floor rate, ss | divides at 2.4 GHz (TSPC), 1.5 GHz (static) | binding | divides | divides | divides |
-| toggle-rate target, tt | divides at 6.0 GHz | stretch | divides (fmax 5.98 GHz, first fail 6.02 GHz) | no (fmax 3.02 GHz) | no (fmax 3.23 GHz) |
-| toggle-rate target, ss | divides at 3.5 GHz | stretch | divides (fmax 3.59 GHz) | no (fmax 1.82 GHz) | no (fmax 1.96 GHz) |
-| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.87 % | 50.09 % | 49.38 % |
+| toggle-rate target, tt | divides at 6.0 GHz | stretch | divides (fmax 5.98 GHz, first fail 6.02 GHz) | no (fmax 3.04 GHz) | no (fmax 3.23 GHz) |
+| toggle-rate target, ss | divides at 3.5 GHz | stretch | divides (fmax 3.61 GHz) | no (fmax 1.82 GHz) | no (fmax 1.96 GHz) |
+| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.88 % | 50.08 % | 49.37 % |
 | duty cycle, 1 GHz ss | 47 to 53 % | binding | 51.51 % | 49.57 % | 49.16 % |
-| clock slew, tt and ss | divides with a 256.289 ps CLK slew (the Liberty max_transition) | binding | divides | divides | divides |
+| clock slew, tt and ss | divides with a CLK slew equal to the Liberty max_transition (864.976 ps for tspc_div2_x1, 1297.46 ps for the static cells) | binding | divides | divides | divides |
 | lowest rate, tt and ss | divides at 25 MHz | binding (dynamic cells) | divides | no row | no row |
 | static hold, tt and ss | Q moves less than 10 % of VDD | binding (static cells) | no row | 0.0042 % (tt), 0.0455 % (ss) | 0.0019 % (tt), 0.0056 % (ss) |
 | hold sequence, tt and ss | exact | binding (static cells) | no row | exact | exact |
@@ -173,25 +192,25 @@ tspc_div2_x1 was resized once, for its duty cycle and rate, before the judge too
 
 c2mos_div2_x1 was resized once after its first layout (22 sites, clock inverters 0.72 / 0.51 um, feedback stacks 0.30 um, output PMOS 1.12 um), which divided between 2.81 and 2.92 GHz (tt) and between 1.70 and 1.77 GHz (ss) with a duty cycle of 46.43 % (tt) and 46.67 % (ss), below the 47 % row, because the Q-rise path passes one more clock inverter. Sweeps of that extracted netlist (widths and diffusion scaled, wiring kept) led to the sizes of the Cells section: a wider first clock inverter, minimum-width feedback, a second clock inverter 1.5 times wider and a 1.44 um output PMOS. A first clock inverter twice as wide reached 3.16 GHz at tt and nothing more at ss, and was not kept, because it doubles the CLK load. tgms_div2_x1 was resized once after its first extraction, whose duty cycle was 47.19 % (tt) and 47.40 % (ss). Of three mixes of a wider output PMOS, a narrower slave-gate PMOS and wider inverter NMOS, one reached 49.7 % and 49.5 % but no longer divided at 3.2 GHz (tt) and 1.95 GHz (ss), and the kept one gives the figures above. Both sizings were done with `signoff sim` runs and scratch decks outside the project, which were not kept.
 
-Table 4. Liberty figures, written by `make char` on 2026-12-22 (build/lib/, committed in lib/)
+Table 4. Liberty figures, written by `make char` on 2026-12-23 (build/lib/, committed in lib/), at the first point of each cell's CLK slew axis (34.6 ps for tspc_div2_x1, 51.9 ps for the static cells) and 5 fF
 
 | Figure | tspc tt | tspc ss | c2mos tt | c2mos ss | tgms tt | tgms ss |
 |---|---|---|---|---|---|---|
-| Clk-Q, Q rising (ps), CLK slew 30.8 ps, load 5 fF | 109.4 | 170.1 | 200.5 | 322.2 | 192.5 | 310.7 |
-| Clk-Q, Q falling (ps), same point | 123.7 | 192.3 | 200.7 | 317.2 | 189.0 | 299.2 |
-| Q transition rising / falling (ps), same point | 39.8 / 21.6 | 62.9 / 34.4 | 41.5 / 54.7 | 66.3 / 87.5 | 40.1 / 50.6 | 64.4 / 81.7 |
-| CLK capacitance (fF) | 5.25 | 5.05 | 3.16 | 3.04 | 2.35 | 2.26 |
-| CLK max_transition (ps) | 256.3 | 256.3 | 256.3 | 256.3 | 256.3 | 256.3 |
-| CLK minimum pulse width high / low (ps), CLK slew 10.3 ps | 71.6 / 33.7 | 110.3 / 53.4 | 128.5 / 100.0 | 209.4 / 154.1 | 134.0 / 97.2 | 215.3 / 154.1 |
-| internal energy per Q rise / Q fall / CLK fall (fJ), same point as Clk-Q | 6.3 / 14.0 / 8.8 | 5.2 / 11.5 / 7.1 | 21.8 / 20.3 / 23.8 | 17.6 / 16.3 / 19.1 | 27.6 / 29.7 / 25.5 | 22.2 / 23.9 / 20.5 |
+| Clk-Q, Q rising (ps) | 111.1 | 172.0 | 210.0 | 331.8 | 202.0 | 320.3 |
+| Clk-Q, Q falling (ps) | 125.4 | 194.4 | 210.0 | 326.7 | 198.4 | 308.8 |
+| Q transition rising / falling (ps) | 40.0 / 21.8 | 63.1 / 34.5 | 41.5 / 54.7 | 66.3 / 87.5 | 40.2 / 50.7 | 64.4 / 81.7 |
+| CLK capacitance (fF), at the middle slew | 5.22 | 5.05 | 3.16 | 3.04 | 2.35 | 2.27 |
+| CLK max_transition (ps) | 865.0 | 865.0 | 1297.5 | 1297.5 | 1297.5 | 1297.5 |
+| CLK minimum pulse width high / low (ps) | 92.0 / 54.1 | 132.2 / 72.6 | 134.0 / 108.7 | 212.4 / 160.7 | 141.7 / 113.4 | 221.4 / 167.5 |
+| internal energy per Q rise / Q fall / CLK fall (fJ) | 6.3 / 14.0 / 8.8 | 5.2 / 11.5 / 7.1 | 21.7 / 20.1 / 23.7 | 17.5 / 16.3 / 19.0 | 27.5 / 29.6 / 25.5 | 22.1 / 23.9 / 20.5 |
 | leakage, CLK low, Q low / Q high (nW) | 268.6 / 268.7 | 2.26 / 2.26 | 0.385 / 0.341 | 2.13 / 1.67 | 0.430 / 0.365 | 2.41 / 1.93 |
 | leakage, CLK high, Q low / Q high (nW) | 12322 / 12322 | 5095 / 5095 | 0.348 / 0.288 | 1.91 / 1.61 | 0.395 / 0.362 | 2.30 / 2.08 |
 
 The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter. The static cells leak about a thousandth of what tspc_div2_x1 leaks, whose settled nodes draw a cross current (section Characterisation).
 
-The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and the first slew, and 165.2 / 91.97 ps against 218.4 / 130.3 ps now at the last), so the earlier tables held the width for one state only.
+The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and 10.3 ps), so the earlier tables held the width for one state only.
 
-The slew search found no slow edge that stops any of the three cells: each divides at every step up to 512.6 ps at both corners, where the search ends after 8 steps. The axis therefore ends at half of 512.6 ps, a slew at which each cell is known to divide, and the slowest slew stays an open row (plan:bench-slew).
+The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.2 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
 Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit ff6b71a, on an 8-core machine (2026-12-22)
 
@@ -226,7 +245,7 @@ make test
 | `make` | builds and characterises every cell into build/ and prints the report |
 | `make cells` | schematic netlist, layout, GDS, LEF and extracted netlist of every cell |
 | `make char` | characterises every cell at tt and ss and writes Liberty and Verilog into build/ |
-| `make study` | `lintel::fmax` on the divide-by-2 cells beside `sg13g2_dfrbp_1`, and `lintel::fmin` |
+| `make study` | `lintel::fmax` on the divide-by-2 cells beside `sg13g2_dfrbp_1`, `lintel::fmin`, and `lintel::slews`, which runs `sg13g2_dfrbp_1` on the slew bench beside our cells |
 | `make views` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/, the committed views |
 | `make test` | builds, characterises, signs off with `signoff run signoff/lintel.toml`, runs the study, runs the tests and prints the report with signoff/pending; each stage prints its wall time, core-seconds and ngspice run count |
 | `make clean` | removes build/ |
