@@ -400,8 +400,10 @@ slew search. All seven are built.
        against new on the 8-step slew axis, put all 1,936 values inside their
        bands (README, section Characterisation); a limit that grew with the
        load put 8 energies past 2 % and was not kept. Every fmax stayed
-       within one bisection step. ``make char`` on 4 cores took 420.5
-       core-seconds for 503 runs with the 12-step search (0.84 s a run).
+       within one bisection step. On a clean clone of commit 3df63a3 the
+       characterise stage took 477.5 core-seconds for 549 runs with the
+       12-step search (0.87 s a run), against 1,954.3 for 492 runs before
+       (README, table 5).
    * - J4
      - The slew search stopped at 512.6 ps, below design review R7's failing
        slew of 1.26 ns, so every cell ended on the step limit.
@@ -430,8 +432,10 @@ slew search. All seven are built.
      - high
      - The hold bench keeps its limit far above the clock period (about 1 us).
      - Built. The hold bench keeps its 1.013 us limit, and the rate bench
-       follows its period at every rate, fmin included. The tests stage of CI,
-       which holds the hold runs, took HOLD_COST (README, table 5).
+       follows its period at every rate, fmin included. On a clean clone of
+       commit 3df63a3 the tests stage, whose 67 ngspice runs include the
+       hold bench's, took 80.2 core-seconds, and the sign-off stage, which
+       runs the hold rows, 129.6 (README, table 5).
    * - V3
      - sg13g2_dfrbp_1 divides at every slew step up to 2.6 ns, and a search
        that ends on its step limit gives no number, so a robust cell would

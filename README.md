@@ -212,18 +212,18 @@ The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to ju
 
 The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.2 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
-Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit ff6b71a, on an 8-core machine (2026-12-22)
+Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 3df63a3, on an 8-core machine (2026-12-23)
 
 | Stage | Wall (s) | Core-seconds | ngspice runs |
 |---|---|---|---|
-| build | 3.9 | 6.1 | 0 |
-| characterise | 742.8 | 1954.3 | 492 |
-| signoff | 40.5 | 215.4 | 0 (signoff's own runs are not counted) |
-| study | 127.2 | 405.0 | 120 |
-| tests | 69.8 | 114.2 | 68 |
-| whole run | 987 | | |
+| build | 4.2 | 6.4 | 0 |
+| characterise | 148.5 | 477.5 | 549 |
+| signoff | 25.1 | 129.6 | 0 (signoff's own runs are not counted) |
+| study | 97.3 | 260.3 | 147 |
+| tests | 42.7 | 80.2 | 67 |
+| whole run | 320 | | |
 
-Characterisation took 289.6 core-seconds for tspc_div2_x1 alone (commit 6f8872f) and takes 1954.3 for the three cells, whose pulse benches run twice as many edges. The study runs 7 more rate decks than with the earlier judge (113 runs on commit bfd8f62), because tspc_div2_x1 now climbs further and runs its target once more. On a 2-core machine the core-seconds above come to about 23 minutes, plus the sign-off's own simulations.
+With the step limits of the section "Characterisation", characterisation takes 477.5 core-seconds for the three cells, 0.87 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. On a 2-core machine the core-seconds above come to about 8 minutes, plus the sign-off's own simulations.
 
 ## Tools
 
