@@ -10,14 +10,13 @@ namespace eval lintel::settings {
     # Q load axis (pF); the last point is the max_capacitance
     variable loads {0.001 0.005 0.015 0.04 0.1}
 
-    # Fastest Q edge (20 to 80 %) that the arc bench resolves, as s and s per pF of load:
-    # 14 ps at every load, under the fastest Q transition in our Liberty (tspc_div2_x1's
-    # fall at tt, 14.8 ps at 1 fF). The arc bench's step limit is a fifth of the faster of
-    # this and the CLK ramp, and lintel::char stops where a cell makes a faster edge. A
-    # limit that grew with the load (12 ps and 1.4 ps a fF) put internal energies at 40
-    # and 100 fF up to 4.2 % off the 0.9731 ps limit, past the 2 % band (README, section
-    # Characterisation), so the limit does not grow with the load.
-    variable q_edge {14e-12 0}
+    # Fastest Q edge (20 to 80 %, s) that the arc bench resolves, at every load: under the
+    # fastest Q transition in our Liberty (tspc_div2_x1's fall at tt, 14.8 ps at 1 fF).
+    # The arc bench's step limit is a fifth of the faster of this and the CLK ramp, and
+    # lintel::char stops where a cell makes a faster edge. A limit that grew with the
+    # load (12 ps and 1.4 ps a fF) put internal energies at 40 and 100 fF up to 4.2 % off
+    # the 0.9731 ps limit, past the 2 % band (README, section Characterisation).
+    variable q_edge 14e-12
 
     # slew bench: 20 ps, then 1.5 times longer, at most 12 steps (2.6 ns)
     variable slew_start 20e-12

@@ -261,15 +261,15 @@ test slew-fails-at-start {a cell that fails at the first slew is an error} -body
 } -returnCodes error -result {does not divide at the first CLK slew, 20.0 ps}
 
 test slew-axis-least-first {the axis ends at half the least corner, tt least} -body {
-    lintel::slew_axis_end {tt {divides 300e-12} ss {divides 512e-12}}
+    lintel::slew_axis_end {tt {slowest 300e-12} ss {slowest 512e-12}}
 } -result 1.5e-10
 
 test slew-axis-least-second {the axis ends at half the least corner, ss least} -body {
-    lintel::slew_axis_end {tt {divides 512e-12} ss {divides 300e-12}}
+    lintel::slew_axis_end {tt {slowest 512e-12} ss {slowest 300e-12}}
 } -result 1.5e-10
 
 test slew-axis-garbled {a corner with no usable slew is an error} -body {
-    lintel::slew_axis_end {tt {divides 512e-12} ss {divides none}}
+    lintel::slew_axis_end {tt {slowest 512e-12} ss {slowest none}}
 } -returnCodes error -result {the slew search at ss gave none}
 
 # pulse-width search

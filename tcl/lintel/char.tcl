@@ -218,15 +218,10 @@ proc lintel::pulse_works {cell corner polarity slew width} {
     return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
 }
 
-# Fastest Q edge (s) that the arc bench resolves at a load (pF)
-proc lintel::q_edge {load} {
-    lassign [setting q_edge] floor per_pf
-    return [expr {$floor + $per_pf * $load}]
-}
-
 # Stops where a Q transition in the tables (s; rows by slew, columns by load in pF) is
 # faster than the arc bench's step limit assumes
 proc lintel::check_q_edges {cell corner slews loads tables} {
+    set edge [setting q_edge]
     foreach {sense table} $tables {
         if {[llength $table] != [llength $slews]} {
             error "$cell $corner: the $sense transition table has [llength $table] rows for [llength $slews] slews"
@@ -239,7 +234,6 @@ proc lintel::check_q_edges {cell corner slews loads tables} {
                 if {![string is double -strict $value]} {
                     error "$cell $corner: the $sense transition at slew $slew, load $load pF is not a number: $value"
                 }
-                set edge [q_edge $load]
                 if {$value < $edge * (1 - 1e-9)} {
                     error [format "%s %s: Q %s transition %.2f ps at CLK slew %.1f ps and load %g pF is faster than the %.2f ps that the arc bench's step limit assumes (q_edge in spec/char.tcl)" \
                         $cell $corner $sense [expr {$value * 1e12}] [expr {$slew * 1e12}] $load [expr {$edge * 1e12}]]
@@ -256,7 +250,7 @@ proc lintel::arc_point {cell corner slew load} {
     set half [expr {1.0e-9 + $slew / 0.6 + $load * 20e-9}]
     set folder [write_run [run_name $cell $corner arc slew $slew load [expr {$load * 1e-12}]] arc $cell $corner \
         [list slew [seconds_text $slew] cload ${load}p half [seconds_text $half] \
-            qedge [seconds_text [q_edge $load]]] [start_state $cell]]
+            qedge [seconds_text [setting q_edge]]] [start_state $cell]]
     return [simulate $folder arc {delay_rise delay_fall slew_rise slew_fall energy_qrise energy_qfall
         energy_clkfall cap_clk_rise cap_clk_fall}]
 }
@@ -306,18 +300,16 @@ proc lintel::leakage_point {cell corner} {
     return $result
 }
 
-# Slew search at one corner; returns the slew that the axis may reach
+# Slew search at one corner; its slowest is the slew that the axis may reach
 proc lintel::slew_limit {cell corner} {
     set result [slew_search [list [namespace current]::slew_divides $cell $corner] \
         [setting slew_start] [setting slew_factor] [setting slew_steps]]
-    set divides [dict get $result slowest]
     if {[dict get $result status] eq "found"} {
         puts [format "%-16s %s slowest CLK slew that divides %.1f ps, fails at %.1f ps" $cell $corner \
-            [expr {$divides * 1e12}] [expr {[dict get $result failed] * 1e12}]]
+            [expr {[dict get $result slowest] * 1e12}] [expr {[dict get $result failed] * 1e12}]]
     } else {
         puts [format "%-16s %s %s" $cell $corner [dict get $result reason]]
     }
-    dict set result divides $divides
     return $result
 }
 
@@ -340,20 +332,16 @@ proc lintel::slews {args} {
     }
     parallel $scripts
 
+    # a cell's search is its characterisation's slew_search, the reference's its own file
     set searches {}
     foreach name [concat $names [list $reference]] {
         foreach corner $corners {
-            if {$name eq $reference} {
-                set path [file join $root build char $reference-$corner-slew.dict]
-                set search [string trim [read_file $path]]
-            } else {
-                set path [file join $root build char $name-$corner.dict]
-                set search [string trim [read_file $path]]
-                if {[catch {dict get $search slew_search} search]} {
-                    error "build/char/[file tail $path] holds no slew search"
-                }
+            set tail [expr {$name eq $reference ? "$name-$corner-slew.dict" : "$name-$corner.dict"}]
+            set search [string trim [read_file [file join $root build char $tail]]]
+            if {$name ne $reference && [catch {dict get $search slew_search} search]} {
+                error "build/char/$tail holds no slew search"
             }
-            lappend searches $name $corner $search build/char/[file tail $path]
+            lappend searches $name $corner $search build/char/$tail
         }
     }
     puts [join [slew_rows $searches] \n]
@@ -394,10 +382,10 @@ proc lintel::reference_slew {cell corner path} {
 proc lintel::slew_axis_end {searches} {
     set least ""
     dict for {corner search} $searches {
-        if {![dict exists $search divides]} {
+        if {![dict exists $search slowest]} {
             error "the slew search at $corner gave no slew that divides"
         }
-        set divides [dict get $search divides]
+        set divides [dict get $search slowest]
         if {![string is double -strict $divides] || $divides <= 0} {
             error "the slew search at $corner gave $divides"
         }
