@@ -7,4 +7,5 @@ package ifneeded lintel 0.1 [list apply {{dir} {
     source [file join $dir views.tcl]
     source [file join $dir report.tcl]
     source [file join $dir compare.tcl]
+    source [file join $dir access.tcl]
 }} $dir]
