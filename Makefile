@@ -6,7 +6,7 @@ VIEWS = lef:lef lib:lib verilog:v
 
 export TCLLIBPATH := $(CURDIR)/tcl
 
-.PHONY: all cells char views study test clean
+.PHONY: all cells access char views study test clean
 
 # divide-by-2 cells of the toggle-rate comparison, beside the kit's sg13g2_dfrbp_1
 RATE_CELLS = tspc_div2_x1 c2mos_div2_x1 tgms_div2_x1
@@ -16,6 +16,9 @@ all:
 
 cells:
 	$(LINTEL) 'lintel::build all'
+
+access:
+	$(LINTEL) 'lintel::access'
 
 char:
 	$(LINTEL) 'lintel::char' 'lintel::views'
@@ -33,6 +36,7 @@ views:
 
 test:
 	@$(STAGE) build $(LINTEL) 'lintel::build all'
+	@$(STAGE) access $(LINTEL) 'lintel::access'
 	@$(STAGE) characterise $(LINTEL) 'lintel::char' 'lintel::views'
 	@$(STAGE) block echo 'block progdiv is not built yet (pending: plan:block)'
 	@$(STAGE) signoff --tee build/signoff.log signoff run signoff/lintel.toml

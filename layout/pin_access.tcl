@@ -52,8 +52,17 @@ foreach orient $orients {
 
 # placements
 set db [ord::get_db]
-set site [[$db findMaster sg13g2_inv_1] getWidth]
-set height [[$db findMaster sg13g2_inv_1] getHeight]
+set site ""
+foreach lib [$db getLibs] {
+    set found [$lib findSite CoreSite]
+    if {$found ne "NULL"} {
+        set site [$found getWidth]
+        set height [$found getHeight]
+    }
+}
+if {$site eq ""} {
+    error "no library defines the site CoreSite"
+}
 
 # The 0.42 um Metal2 tracks meet the 0.48 um sites again every 7 sites, so each
 # copy sits at k sites past such a point.
