@@ -131,7 +131,7 @@ spiceprefix=X
 C {lab_pin.sym} 200 60 0 0 {name=l9 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 140 0 0 {name=MN3
 l=0.13u
-w=0.72u
+w=0.83u
 ng=1
 m=1
 model=sg13_lv_nmos
