@@ -1,69 +1,96 @@
-# Transmission-gate master-slave divide-by-2, twenty sites wide.
-# Every device sits on the channel side of its row's bottom edge: NMOS stand on
-# y = 0.48, clear of the tap implant, and PMOS on y = 2.415, with the PMOS supply
-# contacts at the top of the row. Drains cross the channel on short vertical Metal2 straps, which leaves the
-# channel's Metal1 tracks T1 to T4 free to run the length of the cell. Track E runs
-# over the PMOS row between the drain and supply contacts and carries SB.
+# Transmission-gate master-slave divide-by-2, twenty-three sites wide.
+# Drains cross the channel on vertical Metal1, except MF, whose Metal2 strap
+# keeps the channel open for M and CKB, and SF, which rises on poly under S.
+# MF cannot take a poly bridge like SF's, because the channel has room for only
+# one track between the bridge contacts and both M and CKB pass it.
+# Two tracks run over the PMOS row: E1 brings QN back from I8, and E2 carries
+# CK to the transmission gates and then S to the output inverter.
 
-set width [draw::frame 20]
+set width [draw::frame 23]
 
-# rows and tracks
-set n_bottom 0.48
-set n_top 0.79
-set n_cut 0.56
-set p_bottom 2.415
-set p_cut 2.485
-set p_rail_top 3.42
-set rail_cut 3.19
-set t1 0.93
-set t2 1.325
-set t3 1.72
-set t4 2.115
-set track_e 2.85
-set cross 1.34
+namespace eval tgms {
+    variable n_bottom 0.48
+    variable n_top 0.79
+    variable n_cut 0.56
+    variable p_bottom 2.06
+    variable p_cut 2.13
+    variable p_rail_top 3.42
+    variable rail_cut 3.19
 
-# Columns, left to right. A supply column beside a short PMOS sits 0.285 from its
-# gate rather than 0.255, which keeps the tall supply diffusion 0.07 off the gate end.
-# Drains whose PMOS pads are widened for Metal1 area sit 0.275 or 0.305 from
-# their gates, so the pads of neighbouring drains keep 0.18 apart.
-set x 0.355
-foreach {name step} {
-    rail_left 0 i8 0.285 qn 0.255 tg1 0.275 m 0.275 tg2 0.275 mf 0.275 i4 0.255
-    rail_master 0.285 i3 0.285 mb_drain 0.255
-    ckb 0.51 i1 0.255 rail_clock 0.285 i2 0.285 ck 0.255
-    rail_q 0.555 i7a 0.285 q 0.255 i7b 0.255 rail_slave 0.285 i5 0.285 sb 0.255
-    mb 0.55 tg3 0.305 s 0.305 tg4 0.275 sf 0.275 i6 0.255 rail_right 0.285
-} {
-    set x [expr {$x + $step}]
-    set col($name) $x
+    # channel tracks and the tracks over the PMOS row, by the bottom of the cut
+    variable t1 0.93
+    variable t2 1.32
+    variable t3 1.74
+    variable e1 2.495
+    variable e2 2.835
+    variable bridge 1.66
+
+    # poly: the master and slave crossings, I2's link to the master and the
+    # run over the master's PMOS row
+    variable cross_master 1.36
+    variable cross_slave 1.35
+    variable link_high 1.25
+    variable link_low 1.05
+    variable over 3.245
+
+    variable col
 }
 
-# Diffusion of one device between the contact columns left and right, reaching
-# 0.04 past each column for the 0.23 overhang beyond the gate
-proc device_diffusion {left right wn wp} {
-    global col n_bottom p_bottom
-    set x1 [expr {$col($left) - 0.04}]
-    set x2 [expr {$col($right) + 0.04}]
+# Columns, left to right. The gap between CK and QN holds the CKB riser. MB sits
+# 0.785 from I3 and S 0.785 from TG3 to make room for the pads of the CKB hops
+# under them. SF sits 0.395 from TG4 and I6 to fit the contacts of its poly.
+set x 0.30
+foreach {name step} {
+    ckb 0 i1 0.255 rail_c 0.38 i2 0.38 ck 0.255
+    qn 0.57 tg1 0.255 m 0.255 tg2 0.275 mf 0.275 i4 0.255 rail_m 0.285 i3 0.285 mb 0.785
+    tg3 0.26 s 0.785 tg4 0.275 sf 0.395 i6 0.395 rail_s 0.285 i5 0.285 sb 0.255
+    rail_q 0.655 i8 0.285 qn_end 0.255
+    rail_o 0.51 i7a 0.285 q 0.255 i7b 0.255 rail_e 0.285
+} {
+    set x [expr {$x + $step}]
+    set tgms::col($name) $x
+}
+
+proc tgms::at {name {offset 0}} {
+    variable col
+    return [expr {$col($name) + $offset}]
+}
+
+proc tgms::track {y left right} {
+    draw::rect metal1 $left $y $right [expr {$y + 0.16}]
+}
+
+# Diffusion of one device between the contact columns left and right
+proc tgms::device {left right wn wp} {
+    variable n_bottom
+    variable p_bottom
+    set x1 [at $left -0.04]
+    set x2 [at $right 0.04]
     draw::rect ndiff $x1 $n_bottom $x2 [expr {$n_bottom + $wn}]
     draw::rect pdiff $x1 $p_bottom $x2 [expr {$p_bottom + $wp}]
 }
 
 # Gate from below the NMOS to above the PMOS
-proc full_gate {name wn wp} {
-    global col n_bottom p_bottom
-    draw::gate [expr {$col($name) - 0.065}] [expr {$n_bottom - 0.18}] [expr {$p_bottom + $wp + 0.18}]
+proc tgms::gate {name wp} {
+    variable n_bottom
+    variable p_bottom
+    draw::gate [at $name -0.065] [expr {$n_bottom - 0.18}] [expr {$p_bottom + $wp + 0.18}]
 }
 
-# Poly contact on a track, centred on a gate
-proc gate_contact {name track} {
-    global col
-    draw::poly_contact [expr {$col($name) - 0.08}] $track
+# Gate poly of one column between two heights
+proc tgms::stub {name bottom top} {
+    draw::gate [at $name -0.065] $bottom $top
 }
 
-# Supply column: both contacts, their straps to the rails, and the tall PMOS diffusion
-proc supply_column {name} {
-    global col n_bottom n_top n_cut p_bottom p_rail_top rail_cut
-    set x $col($name)
+# Supply column: both contacts, their straps to the rails and the tall PMOS diffusion
+proc tgms::supply {name} {
+    variable n_bottom
+    variable n_top
+    variable n_cut
+    variable p_bottom
+    variable p_rail_top
+    variable rail_cut
+    set x [at $name]
     draw::rect ndiff [expr {$x - 0.15}] $n_bottom [expr {$x + 0.15}] $n_top
     draw::rect pdiff [expr {$x - 0.15}] $p_bottom [expr {$x + 0.15}] $p_rail_top
     draw::cuts ndiffc [expr {$x - 0.08}] $n_cut 1
@@ -72,152 +99,185 @@ proc supply_column {name} {
     draw::rect metal1 [expr {$x - 0.13}] $rail_cut [expr {$x + 0.13}] $template::height
 }
 
-# Drain column: both contacts joined by a Metal2 strap. The NMOS pad runs down
-# towards the rail and the PMOS pad, boxed in by T4 and track E, is widened to the
-# left, to the right or both ways (pad) to reach the 0.09 Metal1 area.
-proc drain_column {name {pad none}} {
-    global col n_bottom n_top n_cut p_bottom p_cut
-    set x $col($name)
+# Drain column: diffusion and both contacts
+proc tgms::drain {name} {
+    variable n_bottom
+    variable n_top
+    variable n_cut
+    variable p_bottom
+    variable p_cut
+    set x [at $name]
     draw::rect ndiff [expr {$x - 0.15}] $n_bottom [expr {$x + 0.15}] $n_top
     draw::rect pdiff [expr {$x - 0.15}] $p_bottom [expr {$x + 0.15}] [expr {$p_bottom + 0.30}]
     draw::cuts ndiffc [expr {$x - 0.08}] $n_cut 1
     draw::cuts pdiffc [expr {$x - 0.08}] $p_cut 1
+}
+
+# Metal1 strap from the NMOS contact to the PMOS contact, or on up to top.
+# The head over the PMOS cut is capped along x so that it ends 0.18 under E1.
+proc tgms::strap {name {top ""}} {
+    variable n_cut
+    variable p_cut
+    set x [at $name]
+    set head [expr {$p_cut + 0.185}]
+    if {$top eq ""} {
+        set top $head
+    }
+    draw::rect metal1 [expr {$x - 0.08}] [expr {$n_cut - 0.05}] [expr {$x + 0.08}] $top
+    draw::rect metal1 [expr {$x - 0.13}] [expr {$p_cut - 0.025}] [expr {$x + 0.13}] $head
+}
+
+# Metal2 strap between Via1 on both contacts. The PMOS pad is widened to the
+# right to reach the 0.09 Metal1 area.
+proc tgms::jumper {name} {
+    variable n_cut
+    variable p_cut
+    set x [at $name]
     draw::via1 $x [expr {$n_cut + 0.08}]
     draw::via1 $x [expr {$p_cut + 0.08}]
     draw::rect metal1 [expr {$x - 0.15}] 0.40 [expr {$x + 0.15}] [expr {$n_cut + 0.185}]
-    set y1 [expr {$p_cut - 0.025}]
-    set y2 [expr {$p_cut + 0.185}]
-    switch -- $pad {
-        left {draw::rect metal1 [expr {$x - 0.28}] $y1 [expr {$x + 0.15}] $y2}
-        right {draw::rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.28}] $y2}
-        both {draw::rect metal1 [expr {$x - 0.215}] $y1 [expr {$x + 0.215}] $y2}
-    }
+    draw::rect metal1 [expr {$x - 0.15}] [expr {$p_cut - 0.025}] [expr {$x + 0.28}] [expr {$p_cut + 0.185}]
     draw::rect metal2 [expr {$x - 0.105}] [expr {$n_cut - 0.07}] [expr {$x + 0.105}] [expr {$p_cut + 0.23}]
 }
 
-# Via from a drain strap down to a track
-proc strap_to_track {name track} {
-    global col
-    draw::via1 $col($name) [expr {$track + 0.08}]
+# Poly contact on a gate, its cut offset from the gate centre
+proc tgms::contact {name offset y {caps x}} {
+    draw::poly_contact [at $name $offset] $y $caps
 }
 
-# Metal1 track between two x positions
-proc track {track left right} {
-    draw::rect metal1 $left $track $right [expr {$track + 0.16}]
+namespace eval tgms {
+    # rows
+    foreach name {rail_c rail_m rail_s rail_q rail_o rail_e} {
+        supply $name
+    }
+    foreach name {ckb ck qn m mf mb s sf sb qn_end q} {
+        drain $name
+    }
+    device ckb rail_c 0.50 0.80
+    device rail_c ck 0.70 0.88
+    device qn m 0.50 0.60
+    device m mf 0.31 0.30
+    device mf rail_m 0.31 0.30
+    device rail_m mb 0.70 0.88
+    device mb s 0.31 0.66
+    device s sf 0.31 0.30
+    device sf rail_s 0.31 0.30
+    device rail_s sb 0.60 0.88
+    device rail_q qn_end 0.60 0.88
+    device rail_o q 0.37 0.84
+    device q rail_e 0.37 0.84
+
+    # inverter gates
+    foreach {name wp} {i1 0.80 i2 0.88 i4 0.30 i3 0.88 i6 0.30 i5 0.88 i8 0.88 i7a 0.84 i7b 0.84} {
+        gate $name $wp
+    }
+
+    # drains
+    strap ckb
+    strap ck [expr {$e2 + 0.16}]
+    strap qn [expr {$e1 + 0.16}]
+    strap m
+    strap sb
+    strap qn_end [expr {$e1 + 0.16}]
+    strap mb
+    strap s
+    jumper mf
+
+    # SF's drains meet through poly between T1 and T3, so that S can pass on T2
+    set sf_x [at sf]
+    draw::poly_contact [expr {$sf_x - 0.08}] $t1
+    draw::poly_contact [expr {$sf_x - 0.08}] $bridge
+    draw::gate [expr {$sf_x - 0.065}] $t1 $bridge
+    draw::rect metal1 [expr {$sf_x - 0.08}] [expr {$n_cut - 0.05}] [expr {$sf_x + 0.08}] [expr {$t1 + 0.16}]
+    draw::rect metal1 [expr {$sf_x - 0.08}] $bridge [expr {$sf_x + 0.08}] [expr {$p_cut + 0.185}]
+    draw::rect metal1 [expr {$sf_x - 0.13}] [expr {$p_cut - 0.025}] [expr {$sf_x + 0.13}] [expr {$p_cut + 0.185}]
+
+    # clock inverters, with CKB on T3 from its drain to I2
+    contact i1 0.005 1.32 y
+    contact i2 -0.215 $t3
+    track $t3 [at ckb -0.08] [at i2 -0.005]
+
+    # I2's gate carries CKB into the master: low under QN to TG1's NMOS, and up
+    # through the gap and over the PMOS row to TG2's PMOS
+    set riser [at ck 0.285]
+    draw::rect poly [at i2 -0.065] $link_high [expr {$riser + 0.065}] [expr {$link_high + 0.13}]
+    draw::gate [expr {$riser - 0.065}] $link_low [expr {$over + 0.13}]
+    draw::rect poly [expr {$riser - 0.065}] $link_low [at tg1 0.065] [expr {$link_low + 0.13}]
+    draw::rect poly [expr {$riser - 0.065}] $over [at tg2 0.065] [expr {$over + 0.13}]
+    stub tg1 [expr {$n_bottom - 0.18}] [expr {$link_low + 0.13}]
+
+    # Master gates: TG1's PMOS takes CK from E2 and crosses under M to TG2's
+    # NMOS. TG2's PMOS hands CKB to T3 for the slave.
+    stub tg1 $cross_master $e2
+    contact tg1 -0.08 $e2
+    draw::rect poly [at tg1 -0.065] $cross_master [at tg2 0.065] [expr {$cross_master + 0.13}]
+    stub tg2 [expr {$n_bottom - 0.18}] [expr {$cross_master + 0.13}]
+    stub tg2 [expr {$t3 - 0.07}] [expr {$over + 0.13}]
+    contact tg2 0.05 $t3
+
+    # Slave gates: TG4's PMOS takes CK from E2 and crosses under S to TG3's
+    # NMOS. CKB comes along T3, passes under MB on TG3's PMOS gate, steps down
+    # to T1 and passes under S on TG4's NMOS gate.
+    stub tg4 $cross_slave $e2
+    contact tg4 -0.08 $e2
+    draw::rect poly [at tg3 -0.065] $cross_slave [at tg4 0.065] [expr {$cross_slave + 0.13}]
+    stub tg3 [expr {$n_bottom - 0.18}] [expr {$cross_slave + 0.13}]
+    stub tg3 [expr {$t3 - 0.07}] [expr {$p_bottom + 0.66 + 0.18}]
+    contact tg3 0.05 $t3
+    stub tg4 [expr {$n_bottom - 0.18}] [expr {$t1 + 0.13}]
+
+    # CKB hops under MB and S, each from a pad beside the strap
+    set hop [at i3 0.395]
+    draw::poly_contact [expr {$hop - 0.08}] $t3
+    draw::rect poly $hop $t3 [at tg3 0.065] [expr {$t3 + 0.13}]
+    track $t3 [at tg2 0.0] [expr {$hop + 0.13}]
+    draw::rect metal1 [at tg3 0.05] $t1 [at tg3 0.21] [expr {$t3 + 0.16}]
+    set hop [at tg3 0.395]
+    draw::poly_contact [expr {$hop - 0.08}] $t1
+    draw::rect poly $hop $t1 [at tg4 0.065] [expr {$t1 + 0.13}]
+    track $t1 [at tg3 0.05] [expr {$hop + 0.13}]
+
+    # M on T2 to I3, MB on T1 back to I4
+    contact i3 -0.17 $t2
+    track $t2 [at m -0.08] [at i3 0.04]
+    contact i4 -0.17 $t1
+    track $t1 [at i4 -0.22] [at mb 0.08]
+
+    # S on T2 to I5, SB on T3 to I6 and I8. I5's cut sits at 1.22, under T2,
+    # to keep its pad clear of I6's.
+    contact i5 -0.215 1.22
+    track $t2 [at s -0.08] [at i5 -0.005]
+    contact i6 0.01 $t3
+    contact i8 -0.215 $t3
+    track $t3 [at i6 -0.04] [at i8 -0.005]
+
+    # QN on E1 from I8 back to TG1, CK on E2 from its drain to both PMOS gates
+    track $e1 [at qn -0.08] [at qn_end 0.08]
+    track $e2 [at ck -0.08] [at tg4 0.13]
+
+    # I5's gate takes S under SB and up the gap to E2, which drops to the output
+    # inverter beside its supply column
+    set riser [at sb 0.285]
+    draw::rect poly [at i5 -0.065] 1.15 [expr {$riser + 0.065}] 1.28
+    draw::gate [expr {$riser - 0.065}] 1.15 $e2
+    draw::poly_contact [expr {$riser - 0.08}] $e2
+    track $e2 [expr {$riser - 0.13}] [at i7a -0.055]
+    draw::poly_contact [at i7a -0.215] $t3 y
+    draw::rect metal1 [at i7a -0.215] $t3 [at i7a -0.055] [expr {$e2 + 0.16}]
+    draw::rect poly [at i7a -0.065] 1.34 [at i7b 0.065] 1.47
+
+    # Q joins its drains on Metal1 and runs right to the pin bar
+    set q_x [at q]
+    draw::rect metal1 [expr {$q_x - 0.15}] 0.40 [expr {$q_x + 0.15}] [expr {$n_cut + 0.185}]
+    draw::rect metal1 [expr {$q_x - 0.08}] 0.40 [expr {$q_x + 0.08}] [expr {$p_cut + 0.21}]
 }
-
-# columns
-foreach name {rail_left rail_master rail_clock rail_q rail_slave} {
-    supply_column $name
-}
-foreach {name pad} {
-    qn left m both mf right mb_drain left ckb none ck both q both sb none mb both s both
-} {
-    drain_column $name $pad
-}
-
-# devices: clock phases, master, outputs and the slave's forward path
-device_diffusion rail_left qn 0.6 0.88
-full_gate i8 0.6 0.88
-device_diffusion qn m 0.5 0.6
-device_diffusion m mf 0.31 0.3
-device_diffusion mf rail_master 0.31 0.3
-full_gate i4 0.31 0.3
-device_diffusion rail_master mb_drain 0.7 0.88
-full_gate i3 0.7 0.88
-device_diffusion ckb rail_clock 0.5 0.8
-full_gate i1 0.5 0.8
-device_diffusion rail_clock ck 0.7 0.88
-full_gate i2 0.7 0.88
-device_diffusion rail_q q 0.37 0.84
-full_gate i7a 0.37 0.84
-device_diffusion q rail_slave 0.37 0.84
-full_gate i7b 0.37 0.84
-device_diffusion rail_slave sb 0.6 0.88
-full_gate i5 0.6 0.88
-device_diffusion mb s 0.31 0.66
-
-# Master gates TG1 and TG2 cross: TG2's PMOS gate bends over M into TG1's NMOS
-# gate (CKB), and TG1's PMOS gate reaches CK on T1 through a link at QN.
-set tg1 $col(tg1)
-set tg2 $col(tg2)
-draw::gate [expr {$tg1 - 0.065}] [expr {$n_bottom - 0.18}] [expr {$cross + 0.13}]
-draw::rect poly [expr {$tg1 - 0.065}] $cross [expr {$tg2 + 0.065}] [expr {$cross + 0.13}]
-draw::gate [expr {$tg2 - 0.065}] $cross [expr {$p_bottom + 0.3 + 0.18}]
-draw::gate [expr {$tg1 - 0.065}] [expr {$t3 + 0.08}] [expr {$p_bottom + 0.6 + 0.18}]
-draw::gate [expr {$tg2 - 0.065}] [expr {$n_bottom - 0.18}] [expr {$t1 + 0.08}]
-gate_contact tg1 $t3
-gate_contact tg2 $t1
-gate_contact tg2 $t4
-draw::rect metal1 [expr {$col(qn) - 0.08}] $t1 [expr {$col(qn) + 0.08}] [expr {$t3 + 0.16}]
-track $t3 [expr {$col(qn) - 0.08}] [expr {$tg1 + 0.13}]
-
-# Slave gates TG3 and TG4 cross the same way around S
-set tg3 $col(tg3)
-draw::gate [expr {$tg3 - 0.065}] [expr {$n_bottom - 0.18}] [expr {$t1 + 0.08}]
-draw::gate [expr {$tg3 - 0.065}] $cross [expr {$p_bottom + 0.66 + 0.18}]
-gate_contact tg3 $t1
-gate_contact tg3 $t4
-
-# gate contacts
-gate_contact i8 $t4
-gate_contact i4 $t3
-gate_contact i3 $t2
-gate_contact i1 $t2
-gate_contact i2 $t4
-foreach name {i7a i7b i5} {
-    gate_contact $name $t2
-}
-
-# CK on T1 from the CK drain, CKB on T4 from the CKB drain
-draw::rect metal1 [expr {$col(ck) - 0.08}] [expr {$n_cut - 0.025}] [expr {$col(ck) + 0.08}] [expr {$t1 + 0.16}]
-track $t1 [expr {$col(qn) - 0.08}] [expr {$tg3 + 0.13}]
-draw::rect metal1 [expr {$col(ckb) - 0.08}] $t4 [expr {$col(ckb) + 0.08}] [expr {$p_cut + 0.185}]
-track $t4 [expr {$tg2 - 0.13}] [expr {$tg3 + 0.13}]
-
-# M on T2 to I3, MB on T3 from I4 to the slave
-strap_to_track m $t2
-track $t2 [expr {$col(m) - 0.15}] [expr {$col(i3) + 0.13}]
-strap_to_track mb_drain $t3
-strap_to_track mb $t3
-track $t3 [expr {$col(i4) - 0.13}] [expr {$col(mb) + 0.15}]
-
-# S on T2 to I5 and both fingers of the Q inverter
-strap_to_track s $t2
-track $t2 [expr {$col(i7a) - 0.13}] [expr {$col(s) + 0.15}]
-
-# SB rises to track E, which comes down to I8 at the left supply column
-draw::rect metal1 [expr {$col(sb) - 0.08}] [expr {$p_cut + 0.1}] [expr {$col(sb) + 0.08}] [expr {$track_e + 0.16}]
-track $track_e [expr {$col(rail_left) - 0.08}] [expr {$col(sb) + 0.08}]
-draw::rect metal1 [expr {$col(rail_left) - 0.08}] $t4 [expr {$col(rail_left) + 0.08}] [expr {$track_e + 0.16}]
-track $t4 [expr {$col(rail_left) - 0.08}] [expr {$col(i8) + 0.13}]
-
-# Slave feedback: I6 (SB to SF) and TG4 (SF to S), with SF's drain column, the
-# supply column on the right, the TG4 side of the crossed gates, CK's link at SF
-# and the end of track E that reaches I6.
-supply_column rail_right
-drain_column sf right
-device_diffusion s sf 0.31 0.3
-device_diffusion sf rail_right 0.31 0.3
-full_gate i6 0.31 0.3
-set tg4 $col(tg4)
-draw::rect poly [expr {$tg3 - 0.065}] $cross [expr {$tg4 + 0.065}] [expr {$cross + 0.13}]
-draw::gate [expr {$tg4 - 0.065}] [expr {$n_bottom - 0.18}] [expr {$cross + 0.13}]
-draw::gate [expr {$tg4 - 0.065}] [expr {$t3 + 0.08}] [expr {$p_bottom + 0.3 + 0.18}]
-gate_contact tg4 $t3
-track $t1 [expr {$tg3 - 0.13}] [expr {$col(sf) + 0.08}]
-draw::rect metal1 [expr {$col(sf) - 0.08}] $t1 [expr {$col(sf) + 0.08}] [expr {$t3 + 0.16}]
-track $t3 [expr {$tg4 - 0.13}] [expr {$col(sf) + 0.08}]
-gate_contact i6 $t4
-track $track_e [expr {$col(sb) - 0.08}] [expr {$col(rail_right) + 0.08}]
-draw::rect metal1 [expr {$col(rail_right) - 0.08}] $t4 [expr {$col(rail_right) + 0.08}] [expr {$track_e + 0.16}]
-track $t4 [expr {$col(i6) - 0.13}] [expr {$col(rail_right) + 0.08}]
 
 # pins, in the schematic's port order
-set clk_x [expr {8 * $template::pin_pitch}]
-set q_x [expr {12 * $template::pin_pitch}]
-draw::rect metal1 [expr {$clk_x - 0.3}] $t2 [expr {$clk_x + 0.3}] [expr {$t2 + 0.16}]
-draw::pin CLK 1 [expr {$clk_x - 0.3}] $t2 [expr {$clk_x + 0.3}] [expr {$t2 + 0.16}] input
-draw::pin Q 2 [expr {$q_x - 0.15}] 0.40 [expr {$q_x + 0.15}] [expr {$n_cut + 0.185}] output
+set clk_bar [list [tgms::at ckb 0.26] 1.27 [tgms::at ck -0.26] 1.54]
+draw::rect metal1 {*}$clk_bar
+set q_bar [list [tgms::at q -0.08] 1.25 [expr {$width - 0.15}] 1.55]
+draw::rect metal1 {*}$q_bar
+draw::pin CLK 1 {*}$clk_bar input
+draw::pin Q 2 {*}$q_bar output
 draw::pin VDD 3 0 3.56 $width 4.00 inout power
 draw::pin VSS 4 0 -0.22 $width 0.22 inout ground
