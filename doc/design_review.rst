@@ -453,3 +453,72 @@ The hold judge keeps its own samples, 100 ps before each input edge, because
 the clock stops there. It prints the least time from a sample to a Q crossing
 (``hold_q_gap_ps``), and tests/hold.test requires at least 100 ps, the
 judge's guard around Q's crossings, for both static cells at tt and ss.
+
+Fifth review
+------------
+
+A trial route of the three cells through the flow scripts, outside the
+project, stopped at pin access (P1). One reader then went through the fix
+against the whole plan and found P2 and P3 (lintel: architecture, sections
+"Cell template" and "Views and flow"). All three are built: the LEF comes
+from plain ``lef write``, every cell was redrawn so that its pins take a Via1
+over a span of x and carry no Metal2, and ``lintel::access`` (README, section
+"Pin access") runs OpenROAD's pin access on each cell in CI.
+
+.. list-table:: Table 5. Cases from the fifth review
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - P1
+     - Three copies of the chain sg13g2_buf_4, tspc_div2_x1, c2mos_div2_x1,
+       tgms_div2_x1 placed cleanly in R0 and MX but stopped at pin access
+       with DRT-0073 (no access point) for tspc_div2_x1 CLK, tgms_div2_x1 CLK
+       and c2mos_div2_x1 Q. ``lef write -hide`` had merged the other Metal1
+       into blocks 0.18 um from 0.16 um pins, the tgms_div2_x1 Q port was a
+       0.05 um label rectangle, and a Metal2 obstruction covered
+       tgms_div2_x1 CLK. Every sign-off check of the single cells had passed.
+     - high
+     - Exact obstruction shapes from plain ``lef write``, no Metal2 where
+       Metal1 or poly can carry the net, pins sized for a Via1, and a
+       pin-access check in CI over R0 and MX at 7 site offsets.
+     - Built. ``make access`` (a stage of ``make test``) runs OpenROAD's
+       pin access on every cell as the flow scripts meet it, and on
+       2026-12-23 every pin of the redrawn cells had at least 3 access points
+       more than 0.08 um apart, one on a Metal2 track, in all 14 placements
+       (README, section "Pin access"). The same check on the plain ``lef
+       write`` views of commit baf5e68 failed tspc_div2_x1 CLK in MX (no
+       access point), tgms_div2_x1 CLK (one point) and Q (a Metal2 shape),
+       and found no point on a track at some offsets for c2mos_div2_x1 CLK
+       and Q. Only the routed block (plan:block) can show the cells routed
+       with real neighbours and congestion.
+   * - P2
+     - A 0.21 um pin with Metal1 0.18 um away on both sides has one legal
+       Via1 centre, on a Metal2 track at only one of the 7 offsets, yet pin
+       access still reports five or six off-track points along it, so a check
+       that counts points passes.
+     - medium
+     - At least two access points more than 0.08 um apart, one of them on a
+       Metal2 track, in every placement, and at least 0.42 um of legal Via1
+       centres along x in every pin.
+     - Built. tests/access.test runs tests/cases/access_squeezed.lef, whose
+       pin A is 0.21 um wide between Metal1 0.18 um away: pin access gives
+       it five points in every placement, and the check fails it at the 12
+       placements where none of them is on a track. The same test fails a
+       pin narrowed to 0.10 um and pins under a Metal1 or a Metal2
+       obstruction, and passes a 0.66 by 0.32 um bar.
+   * - P3
+     - Plain ``lef write`` makes every shape connected to a port label part of
+       the pin on every metal, so Metal2 on a pin's net becomes a Metal2 pin,
+       which the access count accepts without a Via1 on Metal1.
+     - medium
+     - Metal2 that stays in a cell carries internal nets only.
+     - Built. The check fails a pin with a shape on any metal but Metal1
+       (tests/access.test, access-metal2-pin). With plain ``lef write`` the
+       old tgms_div2_x1 failed it, because its Q strap became part of the Q
+       pin. The redrawn cells carry no Metal2 but one strap on the internal
+       net MF of tgms_div2_x1 (README, section "Cells").

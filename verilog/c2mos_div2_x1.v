@@ -14,8 +14,8 @@ module c2mos_div2_x1 (CLK, Q);
     buf (Q, state);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.2522, 0.2503);
-        $width (posedge CLK, 0.1340);
-        $width (negedge CLK, 0.1087);
+        (posedge CLK => (Q : 1'bx)) = (0.2372, 0.2645);
+        $width (posedge CLK, 0.1398);
+        $width (negedge CLK, 0.1199);
     endspecify
 endmodule

@@ -14,8 +14,8 @@ module tgms_div2_x1 (CLK, Q);
     buf (Q, state);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.2476, 0.2432);
-        $width (posedge CLK, 0.1417);
-        $width (negedge CLK, 0.1134);
+        (posedge CLK => (Q : 1'bx)) = (0.2326, 0.2494);
+        $width (posedge CLK, 0.1359);
+        $width (negedge CLK, 0.1014);
     endspecify
 endmodule

@@ -14,8 +14,8 @@ module tspc_div2_x1 (CLK, Q);
     buf (Q, state);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.1393, 0.1517);
-        $width (posedge CLK, 0.0920);
-        $width (negedge CLK, 0.0541);
+        (posedge CLK => (Q : 1'bx)) = (0.1392, 0.1494);
+        $width (posedge CLK, 0.0907);
+        $width (negedge CLK, 0.0526);
     endspecify
 endmodule

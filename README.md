@@ -8,7 +8,7 @@ lintel is a library of clock-divider cells for IHP SG13G2 and a Tcl package (`pa
 |---|---|---|---|
 | tspc_div2_x1 | positive edge-triggered TSPC flip-flop with QN fed back to D ("Latches and Flip-Flops", section "Master-Slave TSPC Flip-flops", (a)) | CLK, Q, VDD, VSS | 12 sites, 5.76 x 3.78 um |
 | c2mos_div2_x1 | positive edge-triggered C2MOS master-slave flip-flop with feedback for static operation and locally generated clock phases ("Latches and Flip-Flops", section "Master-Slave Latches", Case 2) | CLK, Q, VDD, VSS | 23 sites, 11.04 x 3.78 um |
-| tgms_div2_x1 | positive edge-triggered transmission-gate master-slave flip-flop with static feedback and locally generated clock phases ("Latches and Flip-Flops", section "T-G Master-Slave Latch") | CLK, Q, VDD, VSS | 20 sites, 9.60 x 3.78 um |
+| tgms_div2_x1 | positive edge-triggered transmission-gate master-slave flip-flop with static feedback and locally generated clock phases ("Latches and Flip-Flops", section "T-G Master-Slave Latch") | CLK, Q, VDD, VSS | 23 sites, 11.04 x 3.78 um |
 
 Q toggles on every rising CLK. In every cell Q is driven by an inverter of at least the kit's X1 size, so a load never reaches a storage node, and every device is `sg13_lv_nmos` or `sg13_lv_pmos` with L = 0.13 um. Each schematic (cells/CELL/) keeps the flip-flop core with D exposed (`tspc_dff`, `c2mos_dff`, `tgms_dff`), and the cell is its wrapper with QN tied to D. The pins CLK and Q are labelled on Metal1.
 
@@ -19,13 +19,13 @@ tspc_div2_x1 is dynamic: its nodes hold their state only while the clock runs. T
 | Stage | Devices (W in um) |
 |---|---|
 | clocked p-latch, D to X | MP1 0.84 (D), MP2 0.84 (CLK), MN1 0.5 (D) |
-| precharged n-stage, X to Y | MP3 0.84 (CLK), MN2 0.72 (X), MN3 0.72 (CLK) |
+| precharged n-stage, X to Y | MP3 0.84 (CLK), MN2 0.72 (X), MN3 0.83 (CLK) |
 | n-latch, Y to QN | MP4 1.12 (Y), MN4 0.74 (CLK), MN5 0.6 (Y) |
 | output inverter, QN to Q | MP5 2 x 0.56, MN6 2 x 0.71 |
 
-The stage-2 stack, MP4 and MN4 are wider than the first cut (every NMOS 0.5 um, every PMOS 0.84 um, inverter 2 x 0.5 and 2 x 0.84), because the Q-fall path (CLK, Y falls, QN rises, Q falls) has one stage more than the Q-rise path and put the duty cycle at 53.9 % at 2 GHz (tt), past the specification's 53 %. The resized cell keeps its 12 sites. Sizes that need taller diffusion than the 3.78 um row allows were tried only at netlist level (see Results).
+The stage-2 stack, MP4 and MN4 are wider than the first cut (every NMOS 0.5 um, every PMOS 0.84 um, inverter 2 x 0.5 and 2 x 0.84), because the Q-fall path (CLK, Y falls, QN rises, Q falls) has one stage more than the Q-rise path and put the duty cycle at 53.9 % at 2 GHz (tt), past the specification's 53 %. The resized cell keeps its 12 sites. MN3 was widened from 0.72 to 0.83 um when the cell was redrawn for pin access (see Results). Sizes that need taller diffusion than the 3.78 um row allows were tried only at netlist level.
 
-Q sits on the Metal2 track at x = 0.96 um. Internal wiring is Metal1 except one short vertical Metal2 jumper on net X at x = 3.51 um, which the LEF lists as an obstruction.
+The cell has no Metal2. X crosses the channel on the MN2 gate poly, from a contact on track B beside the MN1 drain to one on track D beside the MP2 drain. MN3's diffusion steps up to its 0.83 um and runs 0.23 um past the gate on both sides before MN2, which stays at 0.72 um. The CLK pin is a Metal1 bar 1.62 by 0.29 um (x 2.80 to 4.42 um) over the two CLK gate contacts, raised 0.07 um off track D to keep it away from Y, and Q adds a bar 0.84 by 0.29 um (x 0.20 to 1.04 um) to its vertical strip, so a Via1_XX pad fits anywhere along 1.33 and 0.55 um of x inside them.
 
 ### c2mos_div2_x1
 
@@ -42,7 +42,7 @@ The master is transparent while CLK is low and drives M from D through a clocked
 | slave feedback, SB to QN | MP11 0.15, MN11 0.15 (SB); MP12 0.15 (CK), MN12 0.15 (CKB) |
 | output inverter, QN to Q | MP13 2 x 0.72, MN13 2 x 0.37 |
 
-Every clocked transistor has a gate column of its own, either PMOS or NMOS, because the CK and CKB connections would otherwise cross in the channel, where there is no room. The CLK pin is centred at x = 0.48 um and Q at x = 10.08 um. Four short vertical Metal2 jumpers join the drains of CK, M, MB and QN across the channel. Magic's `lef write -hide` merges them into one Metal2 obstruction from x = 1.875 to 7.135 um, so a router cannot use Metal2 over that part of the cell.
+Every clocked transistor has a gate column of its own, either PMOS or NMOS, because its partner in the same clocked inverter takes the other phase. The cell has no Metal2. The M, MB and QN drains cross the channel on a gate column of their own net (the right gate of the M inverter, the master feedback MB gate and the QN inverter gate), which leaves the CK and CKB tracks unbroken from the second clock inverter to the slave. The two clock tracks now run side by side, which raised the CK to CKB coupling from 0.43 to 1.47 fF in the extracted netlist. The CLK pin is a Metal1 bar 0.96 by 0.32 um (x 0.26 to 1.22 um) and Q a bar 1.00 by 0.32 um (x 9.58 to 10.58 um) across its drain strip, so a Via1_XX pad fits anywhere along 0.67 and 0.71 um of x inside them.
 
 ### tgms_div2_x1
 
@@ -60,7 +60,34 @@ The master passes D to M through a transmission gate while CLK is low, and holds
 | output inverter, S to Q | MP11 2 x 0.84, MN11 2 x 0.37 |
 | QN inverter, SB to QN | MP12 0.88, MN12 0.60 |
 
-The slave gate's NMOS stays at 0.31 um, because its gate contact sits on the channel track just above the NMOS row. S therefore falls late, which the first layout showed as a duty cycle of 47.19 % (tt) and 47.40 % (ss); the wider output PMOS and the narrower slave-gate PMOS of the table bring it near 50 %. Every drain crosses the channel on a short vertical Metal2 strap (eleven in all), which the LEF lists as obstructions. The Q pin is a 0.30 x 0.35 um Metal1 shape on the NMOS side at x = 5.76 um, and the CLK pin a 0.6 um bar at x = 3.84 um.
+The slave gate's NMOS stays at 0.31 um, because its gate contact sits on the channel track just above the NMOS row. S therefore falls late, which the first layout showed as a duty cycle of 47.19 % (tt) and 47.40 % (ss); the wider output PMOS and the narrower slave-gate PMOS of the table bring it near 50 %.
+
+The clock inverters sit at the left end and the output inverter at the right. The PMOS row starts at y = 2.06 um, the lowest that the NWell enclosure allows, which leaves two Metal1 tracks over it: one brings QN back from the QN inverter to the master gate, and the other carries CK to the transmission gates and then S to the output inverter. Every drain joins its NMOS and PMOS contacts on vertical Metal1, except SF, whose drains meet on a short poly bridge under the S track, and MF. CKB reaches the master gates on the poly of the second clock inverter and hops under MB and S on short poly runs, and CK crosses M and S on the crossed transmission-gate polys. The redraw took the cell from 20 to 23 sites.
+
+One Metal2 strap stays, on the internal net MF (x 3.095 to 3.305 um, an obstruction in the LEF). Both M, on its way to the M inverter's NMOS gate, and CKB, on its way to the slave, must cross MF's column in the channel. The two tracks over the PMOS row are taken there by QN and CK, a poly bridge like SF's leaves room for only one track between its contacts, and a bridge with a CKB hop stacked on it needs about 0.16 um more channel height than the rows leave. M has no poly path to the M inverter, whose gate sits behind the feedback inverter's, and CKB cannot come down past that inverter on poly, because its supply diffusion and source are in the way. The CLK pin is a Metal1 bar 0.75 by 0.27 um (x 0.56 to 1.31 um) and Q a bar 0.98 by 0.30 um (x 9.91 to 10.89 um) across its drain strip, so a Via1_XX pad fits anywhere along 0.46 and 0.69 um of x inside them.
+
+## Pin access
+
+A cell can pass every sign-off check and still leave the router no way onto a pin, which only shows when a block is routed. `make access` (`lintel::access`, a stage of `make test`) runs OpenROAD's pin access on each cell as the flow scripts meet it. layout/pin_access.tcl reads the technology and cell LEF of the platform in `$FLOW_HOME/platforms/ihp-sg13g2`, places the cell in R0 and MX at 7 consecutive site offsets (3.36 um, after which the 0.42 um Metal2 tracks and the 0.48 um sites line up again), each between `sg13g2_buf_4` and `sg13g2_inv_1`, lays the platform's tracks with its make_tracks.tcl, sets the routing layers to Metal2 to Metal5 and runs `pin_access` as the flow's global_route.tcl does. Each placement is a copy of the macro of its own, because the database keeps a pin's access points by master and by an index that OpenROAD's Tcl interface does not reach. The script writes every access point that pin access stored, marked on or off a Metal2 track, and lintel judges that report (build/runs/access-CELL/access.txt).
+
+A signal pin passes when it is drawn on Metal1 alone, no obstruction on its layer overlaps it, and in every placement it has at least two access points more than 0.08 um apart, one of them on a Metal2 track. The points are taken greedily, those on a track first, each more than 0.08 um from every point already taken, and the count is the number taken. The check prints the least count of each pin with the placement that gave it, and fails naming the cell, pin, orientation and offset.
+
+The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave the least counts below, with the placement that gave each and the number of points that pin access stored there. Every pin has a point on a Metal2 track in every placement, and no cell has a fault.
+
+| Cell | Pin | Least count | Placement | Points there |
+|---|---|---|---|---|
+| tspc_div2_x1 | CLK | 3 | R0, offset 0 | 3 |
+| tspc_div2_x1 | Q | 3 | R0, offset 4 | 3 |
+| c2mos_div2_x1 | CLK | 3 | R0, offset 1 | 3 |
+| c2mos_div2_x1 | Q | 5 | R0, offset 0 | 5 |
+| tgms_div2_x1 | CLK | 3 | R0, offset 0 | 9 |
+| tgms_div2_x1 | Q | 3 | R0, offset 0 | 3 |
+
+Before the redraw, the same check on the plain `lef write` views of commit baf5e68 found no access point for tspc_div2_x1 CLK in MX, one point for tgms_div2_x1 CLK, a Metal2 shape in the tgms_div2_x1 Q pin, and no point on a track at some offsets for c2mos_div2_x1 CLK and Q and tgms_div2_x1 Q.
+
+tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also works out by hand where the 0.42 um tracks fall at each offset and holds the report's on-track marks to that.
+
+The kit's sg13g2_dfrbp_1 was run through the same check once, from a copy of its macro outside the project (2026-12-23). CLK, Q, Q_N and RESET_B pass, but D fails at offsets 3 to 5 in both orientations, where its 0.345 um wide pin gets only off-track points. Our rule is therefore stricter than the kit's own cells, which leave the router an off-track via at such offsets.
 
 ## Characterisation
 
@@ -142,31 +169,31 @@ The specification holds c2mos_div2_x1 and tgms_div2_x1 to a move below 10 % of V
 
 ## Results
 
-Table 1. Area, from the lvs figure `CELL.area_um2` of `signoff run signoff/lintel.toml` on 2026-12-22; sg13g2_dfrbp_1 from SIZE 13.92 BY 3.78 in the kit's sg13g2_stdcell.lef
+Table 1. Area, from the lvs figure `CELL.area_um2` of `signoff run signoff/lintel.toml` on 2026-12-23, after the redraw for pin access; sg13g2_dfrbp_1 from SIZE 13.92 BY 3.78 in the kit's sg13g2_stdcell.lef
 
 | Cell | Sites | Area (um2) |
 |---|---|---|
 | tspc_div2_x1 | 12 | 21.773 |
 | c2mos_div2_x1 | 23 | 41.731 |
-| tgms_div2_x1 | 20 | 36.288 |
+| tgms_div2_x1 | 23 | 41.731 |
 | sg13g2_dfrbp_1 | 29 | 52.62 |
 
 Table 2. Rate bench, from `make study` on 2026-12-23 with the division judge of the section "Rate benches" and the step limits of the section "Characterisation" (`lintel::fmax`, results in build/char/, run folders in build/runs/). Clk-Q and duty are taken at 2 GHz (tt) and 1 GHz (ss).
 
 | Cell | Corner | fmax (GHz) | Run of the last rate that divided | First rate that failed, and why | Clk-Q rise / fall (ps) | Duty (%) | Run of the Clk-Q point |
 |---|---|---|---|---|---|---|---|
-| tspc_div2_x1 | tt | 5.98 | tspc_div2_x1-tt-rate-5.98369GHz | 6.02063 GHz: swing, Q still 10.58 % of VDD above ground a quarter period after its falling crossing | 95.8 / 114.4 | 51.88 | tspc_div2_x1-tt-rate-2GHz |
-| tspc_div2_x1 | ss | 3.61 | tspc_div2_x1-ss-rate-3.61238GHz | 3.63454 GHz: swing, Q 12.42 % of VDD from its rail | 155.7 / 185.7 | 51.51 | tspc_div2_x1-ss-rate-1GHz |
-| c2mos_div2_x1 | tt | 3.04 | c2mos_div2_x1-tt-rate-3.03877GHz | 3.05776 GHz: ratio, 5 rises, 4 of them off their time | 181.3 / 182.2 | 50.08 | c2mos_div2_x1-tt-rate-2GHz |
-| c2mos_div2_x1 | ss | 1.82 | c2mos_div2_x1-ss-rate-1.82326GHz | 1.83465 GHz: ratio, 5 rises, 3 off their time | 302.3 / 293.8 | 49.57 | c2mos_div2_x1-ss-rate-1GHz |
-| tgms_div2_x1 | tt | 3.23 | tgms_div2_x1-tt-rate-3.23059GHz | 3.25053 GHz: ratio, 7 rises, 4 off their time | 178.4 / 172.2 | 49.37 | tgms_div2_x1-tt-rate-2GHz |
-| tgms_div2_x1 | ss | 1.96 | tgms_div2_x1-ss-rate-1.96228GHz | 1.97425 GHz: ratio, 6 rises, 2 off their time | 295.6 / 278.8 | 49.16 | tgms_div2_x1-ss-rate-1GHz |
+| tspc_div2_x1 | tt | 6.06 | tspc_div2_x1-tt-rate-6.05757GHz | 6.0945 GHz: swing, Q still 12.26 % of VDD above ground a quarter period after its falling crossing | 95.9 / 113.4 | 51.78 | tspc_div2_x1-tt-rate-2GHz |
+| tspc_div2_x1 | ss | 3.61 | tspc_div2_x1-ss-rate-3.61238GHz | 3.63454 GHz: swing, Q 11.12 % of VDD from its rail | 155.9 / 184.6 | 51.46 | tspc_div2_x1-ss-rate-1GHz |
+| c2mos_div2_x1 | tt | 3.06 | c2mos_div2_x1-tt-rate-3.05776GHz | 3.07675 GHz: ratio, 6 rises, 5 of them off their time | 169.3 / 196.4 | 52.71 | c2mos_div2_x1-tt-rate-2GHz |
+| c2mos_div2_x1 | ss | 1.83 | c2mos_div2_x1-ss-rate-1.83465GHz | 1.84605 GHz: swing, Q 10.11 % of VDD from its rail | 278.9 / 316.2 | 51.86 | c2mos_div2_x1-ss-rate-1GHz |
+| tgms_div2_x1 | tt | 3.31 | tgms_div2_x1-tt-rate-3.31036GHz | 3.3303 GHz: swing, Q 10.97 % of VDD from its rail | 164.2 / 178.0 | 51.38 | tgms_div2_x1-tt-rate-2GHz |
+| tgms_div2_x1 | ss | 1.97 | tgms_div2_x1-ss-rate-1.97425GHz | 1.98621 GHz: swing, Q 10.81 % of VDD from its rail | 272.4 / 288.6 | 50.81 | tgms_div2_x1-ss-rate-1GHz |
 | sg13g2_dfrbp_1 | tt | 3.28 | sg13g2_dfrbp_1-tt-rate-3.27815GHz | 3.29851 GHz: ratio, 9 rises, 2 off their time | 165.7 / 165.7 | 50.00 | sg13g2_dfrbp_1-tt-rate-2GHz |
 | sg13g2_dfrbp_1 | ss | 1.98 | sg13g2_dfrbp_1-ss-rate-1.97993GHz | 1.99231 GHz: ratio, 9 rises, 2 off their time | 265.2 / 269.6 | 50.22 | sg13g2_dfrbp_1-ss-rate-1GHz |
 
-The search brackets tspc_div2_x1 at tt between 5.98369 and 6.02063 GHz, with the 6.0 GHz target inside, so `lintel::fmax` runs the target once more and the cell divides there (run tspc_div2_x1-tt-rate-6GHz), as it does in the sign-off run's stretch row. With the step limits of the section "Characterisation" in place of a 257th of the period, c2mos_div2_x1 at tt moved from 3.02 to 3.04 GHz and tspc_div2_x1 at ss from 3.59 to 3.61 GHz, one bisection step each, and every Clk-Q moved by at most 0.4 ps and every duty cycle by at most 0.01 % (the table of 2026-12-22 against this one). Before that, the judge that sampled Q at the input edges put tspc_div2_x1 at 5.11 GHz (tt) and 3.20 GHz (ss), because a Q edge that crossed VDD/2 just before an input edge read as off its rail (design review J1).
+Every cell was redrawn for pin access (section "Pin access") after the table of commit baf5e68, which gave 5.98 and 3.61 GHz for tspc_div2_x1, 3.04 and 1.82 GHz for c2mos_div2_x1 and 3.23 and 1.96 GHz for tgms_div2_x1 (tt and ss). The first redraw of tspc_div2_x1, with X on poly and the same sizes, fell to 5.84 and 3.46 GHz and missed both toggle-rate targets, because its new QN and Y wiring ran side by side and added 0.06 fF between them and 0.09 fF to Y. Routing QN back over a jog on track D, so that Y takes its gate directly, alone changed nothing measurable, and MN3 at 0.83 um alone gave 5.95 GHz at tt. Both together with the CLK bar raised 0.07 um off Y give the figures above (runs of `lintel::fmax` in a scratch worktree for each step, not kept). The static cells gained a little, c2mos_div2_x1 because QN lost 1.2 fF, and its duty cycle moved from 50.08 to 52.71 % at tt, inside the 53 % limit, because CK and CKB now run side by side. With the step limits of the section "Characterisation" in place of a 257th of the period, c2mos_div2_x1 at tt moved from 3.02 to 3.04 GHz and tspc_div2_x1 at ss from 3.59 to 3.61 GHz, one bisection step each, and every Clk-Q moved by at most 0.4 ps and every duty cycle by at most 0.01 % (the table of 2026-12-22 against this one). Before that, the judge that sampled Q at the input edges put tspc_div2_x1 at 5.11 GHz (tt) and 3.20 GHz (ss), because a Q edge that crossed VDD/2 just before an input edge read as off its rail (design review J1).
 
-tspc_div2_x1 stops on its swing and not on its ratio. At 6.02 GHz and tt it still gives exactly 8 rises on time, but QN no longer reaches VDD: node Y is precharged again before QN has risen, so QN floats near 0.77 V and the output inverter pulls Q down slowly against its half-open PMOS. Netlist-level runs of the extracted netlist at tt (scratch decks outside the project, not kept, 2 % steps without bisection) found that widening MN3, the clocked foot of the precharged stage, by 15 % makes the cell divide at 6.10 GHz, where the drawn sizes fail, and that a wider output inverter does not help (an MP5 15 % wider fails at 5.98 GHz). This was not built. The plain deck of tests/crosscheck.test, which judges by Q's period and extremes and not by Q's level between crossings, still divides at 6.3 GHz and fails at 6.4 GHz at tt, where Q's low no longer reaches within 10 % of ground (runs crosscheck-rate_plain-probe-6.3 and -6.4, made with that deck).
+tspc_div2_x1 stops on its swing and not on its ratio. At its first failing rate it still gives exactly 8 rises on time, but QN no longer reaches VDD: node Y is precharged again before QN has risen, so QN floats and the output inverter pulls Q down slowly against its half-open PMOS. Netlist-level runs of the extracted netlist of baf5e68 at tt (scratch decks outside the project, not kept, 2 % steps without bisection) had found that widening MN3, the clocked foot of the precharged stage, by 15 % makes the cell divide at 6.10 GHz, and that a wider output inverter does not help (an MP5 15 % wider failed at 5.98 GHz). The same runs on the first redraw divided at 6.0 GHz (tt) and 3.6 GHz (ss) with MN3 at 0.83 um, and at 6.1 GHz (tt) with MN2 at 0.83 um too, which is why MN3 was built at 0.83 um. MN2 stays at 0.72 um, because its poly contact on track B sits where a taller diffusion would go. The plain deck of tests/crosscheck.test, which judges by Q's period and extremes and not by Q's level between crossings, still divides at 6.4 GHz and fails at 6.5 GHz at tt, where Q's low no longer reaches within 10 % of ground (runs crosscheck-rate_plain-probe-6.4 and -6.5, made with that deck).
 
 No fmax in table 2 is driver-limited. The buffer itself stops swinging to within 10 % of the rails between 8.7 and 12 GHz (an ideal divider on the rate bench, tests/fmax.test). The lowest rate at which tspc_div2_x1 divides is 10 kHz at tt and 100 kHz at ss (`lintel::fmin`, runs tspc_div2_x1-tt-rate-1e-05GHz and tspc_div2_x1-ss-rate-0.0001GHz), far below the 25 MHz row. Below it, at 5.6 kHz (tt) and 56 kHz (ss), Q still rises 8 times on time but sags 14.7 % and 14.2 % of VDD from its rail between crossings, the leak of design review V1. The static cells have no lowest rate.
 
@@ -176,41 +203,41 @@ Table 3. Specification rows, as `signoff run signoff/lintel.toml` judged them on
 |---|---|---|---|---|---|
 | floor rate, tt | divides at 4.0 GHz (TSPC), 2.5 GHz (static) | binding | divides | divides | divides |
 | floor rate, ss | divides at 2.4 GHz (TSPC), 1.5 GHz (static) | binding | divides | divides | divides |
-| toggle-rate target, tt | divides at 6.0 GHz | stretch | divides (fmax 5.98 GHz, first fail 6.02 GHz) | no (fmax 3.04 GHz) | no (fmax 3.23 GHz) |
-| toggle-rate target, ss | divides at 3.5 GHz | stretch | divides (fmax 3.61 GHz) | no (fmax 1.82 GHz) | no (fmax 1.96 GHz) |
-| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.88 % | 50.08 % | 49.37 % |
-| duty cycle, 1 GHz ss | 47 to 53 % | binding | 51.51 % | 49.57 % | 49.16 % |
+| toggle-rate target, tt | divides at 6.0 GHz | stretch | divides (fmax 6.06 GHz) | no (fmax 3.06 GHz) | no (fmax 3.31 GHz) |
+| toggle-rate target, ss | divides at 3.5 GHz | stretch | divides (fmax 3.61 GHz) | no (fmax 1.83 GHz) | no (fmax 1.97 GHz) |
+| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.78 % | 52.71 % | 51.38 % |
+| duty cycle, 1 GHz ss | 47 to 53 % | binding | 51.46 % | 51.86 % | 50.81 % |
 | clock slew, tt and ss | divides with a CLK slew equal to the Liberty max_transition (864.976 ps for tspc_div2_x1, 1297.46 ps for the static cells) | binding | divides | divides | divides |
 | lowest rate, tt and ss | divides at 25 MHz | binding (dynamic cells) | divides | no row | no row |
-| static hold, tt and ss | Q moves less than 10 % of VDD | binding (static cells) | no row | 0.0042 % (tt), 0.0455 % (ss) | 0.0019 % (tt), 0.0056 % (ss) |
+| static hold, tt and ss | Q moves less than 10 % of VDD | binding (static cells) | no row | 0.0046 % (tt), 0.0183 % (ss) | 0.0030 % (tt), 0.0137 % (ss) |
 | hold sequence, tt and ss | exact | binding (static cells) | no row | exact | exact |
-| area | at most 26 um2 | stretch | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline | 50.57 um2 (bounding box), 41.73 um2 (outline) | 44.25 um2 (bounding box), 36.29 um2 (outline) |
+| area | at most 26 um2 | stretch | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline | 50.57 um2 (bounding box), 41.73 um2 (outline) | 50.57 um2 (bounding box), 41.73 um2 (outline) |
 
 The static cells are below both toggle-rate targets, so `lintel::fmax` and `lintel::report` list them. They were expected to be: the kit's own master-slave flip-flop reaches 3.28 and 1.98 GHz on the same bench (design review, row R1).
 
-tspc_div2_x1 was resized once, for its duty cycle and rate, before the judge took its windows from Q's crossings (commit dfc8449). Before the resize it divided up to 4.24 GHz (tt) and 2.62 GHz (ss) on the earlier judge. The netlist-level sweeps made then (scratch decks outside the project, not kept) found the 0.69 fF wiring term between QN and Y, which run side by side on Metal1 tracks B, C and D, to be the largest single wiring term; moving Y to Metal2 would cut it, but it needs the QN wiring redrawn and was not built.
+tspc_div2_x1 was resized twice: for its duty cycle and rate before the judge took its windows from Q's crossings (commit dfc8449), and MN3 to 0.83 um with the redraw for pin access (above). Before the resize it divided up to 4.24 GHz (tt) and 2.62 GHz (ss) on the earlier judge. The netlist-level sweeps made then (scratch decks outside the project, not kept) found the 0.69 fF wiring term between QN and Y, which run side by side on Metal1 tracks B, C and D, to be the largest single wiring term; moving Y to Metal2 would cut it, but the cells now keep Metal2 out where Metal1 or poly can carry a net. The redraw for pin access brought it to 0.60 fF.
 
 c2mos_div2_x1 was resized once after its first layout (22 sites, clock inverters 0.72 / 0.51 um, feedback stacks 0.30 um, output PMOS 1.12 um), which divided between 2.81 and 2.92 GHz (tt) and between 1.70 and 1.77 GHz (ss) with a duty cycle of 46.43 % (tt) and 46.67 % (ss), below the 47 % row, because the Q-rise path passes one more clock inverter. Sweeps of that extracted netlist (widths and diffusion scaled, wiring kept) led to the sizes of the Cells section: a wider first clock inverter, minimum-width feedback, a second clock inverter 1.5 times wider and a 1.44 um output PMOS. A first clock inverter twice as wide reached 3.16 GHz at tt and nothing more at ss, and was not kept, because it doubles the CLK load. tgms_div2_x1 was resized once after its first extraction, whose duty cycle was 47.19 % (tt) and 47.40 % (ss). Of three mixes of a wider output PMOS, a narrower slave-gate PMOS and wider inverter NMOS, one reached 49.7 % and 49.5 % but no longer divided at 3.2 GHz (tt) and 1.95 GHz (ss), and the kept one gives the figures above. Both sizings were done with `signoff sim` runs and scratch decks outside the project, which were not kept.
 
-Table 4. Liberty figures, written by `make char` on 2026-12-23 (build/lib/, committed in lib/), at the first point of each cell's CLK slew axis (34.6 ps for tspc_div2_x1, 51.9 ps for the static cells) and 5 fF
+Table 4. Liberty figures, written by `make char` on 2026-12-23 after the redraw for pin access (build/lib/, committed in lib/), at the first point of each cell's CLK slew axis (34.6 ps for tspc_div2_x1, 51.9 ps for the static cells) and 5 fF
 
 | Figure | tspc tt | tspc ss | c2mos tt | c2mos ss | tgms tt | tgms ss |
 |---|---|---|---|---|---|---|
-| Clk-Q, Q rising (ps) | 111.1 | 172.0 | 210.0 | 331.8 | 202.0 | 320.3 |
-| Clk-Q, Q falling (ps) | 125.4 | 194.4 | 210.0 | 326.7 | 198.4 | 308.8 |
-| Q transition rising / falling (ps) | 40.0 / 21.8 | 63.1 / 34.5 | 41.5 / 54.7 | 66.3 / 87.5 | 40.2 / 50.7 | 64.4 / 81.7 |
-| CLK capacitance (fF), at the middle slew | 5.22 | 5.05 | 3.16 | 3.04 | 2.35 | 2.27 |
+| Clk-Q, Q rising (ps) | 111.1 | 172.1 | 193.5 | 303.6 | 187.9 | 298.3 |
+| Clk-Q, Q falling (ps) | 125.1 | 194.0 | 223.3 | 347.6 | 205.1 | 320.4 |
+| Q transition rising / falling (ps) | 40.4 / 21.8 | 63.8 / 34.6 | 39.8 / 53.1 | 63.3 / 84.9 | 42.0 / 53.0 | 68.1 / 85.3 |
+| CLK capacitance (fF) | 5.01 | 4.82 | 3.23 | 3.12 | 2.60 | 2.53 |
 | CLK max_transition (ps) | 865.0 | 865.0 | 1297.5 | 1297.5 | 1297.5 | 1297.5 |
-| CLK minimum pulse width high / low (ps) | 92.0 / 54.1 | 132.2 / 72.6 | 134.0 / 108.7 | 212.4 / 160.7 | 141.7 / 113.4 | 221.4 / 167.5 |
-| internal energy per Q rise / Q fall / CLK fall (fJ) | 6.3 / 14.0 / 8.8 | 5.2 / 11.5 / 7.1 | 21.7 / 20.1 / 23.7 | 17.5 / 16.3 / 19.0 | 27.5 / 29.6 / 25.5 | 22.1 / 23.9 / 20.5 |
-| leakage, CLK low, Q low / Q high (nW) | 268.6 / 268.7 | 2.26 / 2.26 | 0.385 / 0.341 | 2.13 / 1.67 | 0.430 / 0.365 | 2.41 / 1.93 |
+| CLK minimum pulse width high / low (ps) | 90.7 / 52.6 | 130.3 / 69.6 | 139.8 / 119.9 | 218.4 / 179.6 | 135.9 / 101.4 | 209.4 / 145.7 |
+| internal energy per Q rise / Q fall / CLK fall (fJ) | 6.4 / 13.5 / 8.2 | 5.2 / 11.1 / 6.6 | 21.5 / 24.2 / 25.7 | 17.4 / 19.6 / 20.8 | 26.3 / 25.4 / 21.1 | 21.2 / 20.6 / 17.1 |
+| leakage, CLK low, Q low / Q high (nW) | 268.6 / 268.7 | 2.27 / 2.27 | 0.385 / 0.341 | 2.13 / 1.67 | 0.430 / 0.365 | 2.41 / 1.93 |
 | leakage, CLK high, Q low / Q high (nW) | 12322 / 12322 | 5095 / 5095 | 0.348 / 0.288 | 1.91 / 1.61 | 0.395 / 0.362 | 2.30 / 2.08 |
 
 The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter. The static cells leak about a thousandth of what tspc_div2_x1 leaks, whose settled nodes draw a cross current (section Characterisation).
 
 The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and 10.3 ps), so the earlier tables held the width for one state only.
 
-The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.2 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
+The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.8 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
 Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 3df63a3, on an 8-core machine (2026-12-23)
 
@@ -227,7 +254,7 @@ With the step limits of the section "Characterisation", characterisation takes 4
 
 ## Tools
 
-The flow needs xschem, Magic, ngspice 45 and the kit under `$PDK_ROOT/ihp-sg13g2`, plus tclsh with tcllib and GNU make. The kit's .spiceinit reads PDK, which names another kit on this machine, so lintel runs ngspice with PDK=ihp-sg13g2. Sign-off is the machine's `signoff` command, which the project needs and never wraps or edits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which also holds every cell, bench, fault, corner and block that is not built yet.
+The flow needs xschem, Magic, ngspice 45, OpenROAD and the kit under `$PDK_ROOT/ihp-sg13g2`, the flow scripts' platform under `$FLOW_HOME/platforms/ihp-sg13g2` (for its LEF and tracks), plus tclsh with tcllib and GNU make. The kit's .spiceinit reads PDK, which names another kit on this machine, so lintel runs ngspice with PDK=ihp-sg13g2. Sign-off is the machine's `signoff` command, which the project needs and never wraps or edits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which also holds every cell, bench, fault, corner and block that is not built yet.
 
 On a fresh machine, from the project's root:
 
@@ -244,10 +271,11 @@ make test
 |---|---|
 | `make` | builds and characterises every cell into build/ and prints the report |
 | `make cells` | schematic netlist, layout, GDS, LEF and extracted netlist of every cell |
+| `make access` | OpenROAD pin access on every cell's LEF in R0 and MX at 7 site offsets (section "Pin access") |
 | `make char` | characterises every cell at tt and ss and writes Liberty and Verilog into build/ |
 | `make study` | `lintel::fmax` on the divide-by-2 cells beside `sg13g2_dfrbp_1`, `lintel::fmin`, and `lintel::slews`, which runs `sg13g2_dfrbp_1` on the slew bench beside our cells |
 | `make views` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/, the committed views |
-| `make test` | builds, characterises, signs off with `signoff run signoff/lintel.toml`, runs the study, runs the tests and prints the report with signoff/pending; each stage prints its wall time, core-seconds and ngspice run count |
+| `make test` | builds, checks pin access, characterises, signs off with `signoff run signoff/lintel.toml`, runs the study, runs the tests and prints the report with signoff/pending; each stage prints its wall time, core-seconds and ngspice run count |
 | `make clean` | removes build/ |
 
 `make test` never copies views, because the `rebuilt` check compares lef/, lib/ and verilog/ with build/. After a change to a cell or a bench, run `make` and `make views` and commit the three folders.
