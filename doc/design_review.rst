@@ -368,7 +368,7 @@ slew search. All seven are built.
        whose Q edges cross 1 ps before each input edge, which divides (a run
        of the earlier judge on the same deck read 17 of its samples off-rail).
        tests/crosscheck.test shows that the rate bench divides at 5.23275 GHz
-       at tt. Every fmax was measured again (README, table 2): tspc_div2_x1
+       at tt. Every fmax was measured again (README table 2 of commit 3df63a3): tspc_div2_x1
        now reaches 5.98 GHz at tt, divides at the 6.0 GHz target, and reaches
        3.59 GHz at ss, and the other cells kept their figures.
    * - J2
@@ -403,7 +403,8 @@ slew search. All seven are built.
        within one bisection step. On a clean clone of commit 3df63a3 the
        characterise stage took 477.5 core-seconds for 549 runs with the
        12-step search (0.87 s a run), against 1,954.3 for 492 runs before
-       (README, table 5).
+       (the clean-clone ``.ci/run`` of that commit on 8 cores; README table 5
+       now gives the 2-core run of commit 73ecc24).
    * - J4
      - The slew search stopped at 512.6 ps, below design review R7's failing
        slew of 1.26 ns, so every cell ended on the step limit.
@@ -435,7 +436,8 @@ slew search. All seven are built.
        follows its period at every rate, fmin included. On a clean clone of
        commit 3df63a3 the tests stage, whose 67 ngspice runs include the
        hold bench's, took 80.2 core-seconds, and the sign-off stage, which
-       runs the hold rows, 129.6 (README, table 5).
+       runs the hold rows, 129.6 (the clean-clone ``.ci/run`` of that commit
+       on 8 cores).
    * - V3
      - sg13g2_dfrbp_1 divides at every slew step up to 2.6 ns, and a search
        that ends on its step limit gives no number, so a robust cell would
@@ -505,7 +507,10 @@ over a span of x and carry no Metal2, and ``lintel::access`` (README, section
      - At least two access points more than 0.08 um apart, one of them on a
        Metal2 track, in every placement, and at least 0.42 um of legal Via1
        centres along x in every pin.
-     - Built. tests/access.test runs tests/cases/access_squeezed.lef, whose
+     - Built. The 0.42 um of each pin was worked out by hand from its LEF
+       rectangles (README, section "Cells"), and the OpenROAD check holds
+       its consequence, a point on a track in all 7 offsets. tests/access.test
+       runs tests/cases/access_squeezed.lef, whose
        pin A is 0.21 um wide between Metal1 0.18 um away: pin access gives
        it five points in every placement, and the check fails it at the 12
        placements where none of them is on a track. The same test fails a
@@ -518,7 +523,9 @@ over a span of x and carry no Metal2, and ``lintel::access`` (README, section
      - medium
      - Metal2 that stays in a cell carries internal nets only.
      - Built. The check fails a pin with a shape on any metal but Metal1
-       (tests/access.test, access-metal2-pin). With plain ``lef write`` the
+       (tests/access.test, access-metal2-pin). The LEF pins also hold the
+       gate poly that joins them, which is no routing layer and which the
+       check does not judge. With plain ``lef write`` the
        old tgms_div2_x1 failed it, because its Q strap became part of the Q
        pin. The redrawn cells carry no Metal2 but one strap on the internal
        net MF of tgms_div2_x1 (README, section "Cells").

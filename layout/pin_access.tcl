@@ -1,8 +1,6 @@
-# OpenROAD pin access for one cell, placed as a block would place it.
-# Run by lintel::access as `openroad -no_init -exit layout/pin_access.tcl` with
-# CELL_LEF, RUN_FOLDER and PLATFORM_DIR set; lintel::access judges the report.
+# OpenROAD pin access of one cell, placed as a block would place it.
 
-foreach name {CELL_LEF RUN_FOLDER PLATFORM_DIR} {
+foreach name {CELL_LEF RUN_FOLDER PLATFORM_DIR ORIENTATIONS OFFSETS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set"
     }
@@ -17,8 +15,8 @@ foreach file [list $cell_lef $platform/lef/sg13g2_tech.lef $platform/lef/sg13g2_
     }
 }
 
-set orients {R0 MX}
-set offsets 7
+set orients $::env(ORIENTATIONS)
+set offsets $::env(OFFSETS)
 set neighbours {sg13g2_buf_4 sg13g2_inv_1}
 
 # platform

@@ -11,12 +11,12 @@ file mkdir $scratch
 set real_path $env(PATH)
 
 # A report of pin A of cell demo: points gives each placement's points as
-# {x y on|off} lists, and every placement it leaves out gets two points on a track.
+# {x y on|off} lists, and every placement it leaves out gets four points, one on a track.
 proc report {points} {
     set entries {}
     foreach orient {R0 MX} {
         for {set offset 0} {$offset < 7} {incr offset} {
-            set list {{0.5 1.6 on} {0.9 1.6 off}}
+            set list {{0.3 1.6 on} {0.5 1.6 off} {0.7 1.6 off} {0.9 1.6 off}}
             if {[dict exists $points "$orient $offset"]} {
                 set list [dict get $points "$orient $offset"]
             }
@@ -57,6 +57,10 @@ test access-count-track-first {a point on a track is taken first, whatever its p
     lintel::access_count {{0.3 1.6 off} {0.34 1.6 on} {0.8 1.6 off}}
 } -result {2 1}
 
+test access-count-best-start {the count starts from the point on a track that gives the most} -body {
+    lintel::access_count {{0 0 on} {0 0.07 on} {0.01 -0.05 off}}
+} -result {2 1}
+
 test access-count-no-track {points that all miss the tracks are counted but not on a track} -body {
     lintel::access_count {{0.3 1.6 off} {0.8 1.6 off}}
 } -result {2 0}
@@ -64,12 +68,12 @@ test access-count-no-track {points that all miss the tracks are counted but not 
 # least count over the placements
 test access-least-mx {the least count is found in MX when R0 has more} -body {
     least {{R0 2} {{0.3 1.6 on} {0.6 1.6 off} {0.9 1.6 off}} {MX 5} {{0.3 1.6 on} {0.6 1.6 off}}}
-} -result {{2 R0 0 2} 0}
+} -result {{2 MX 5 2} 0}
 
 test access-least-order {the least count is found whichever placement comes first} -body {
     list [least {{R0 3} {{0.3 1.6 on} {0.6 1.6 off}} {MX 4} {{0.3 1.6 on} {0.6 1.6 off} {0.9 1.6 off}}}] \
         [least {{R0 3} {{0.3 1.6 on} {0.6 1.6 off} {0.9 1.6 off}} {MX 4} {{0.3 1.6 on} {0.6 1.6 off}}}]
-} -result {{{2 R0 0 2} 0} {{2 R0 0 2} 0}}
+} -result {{{2 R0 3 2} 0} {{2 MX 4 2} 0}}
 
 test access-least-unequal {unequal counts give the smaller, in both orders} -body {
     set three {{0.3 1.6 on} {0.6 1.6 off} {1.0 1.6 off}}
@@ -101,6 +105,12 @@ test access-missing-placement {a placement without points fails} -body {
     faults $value
 } -result {{demo A in R0 at offset 4 has no access point in the database} {demo A in MX at offset 4 has no access point in the database}}
 
+test access-stopped-counted {a run that pin access stopped fails even when every placement has points} -body {
+    set value [report {}]
+    dict set value stopped DRT-0073
+    faults $value
+} -result {{demo: pin access stopped (DRT-0073)}}
+
 test access-drt-0073 {a pin that pin access gave up on fails, named, and the rest are not counted} -body {
     set value [report {}]
     dict set value points {}
@@ -121,6 +131,14 @@ test access-obstruction {an obstruction over a pin fails, one beside it does not
     dict set value obstructions {{Metal1 1.23 1.5 1.4 1.82} {Metal2 0.3 1.4 1.1 1.9} {Metal1 1.0 1.7 1.3 1.9}}
     faults $value
 } -result {{demo A is covered by an obstruction on Metal1 (1.0 1.7 1.3 1.9)}}
+
+test access-obstruction-edge {an obstruction that meets the pin's edge passes, one 0.005 um over it fails} -body {
+    set value [report {}]
+    dict set value obstructions {{Metal1 1.05 1.5 1.3 1.82} {Metal1 0.1 1.82 0.5 2.0} {Metal1 1.045 1.0 1.3 1.4}}
+    set first [faults $value]
+    dict set value obstructions {{Metal1 1.045 1.5 1.3 1.82}}
+    list $first [faults $value]
+} -result {{} {{demo A is covered by an obstruction on Metal1 (1.045 1.5 1.3 1.82)}}}
 
 # report files
 test access-read-garbled {a line that does not parse fails, with its number} -body {
@@ -143,6 +161,18 @@ test access-read-offset {an offset outside the 7 fails} -body {
     lintel::access_read [file join $cases access_bad_offset.txt]
 } -returnCodes error -match glob -result {*line 3 does not parse*}
 
+test access-read-unknown-pin {a point of a pin that the report does not declare fails} -body {
+    set path [file join $scratch unknown_pin.txt]
+    lintel::write_file $path "pin demo A\npoint demo R0 0 B 0.42 1.66 Metal1 on\nend\n"
+    lintel::access_read $path
+} -returnCodes error -match glob -result {*line 2 does not parse*}
+
+test access-read-repeated-pin {a pin declared twice fails} -body {
+    set path [file join $scratch repeated_pin.txt]
+    lintel::write_file $path "pin demo A\nshape demo A Metal1 0.39 1.5 1.05 1.82\npin demo A\nend\n"
+    lintel::access_read $path
+} -returnCodes error -match glob -result {*line 3 does not parse*}
+
 test access-read-missing {a missing report fails} -body {
     lintel::access_read [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*none.txt is missing}
@@ -151,6 +181,25 @@ test access-read-missing {a missing report fails} -body {
 test access-missing-lef {a missing LEF fails before OpenROAD starts} -body {
     lintel::access -lefs [list [file join $scratch none.lef]]
 } -returnCodes error -match glob -result {LEF *none.lef is missing}
+
+test access-same-name {two LEF files of one name fail before OpenROAD starts} -body {
+    file mkdir [file join $scratch copy]
+    file copy -force [file join $cases access_good.lef] [file join $scratch copy access_good.lef]
+    lintel::access -lefs [list [file join $cases access_good.lef] [file join $scratch copy access_good.lef]]
+} -returnCodes error -match glob -result {two LEF files are named access_good.lef*}
+
+test access-no-flow {a missing FLOW_HOME fails} -setup {
+    set flow $env(FLOW_HOME)
+    unset env(FLOW_HOME)
+} -body {
+    lintel::access -lefs [list [file join $cases access_good.lef]]
+} -cleanup {
+    set env(FLOW_HOME) $flow
+} -returnCodes error -match glob -result {FLOW_HOME is not set*}
+
+test access-two-macros {a LEF with two macros stops OpenROAD, and the run fails} -body {
+    lintel::access -lefs [list [file join $cases access_two_macros.lef]]
+} -returnCodes error -match glob -result {pin access of access_two_macros failed (OpenROAD exit status 1)*}
 
 test access-missing-openroad {OpenROAD missing from PATH fails} -setup {
     file mkdir [file join $scratch bin]
@@ -176,7 +225,7 @@ test access-cases {the good pin passes, and each narrowed, covered or squeezed p
 # The copies stand 3.36 um apart plus the offset in sites, so a point is on a
 # 0.42 um track exactly where x + 0.06 um times the offset is a whole number of
 # tracks, worked out here by hand rather than from the database's tracks.
-test access-track-by-hand {the on-track mark agrees with the track positions worked out by hand} -body {
+test access-track-by-hand {the on-track mark agrees with the track positions worked out by hand, and every point lies on the pin in both orientations} -body {
     lintel::access -lefs [list [file join $cases access_good.lef]]
     set report [lintel::access_read [file join [file dirname [file dirname [info script]]] \
         build runs access-access_good access.txt]]
@@ -186,7 +235,7 @@ test access-track-by-hand {the on-track mark agrees with the track positions wor
         lassign $point orient offset pin x y layer mark
         set tracks [expr {($x + 0.06 * $offset) / 0.42}]
         set hand [expr {abs($tracks - round($tracks)) < 1e-6 ? "on" : "off"}]
-        if {$hand ne $mark || $x < 0.39 || $x > 1.05} {
+        if {$hand ne $mark || $x < 0.39 || $x > 1.05 || $y < 1.5 || $y > 1.82} {
             lappend wrong $point
         }
         incr on [expr {$mark eq "on"}]

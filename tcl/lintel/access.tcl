@@ -2,17 +2,15 @@ package require Tcl 8.6
 package provide lintel 0.1
 
 namespace eval lintel {
-    # every signal pin in every placement
+    # pin-access rule
     variable access_least 2
     variable access_spacing 0.08
     variable access_orients {R0 MX}
     variable access_offsets 7
 }
 
-# Report of layout/pin_access.tcl as a dict: cell, pins (each signal pin to its
-# shapes, layer and corners), obstructions, points (orient, offset, pin, x, y, layer
-# and on or off a Metal2 track), none (orient, offset and pin of each DRT-0073) and
-# stopped (the error that stopped pin access, or empty)
+# Report of layout/pin_access.tcl as a dict of its pins, obstructions, access
+# points, DRT-0073 pins and the error that stopped pin access
 proc lintel::access_read {path} {
     if {![file isfile $path]} {
         error "$path is missing"
@@ -31,7 +29,7 @@ proc lintel::access_read {path} {
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
         set cell [lindex $fields 1]
-        if {$kind eq "pin" && [llength $fields] == 3} {
+        if {$kind eq "pin" && [llength $fields] == 3 && ![dict exists $report pins [lindex $fields 2]]} {
             dict set report pins [lindex $fields 2] {}
         } elseif {$kind eq "shape" && [llength $fields] == 8 && [numbers_ok [lrange $fields 4 7]]
                 && [dict exists $report pins [lindex $fields 2]]} {
@@ -41,10 +39,12 @@ proc lintel::access_read {path} {
         } elseif {$kind eq "obstruction" && [llength $fields] == 7 && [numbers_ok [lrange $fields 3 6]]} {
             dict lappend report obstructions [lrange $fields 2 6]
         } elseif {$kind eq "point" && [llength $fields] == 9 && [numbers_ok [lrange $fields 5 6]]
-                && [lindex $fields 8] in {on off} && [access_placement_ok [lindex $fields 2] [lindex $fields 3]]} {
+                && [lindex $fields 8] in {on off} && [access_placement_ok [lindex $fields 2] [lindex $fields 3]]
+                && [dict exists $report pins [lindex $fields 4]]} {
             dict lappend report points [lrange $fields 2 end]
         } elseif {$kind eq "none" && [llength $fields] == 5
-                && [access_placement_ok [lindex $fields 2] [lindex $fields 3]]} {
+                && [access_placement_ok [lindex $fields 2] [lindex $fields 3]]
+                && [dict exists $report pins [lindex $fields 4]]} {
             dict lappend report none [lrange $fields 2 end]
         } elseif {$kind eq "stopped" && [llength $fields] > 1} {
             dict set report stopped [string trim [string range $line 7 end]]
@@ -86,41 +86,39 @@ proc lintel::access_placement_ok {orient offset} {
         && $offset >= 0 && $offset < $access_offsets}]
 }
 
-# Access points more than spacing apart, taken greedily with the points on a Metal2
-# track first, and whether the first one taken is on a track
+# Access points more than spacing apart, taken greedily from each point on a
+# Metal2 track in turn (the best start is kept), and whether one is on a track
 proc lintel::access_count {points {spacing ""}} {
     variable access_spacing
     if {$spacing eq ""} {
         set spacing $access_spacing
     }
-    set ordered {}
-    foreach track {on off} {
-        set group {}
+    set points [lsort -real -index 0 [lsort -real -index 1 $points]]
+    set starts [lsearch -all -inline -index 2 $points on]
+    set on_track [expr {[llength $starts] > 0}]
+    if {!$on_track} {
+        set starts [lrange $points 0 0]
+    }
+    set best 0
+    foreach start $starts {
+        set kept [list $start]
         foreach point $points {
-            lassign $point x y on
-            if {$on eq $track} {
-                lappend group $point
+            lassign $point x y
+            set apart 1
+            foreach other $kept {
+                lassign $other other_x other_y
+                if {hypot($x - $other_x, $y - $other_y) <= $spacing + 1e-9} {
+                    set apart 0
+                    break
+                }
+            }
+            if {$apart} {
+                lappend kept $point
             }
         }
-        lappend ordered {*}[lsort -real -index 1 [lsort -real -index 0 $group]]
+        set best [expr {max($best, [llength $kept])}]
     }
-    set kept {}
-    foreach point $ordered {
-        lassign $point x y
-        set apart 1
-        foreach other $kept {
-            lassign $other other_x other_y
-            if {hypot($x - $other_x, $y - $other_y) <= $spacing + 1e-9} {
-                set apart 0
-                break
-            }
-        }
-        if {$apart} {
-            lappend kept $point
-        }
-    }
-    set on_track [expr {[llength $kept] > 0 && [lindex $kept 0 2] eq "on"}]
-    return [list [llength $kept] $on_track]
+    return [list $best $on_track]
 }
 
 # Least count of each pin over every placement, and the faults, from one report
@@ -209,6 +207,8 @@ proc lintel::access_judge {report} {
 proc lintel::access_run {lefs} {
     global env
     variable root
+    variable access_orients
+    variable access_offsets
     if {![info exists env(FLOW_HOME)] || $env(FLOW_HOME) eq ""} {
         error "FLOW_HOME is not set (it must hold the flow scripts' platform ihp-sg13g2)"
     }
@@ -219,16 +219,22 @@ proc lintel::access_run {lefs} {
     require_tools openroad
     set script [file join $root layout pin_access.tcl]
     set jobs {}
+    set names {}
     foreach lef $lefs {
         set lef [file normalize [file join $root $lef]]
         if {![file isfile $lef]} {
             error "LEF $lef is missing"
         }
         set name [file rootname [file tail $lef]]
+        if {$name in $names} {
+            error "two LEF files are named $name.lef, and each needs a run folder of its own"
+        }
+        lappend names $name
         set folder [file join $root build runs access-$name]
         file delete -force $folder
         file mkdir $folder
         lappend jobs [list $name $folder [list env CELL_LEF=$lef RUN_FOLDER=$folder PLATFORM_DIR=$platform \
+            ORIENTATIONS=$access_orients OFFSETS=$access_offsets \
             sh -c {cd "$1" && exec openroad -no_init -no_splash -exit "$2" > openroad.log 2>&1} sh $folder $script]]
     }
     set outcomes [run_pool $jobs]

@@ -68,9 +68,9 @@ One Metal2 strap stays, on the internal net MF (x 3.095 to 3.305 um, an obstruct
 
 ## Pin access
 
-A cell can pass every sign-off check and still leave the router no way onto a pin, which only shows when a block is routed. `make access` (`lintel::access`, a stage of `make test`) runs OpenROAD's pin access on each cell as the flow scripts meet it. layout/pin_access.tcl reads the technology and cell LEF of the platform in `$FLOW_HOME/platforms/ihp-sg13g2`, places the cell in R0 and MX at 7 consecutive site offsets (3.36 um, after which the 0.42 um Metal2 tracks and the 0.48 um sites line up again), each between `sg13g2_buf_4` and `sg13g2_inv_1`, lays the platform's tracks with its make_tracks.tcl, sets the routing layers to Metal2 to Metal5 and runs `pin_access` as the flow's global_route.tcl does. Each placement is a copy of the macro of its own, because the database keeps a pin's access points by master and by an index that OpenROAD's Tcl interface does not reach. The script writes every access point that pin access stored, marked on or off a Metal2 track, and lintel judges that report (build/runs/access-CELL/access.txt).
+A cell can pass every sign-off check and still leave the router no way onto a pin, which only shows when a block is routed. `make access` (`lintel::access`, a stage of `make test`) runs OpenROAD's pin access on each cell as the flow scripts meet it. layout/pin_access.tcl reads the technology LEF and the standard-cell LEF of the platform in `$FLOW_HOME/platforms/ihp-sg13g2` and the cell's own LEF, places the cell in R0 and MX at 7 consecutive site offsets (3.36 um, after which the 0.42 um Metal2 tracks and the 0.48 um sites line up again), each between `sg13g2_buf_4` and `sg13g2_inv_1`, lays the platform's tracks with its make_tracks.tcl, sets the routing layers to Metal2 to Metal5 and runs `pin_access` as the flow's global_route.tcl does. Each placement is a copy of the macro of its own, because the database keeps a pin's access points by master and by an index that OpenROAD's Tcl interface does not reach. The script writes every access point that pin access stored, marked on a Metal2 track where its x lies on one of the platform's Metal2 tracks, and lintel judges that report (build/runs/access-CELL/access.txt).
 
-A signal pin passes when it is drawn on Metal1 alone, no obstruction on its layer overlaps it, and in every placement it has at least two access points more than 0.08 um apart, one of them on a Metal2 track. The points are taken greedily, those on a track first, each more than 0.08 um from every point already taken, and the count is the number taken. The check prints the least count of each pin with the placement that gave it, and fails naming the cell, pin, orientation and offset.
+A signal pin passes when it is drawn on no metal but Metal1, no obstruction on its layer overlaps it, and in every placement it has at least two access points more than 0.08 um apart, one of them on a Metal2 track. The points are taken greedily from a point on a track, each more than 0.08 um from every point already taken, and the count is the number taken from the best such start. Plain `lef write` also puts the gate poly that joins a pin into the pin, which is no routing layer and which the check does not judge. The check prints the least count of each pin with the placement that gave it, and fails naming the cell, pin, orientation and offset.
 
 The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave the least counts below, with the placement that gave each and the number of points that pin access stored there. Every pin has a point on a Metal2 track in every placement, and no cell has a fault.
 
@@ -83,9 +83,9 @@ The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave th
 | tgms_div2_x1 | CLK | 3 | R0, offset 0 | 9 |
 | tgms_div2_x1 | Q | 3 | R0, offset 0 | 3 |
 
-Before the redraw, the same check on the plain `lef write` views of commit baf5e68 found no access point for tspc_div2_x1 CLK in MX, one point for tgms_div2_x1 CLK, a Metal2 shape in the tgms_div2_x1 Q pin, and no point on a track at some offsets for c2mos_div2_x1 CLK and Q and tgms_div2_x1 Q.
+Before the redraw, the same check on the plain `lef write` views of commit baf5e68, copied outside the project, found no access point for tspc_div2_x1 CLK in MX, one point for tgms_div2_x1 CLK, a Metal2 shape in the tgms_div2_x1 Q pin, and no point on a track at some offsets for c2mos_div2_x1 CLK and Q and tgms_div2_x1 Q.
 
-tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also works out by hand where the 0.42 um tracks fall at each offset and holds the report's on-track marks to that.
+tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also works out by hand where the 0.42 um tracks fall at each offset and holds the report's on-track marks to that, and it fails a LEF with two macros, a missing LEF or FLOW_HOME, two LEF files of one name, and garbled or cut-short reports.
 
 The kit's sg13g2_dfrbp_1 was run through the same check once, from a copy of its macro outside the project (2026-12-23). CLK, Q, Q_N and RESET_B pass, but D fails at offsets 3 to 5 in both orientations, where its 0.345 um wide pin gets only off-track points. Our rule is therefore stricter than the kit's own cells, which leave the router an off-track via at such offsets.
 
@@ -239,18 +239,19 @@ The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to ju
 
 The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.8 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
-Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 3df63a3, on an 8-core machine (2026-12-23)
+Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 73ecc24, held to 2 cores with `taskset -c 0-1` (2026-12-23)
 
 | Stage | Wall (s) | Core-seconds | ngspice runs |
 |---|---|---|---|
-| build | 4.2 | 6.4 | 0 |
-| characterise | 148.5 | 477.5 | 549 |
-| signoff | 25.1 | 129.6 | 0 (signoff's own runs are not counted) |
-| study | 97.3 | 260.3 | 147 |
-| tests | 42.7 | 80.2 | 67 |
-| whole run | 320 | | |
+| build | 5.0 | 5.3 | 0 |
+| access | 20.1 | 33.7 | 0 |
+| characterise | 299.3 | 514.1 | 549 |
+| signoff | 77.0 | 146.7 | 0 (signoff's own runs are not counted) |
+| study | 161.0 | 271.9 | 146 |
+| tests | 57.4 | 89.1 | 67 |
+| whole run | 623 | | |
 
-With the step limits of the section "Characterisation", characterisation takes 477.5 core-seconds for the three cells, 0.87 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. On a 2-core machine the core-seconds above come to about 8 minutes, plus the sign-off's own simulations.
+With the step limits of the section "Characterisation", characterisation takes 514.1 core-seconds for the three cells, 0.94 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. The access stage runs one OpenROAD process a cell, about 11 core-seconds each. The whole run, package installation included, took 10.4 minutes of the 60 that CI allows on 2 cores.
 
 ## Tools
 
