@@ -368,9 +368,10 @@ slew search. All seven are built.
        whose Q edges cross 1 ps before each input edge, which divides (a run
        of the earlier judge on the same deck read 17 of its samples off-rail).
        tests/crosscheck.test shows that the rate bench divides at 5.23275 GHz
-       at tt. Every fmax was measured again (README table 2 of commit 3df63a3): tspc_div2_x1
-       now reaches 5.98 GHz at tt, divides at the 6.0 GHz target, and reaches
-       3.59 GHz at ss, and the other cells kept their figures.
+       at tt. Every fmax was measured again (the README's table 2 of that
+       time): tspc_div2_x1 now reaches 5.98 GHz at tt, divides at the 6.0 GHz
+       target, and reaches 3.59 GHz at ss, and the other cells kept their
+       figures.
    * - J2
      - The plain deck tests/cases/rate_plain.sp sampled Q at the same instants
        as the judge, so the cross-check agreed with the judge's error.
