@@ -497,8 +497,10 @@ over a span of x and carry no Metal2, and ``lintel::access`` (README, section
        write`` views of commit baf5e68 failed tspc_div2_x1 CLK in MX (no
        access point), tgms_div2_x1 CLK (one point) and Q (a Metal2 shape),
        and found no point on a track at some offsets for c2mos_div2_x1 CLK
-       and Q. Only the routed block (plan:block) can show the cells routed
-       with real neighbours and congestion.
+       and Q. A trial route of the three chains outside the project then
+       found a point for every cell pin and ended with 0 detailed-route
+       violations (README, section "Pin access"). Only the routed block
+       (plan:block) can show the cells routed in the project's own block.
    * - P2
      - A 0.21 um pin with Metal1 0.18 um away on both sides has one legal
        Via1 centre, on a Metal2 track at only one of the 7 offsets, yet pin

@@ -87,6 +87,8 @@ Before the redraw, the same check on the plain `lef write` views of commit baf5e
 
 tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also works out by hand where the 0.42 um tracks fall at each offset and holds the report's on-track marks to that, and it fails a LEF with two macros, a missing LEF or FLOW_HOME, two LEF files of one name, and garbled or cut-short reports.
 
+A trial route outside the project (2026-12-23, files not kept) then took three copies of the chain sg13g2_buf_4, tspc_div2_x1, buffer, c2mos_div2_x1, buffer, tgms_div2_x1, buffer through the flow scripts on ihp-sg13g2 with the committed LEF and tt Liberty and every instance dont_touch. Pin access found a point for all 42 cell pins, with no DRT-0073, and detailed routing ended with 0 violations and a merged final GDS. The placer put tspc_div2_x1 and tgms_div2_x1 in both R0 and MX but c2mos_div2_x1 in R0 only, so the flipped c2mos_div2_x1 has only the check above behind it.
+
 The kit's sg13g2_dfrbp_1 was run through the same check once, from a copy of its macro outside the project (2026-12-23). CLK, Q, Q_N and RESET_B pass, but D fails at offsets 3 to 5 in both orientations, where its 0.345 um wide pin gets only off-track points. Our rule is therefore stricter than the kit's own cells, which leave the router an off-track via at such offsets.
 
 ## Characterisation
