@@ -461,8 +461,8 @@ Fifth review
 ------------
 
 A trial route of the three cells through the flow scripts, outside the
-project, stopped at pin access (P1). One reader then went through the fix
-against the whole plan and found P2 and P3 (lintel: architecture, sections
+project, stopped at pin access (P1). A reading of the fix against the whole
+plan then found P2 and P3 (lintel: architecture, sections
 "Cell template" and "Views and flow"). All three are built: the LEF comes
 from plain ``lef write``, every cell was redrawn so that its pins take a Via1
 over a span of x and carry no Metal2, and ``lintel::access`` (README, section
@@ -510,9 +510,9 @@ over a span of x and carry no Metal2, and ``lintel::access`` (README, section
      - At least two access points more than 0.08 um apart, one of them on a
        Metal2 track, in every placement, and at least 0.42 um of legal Via1
        centres along x in every pin.
-     - Built. The 0.42 um of each pin was worked out by hand from its LEF
-       rectangles (README, section "Cells"), and the OpenROAD check holds
-       its consequence, a point on a track in all 7 offsets. tests/access.test
+     - Built. The 0.42 um span of each pin follows from its LEF rectangles
+       (README, section "Cells"), and no check computes it; the OpenROAD
+       check holds its consequence, a point on a track in all 7 offsets. tests/access.test
        runs tests/cases/access_squeezed.lef, whose
        pin A is 0.21 um wide between Metal1 0.18 um away: pin access gives
        it five points in every placement, and the check fails it at the 12

@@ -18,6 +18,7 @@ foreach file [list $cell_lef $platform/lef/sg13g2_tech.lef $platform/lef/sg13g2_
 set orients $::env(ORIENTATIONS)
 set offsets $::env(OFFSETS)
 set neighbours {sg13g2_buf_4 sg13g2_inv_1}
+set def_orients {R0 N MX FS}
 
 # platform
 read_lef $platform/lef/sg13g2_tech.lef
@@ -79,7 +80,7 @@ dict for {copy place} $copies {
     }
     set row [lsearch $orients $orient]
     set y [expr {$row * $height}]
-    set def_orient [dict get {R0 N MX FS} $orient]
+    set def_orient [dict get $def_orients $orient]
     if {$offset == 0} {
         set x 0
     }
@@ -96,8 +97,7 @@ dict for {copy place} $copies {
         }
     }
 }
-set sites [expr {($row_length + $period - 1) / $period * 7}]
-set width [expr {$sites * $site}]
+set width [expr {($row_length + $period - 1) / $period * $period}]
 set def $folder/placement.def
 set channel [open $def w]
 puts $channel "VERSION 5.8 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"\[\]\" ;\nDESIGN access ;"
@@ -105,7 +105,7 @@ puts $channel "UNITS DISTANCE MICRONS [$db getDbuPerMicron] ;"
 puts $channel "DIEAREA ( 0 0 ) ( $width [expr {[llength $orients] * $height}] ) ;"
 foreach orient $orients {
     set row [lsearch $orients $orient]
-    puts $channel "ROW row$row CoreSite 0 [expr {$row * $height}] [dict get {R0 N MX FS} $orient] DO $sites BY 1 STEP $site 0 ;"
+    puts $channel "ROW row$row CoreSite 0 [expr {$row * $height}] [dict get $def_orients $orient] DO [expr {$width / $site}] BY 1 STEP $site 0 ;"
 }
 puts $channel "COMPONENTS [llength $components] ;\n[join $components \n]\nEND COMPONENTS"
 puts $channel "NETS [llength $nets] ;\n[join $nets \n]\nEND NETS\nEND DESIGN"

@@ -199,7 +199,7 @@ test access-no-flow {a missing FLOW_HOME fails} -setup {
 
 test access-two-macros {a LEF with two macros stops OpenROAD, and the run fails} -body {
     lintel::access -lefs [list [file join $cases access_two_macros.lef]]
-} -returnCodes error -match glob -result {pin access of access_two_macros failed (OpenROAD exit status 1)*}
+} -returnCodes error -result {build/runs/access-access_two_macros: openroad exited with status 1 (see openroad.log)}
 
 test access-missing-openroad {OpenROAD missing from PATH fails} -setup {
     file mkdir [file join $scratch bin]
@@ -222,10 +222,10 @@ test access-cases {the good pin passes, and each narrowed, covered or squeezed p
     set result
 } -result {access_good 0 {} access_narrow 14 {access_narrow A in R0 at offset 0 has no access point (DRT-0073)} access_covered_metal1 1 {access_covered_metal1 A is covered by an obstruction on Metal1 (0.300 1.400 1.140 1.920)} access_covered_metal2 14 {access_covered_metal2 A in R0 at offset 0 has no access point (DRT-0073)} access_squeezed 12 {access_squeezed A in R0 at offset 0 has no access point on a Metal2 track}}
 
-# The copies stand 3.36 um apart plus the offset in sites, so a point is on a
-# 0.42 um track exactly where x + 0.06 um times the offset is a whole number of
-# tracks, worked out here by hand rather than from the database's tracks.
-test access-track-by-hand {the on-track mark agrees with the track positions worked out by hand, and every point lies on the pin in both orientations} -body {
+# The copies stand at multiples of 3.36 um plus the offset in sites, so a point is
+# on a 0.42 um track exactly where x + 0.06 um times the offset is a whole number
+# of tracks; this follows from the pitches alone, not from the database's tracks.
+test access-track-pitches {the on-track mark agrees with the track positions from the pitches, and every point lies on the pin in both orientations} -body {
     lintel::access -lefs [list [file join $cases access_good.lef]]
     set report [lintel::access_read [file join [file dirname [file dirname [info script]]] \
         build runs access-access_good access.txt]]

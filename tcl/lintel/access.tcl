@@ -218,8 +218,8 @@ proc lintel::access_run {lefs} {
     }
     require_tools openroad
     set script [file join $root layout pin_access.tcl]
-    set jobs {}
     set names {}
+    set scripts {}
     foreach lef $lefs {
         set lef [file normalize [file join $root $lef]]
         if {![file isfile $lef]} {
@@ -230,84 +230,24 @@ proc lintel::access_run {lefs} {
             error "two LEF files are named $name.lef, and each needs a run folder of its own"
         }
         lappend names $name
-        set folder [file join $root build runs access-$name]
-        file delete -force $folder
-        file mkdir $folder
-        lappend jobs [list $name $folder [list env CELL_LEF=$lef RUN_FOLDER=$folder PLATFORM_DIR=$platform \
-            ORIENTATIONS=$access_orients OFFSETS=$access_offsets \
-            sh -c {cd "$1" && exec openroad -no_init -no_splash -exit "$2" > openroad.log 2>&1} sh $folder $script]]
+        set folder build/runs/access-$name
+        set path [file join $root $folder]
+        file delete -force $path
+        file mkdir $path
+        lappend scripts [list lintel::run_tool $folder openroad [list env CELL_LEF=$lef RUN_FOLDER=$path \
+            PLATFORM_DIR=$platform ORIENTATIONS=$access_orients OFFSETS=$access_offsets \
+            sh -c {cd "$1" && exec openroad -no_init -no_splash -exit "$2" > openroad.log 2>&1} sh $path $script]]
     }
-    set outcomes [run_pool $jobs]
+    parallel $scripts
     set reports {}
-    foreach job $jobs outcome $outcomes {
-        lassign $job name folder
-        set log [file join $folder openroad.log]
-        if {$outcome ne "ok"} {
-            error "pin access of $name failed (OpenROAD $outcome), see $log"
-        }
-        lappend reports $name [access_read [file join $folder access.txt]]
+    foreach name $names {
+        lappend reports $name [access_read [file join $root build runs access-$name access.txt]]
     }
     return $reports
 }
 
-# Runs each job's command, at most [cores] at once, and returns "ok" or the reason
-# of each, in order
-proc lintel::run_pool {jobs} {
-    variable pool
-    set pool [dict create jobs $jobs next 0 busy 0 left [llength $jobs] outcomes {}]
-    pool_fill
-    while {[dict get $pool left] > 0} {
-        vwait [namespace current]::pool
-    }
-    set outcomes {}
-    for {set index 0} {$index < [llength $jobs]} {incr index} {
-        lappend outcomes [dict get $pool outcomes $index]
-    }
-    return $outcomes
-}
-
-proc lintel::pool_fill {} {
-    variable pool
-    set jobs [dict get $pool jobs]
-    while {[dict get $pool busy] < [cores] && [dict get $pool next] < [llength $jobs]} {
-        set index [dict get $pool next]
-        dict incr pool next
-        if {[catch {open |[lindex $jobs $index 2] r} channel]} {
-            dict set pool outcomes $index "it could not be started: $channel"
-            dict incr pool left -1
-            continue
-        }
-        dict incr pool busy
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list [namespace current]::pool_done $channel $index]
-    }
-}
-
-proc lintel::pool_done {channel index} {
-    variable pool
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set outcome ok
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch [lindex $code 0] {
-            CHILDSTATUS {set outcome "exit status [lindex $code 2]"}
-            CHILDKILLED {set outcome "killed by [lindex $code 2]"}
-            default {set outcome $message}
-        }
-    }
-    dict set pool outcomes $index $outcome
-    dict incr pool busy -1
-    dict incr pool left -1
-    pool_fill
-}
-
 # Pin access of every cell (or of the LEF files given), as a block would route them
 proc lintel::access {args} {
-    variable root
     set options [options $args {-cells all -lefs {}}]
     set lefs [dict get $options -lefs]
     if {[llength $lefs] == 0} {

@@ -313,22 +313,32 @@ proc lintel::read_figures {folder {expected {}} {prefix "figure "}} {
     return $figures
 }
 
-# Runs ngspice in a run folder and returns its figures. Inside a coroutine the run
-# waits for a free slot and the coroutine yields meanwhile, so searches written as
-# plain loops share the cores; outside one it waits in the event loop.
+# Runs ngspice in a run folder and returns its figures
 proc lintel::simulate {folder bench {expected {}} {prefix "figure "}} {
+    variable root
+    set path [file join $root $folder]
+    run_tool $folder ngspice [list env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b "$2" > ngspice.log 2>&1} \
+        sh $path $bench.sp]
+    return [read_figures $folder $expected $prefix]
+}
+
+# Runs a command that writes folder/TOOL.log, at most [cores] of them at once, and
+# raises its failure. Inside a coroutine the run waits for a free slot and the
+# coroutine yields meanwhile, so searches written as plain loops share the cores;
+# outside one it waits in the event loop.
+proc lintel::run_tool {folder tool command} {
     variable queue
     set caller [info coroutine]
     if {$caller eq ""} {
         set token [namespace current]::done[incr [namespace current]::serial]
         set $token {}
-        lappend queue [list $folder $bench [list set $token]]
+        lappend queue [list $folder $tool $command [list set $token]]
         dispatch
         vwait $token
         set outcome [set $token]
         unset $token
     } else {
-        lappend queue [list $folder $bench $caller]
+        lappend queue [list $folder $tool $command $caller]
         dispatch
         set outcome [yield]
     }
@@ -336,30 +346,25 @@ proc lintel::simulate {folder bench {expected {}} {prefix "figure "}} {
     if {$status ne "ok"} {
         error $message
     }
-    return [read_figures $folder $expected $prefix]
 }
 
 proc lintel::dispatch {} {
     variable queue
     variable busy
-    variable root
     while {$busy < [cores] && [llength $queue] > 0} {
         set queue [lassign $queue job]
-        lassign $job folder bench reply
-        set path [file join $root $folder]
-        set command [list env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b "$2" > ngspice.log 2>&1} \
-            sh $path $bench.sp]
+        lassign $job folder tool command reply
         if {[catch {open |$command r} channel]} {
-            after 0 [list {*}$reply [list failed "$folder: ngspice could not be started: $channel"]]
+            after 0 [list {*}$reply [list failed "$folder: $tool could not be started: $channel"]]
             continue
         }
         incr busy
         fconfigure $channel -blocking 0
-        fileevent $channel readable [list [namespace current]::finished $channel $folder $reply]
+        fileevent $channel readable [list [namespace current]::finished $channel $folder $reply $tool]
     }
 }
 
-proc lintel::finished {channel folder reply} {
+proc lintel::finished {channel folder reply {tool ngspice}} {
     variable busy
     read $channel
     if {![eof $channel]} {
@@ -370,11 +375,11 @@ proc lintel::finished {channel folder reply} {
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set outcome [list failed "$folder: ngspice exited with status [lindex $code 2] (see ngspice.log)"]
+            set outcome [list failed "$folder: $tool exited with status [lindex $code 2] (see $tool.log)"]
         } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set outcome [list failed "$folder: ngspice was killed by [lindex $code 2]"]
+            set outcome [list failed "$folder: $tool was killed by [lindex $code 2]"]
         } else {
-            set outcome [list failed "$folder: ngspice run failed: $message"]
+            set outcome [list failed "$folder: $tool run failed: $message"]
         }
     }
     incr busy -1

@@ -85,7 +85,7 @@ The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave th
 
 Before the redraw, the same check on the plain `lef write` views of commit baf5e68, copied outside the project, found no access point for tspc_div2_x1 CLK in MX, one point for tgms_div2_x1 CLK, a Metal2 shape in the tgms_div2_x1 Q pin, and no point on a track at some offsets for c2mos_div2_x1 CLK and Q and tgms_div2_x1 Q.
 
-tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also works out by hand where the 0.42 um tracks fall at each offset and holds the report's on-track marks to that, and it fails a LEF with two macros, a missing LEF or FLOW_HOME, two LEF files of one name, and garbled or cut-short reports.
+tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also computes where the 0.42 um tracks fall at each offset from the site and track pitches alone, apart from the database's tracks, and holds the report's on-track marks to that, and it fails a LEF with two macros, a missing LEF or FLOW_HOME, two LEF files of one name, and garbled or cut-short reports.
 
 A trial route outside the project (2026-12-23, files not kept) then took three copies of the chain sg13g2_buf_4, tspc_div2_x1, buffer, c2mos_div2_x1, buffer, tgms_div2_x1, buffer through the flow scripts on ihp-sg13g2 with the committed LEF and tt Liberty and every instance dont_touch. Pin access found a point for all 42 cell pins, with no DRT-0073, and detailed routing ended with 0 violations and a merged final GDS. The placer put tspc_div2_x1 and tgms_div2_x1 in both R0 and MX but c2mos_div2_x1 in R0 only, so the flipped c2mos_div2_x1 has only the check above behind it.
 
