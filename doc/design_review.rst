@@ -525,10 +525,11 @@ over a span of x and carry no Metal2, and ``lintel::access`` (README, section
        which the access count accepts without a Via1 on Metal1.
      - medium
      - Metal2 that stays in a cell carries internal nets only.
-     - Built. The check fails a pin with a shape on any metal but Metal1
-       (tests/access.test, access-metal2-pin). The LEF pins also hold the
-       gate poly that joins them, which is no routing layer and which the
-       check does not judge. With plain ``lef write`` the
+     - Built. The check fails a pin with a shape on any layer but Metal1
+       (tests/access.test, access-metal2-pin, and the poly-joined pin of
+       access-cases). The LEF comes from ``lef write -nomaster``, so the
+       gate poly that joins a pin is in neither the pin nor the
+       obstructions, as in the kit's LEF. With plain ``lef write`` the
        old tgms_div2_x1 failed it, because its Q strap became part of the Q
        pin. The redrawn cells carry no Metal2 but one strap on the internal
        net MF of tgms_div2_x1 (README, section "Cells").

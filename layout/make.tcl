@@ -16,7 +16,7 @@ select top cell
 # (Magic 8.3.629), so nothing downstream reads it.
 gds write $lintel_root/build/gds/$lintel_cell.gds
 set lef $lintel_root/build/lef/$lintel_cell.lef
-lef write $lef
+lef write $lef -nomaster
 set channel [open $lef r]
 set text [read $channel]
 close $channel

@@ -139,9 +139,10 @@ foreach mterm [$master getMTerms] {
     }
     lappend lines "pin $cell [$mterm getName]"
     foreach mpin [$mterm getMPins] {
+        # Every layer of a pin is written, so a poly or cut shape in a port is judged too.
         foreach box [$mpin getGeometry] {
             set layer [$box getTechLayer]
-            if {$layer ne "NULL" && [$layer getType] eq "ROUTING"} {
+            if {$layer ne "NULL"} {
                 lappend lines [shape_line "shape $cell [$mterm getName]" $layer $box $micron]
             }
         }

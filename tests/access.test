@@ -210,8 +210,8 @@ test access-missing-openroad {OpenROAD missing from PATH fails} -setup {
     set env(PATH) $real_path
 } -returnCodes error -match glob -result {openroad not found on PATH}
 
-test access-cases {the good pin passes, and each narrowed, covered or squeezed pin fails, named} -body {
-    set names {access_good access_narrow access_covered_metal1 access_covered_metal2 access_squeezed}
+test access-cases {the good pin passes, and each narrowed, covered, squeezed or poly-joined pin fails, named} -body {
+    set names {access_good access_narrow access_covered_metal1 access_covered_metal2 access_squeezed access_gatpoly}
     set lefs [lmap name $names {file join $cases $name.lef}]
     catch {lintel::access -lefs $lefs} message
     set result {}
@@ -220,7 +220,7 @@ test access-cases {the good pin passes, and each narrowed, covered or squeezed p
         lappend result $name [llength $lines] [lindex $lines 0]
     }
     set result
-} -result {access_good 0 {} access_narrow 14 {access_narrow A in R0 at offset 0 has no access point (DRT-0073)} access_covered_metal1 1 {access_covered_metal1 A is covered by an obstruction on Metal1 (0.300 1.400 1.140 1.920)} access_covered_metal2 14 {access_covered_metal2 A in R0 at offset 0 has no access point (DRT-0073)} access_squeezed 12 {access_squeezed A in R0 at offset 0 has no access point on a Metal2 track}}
+} -result {access_good 0 {} access_narrow 14 {access_narrow A in R0 at offset 0 has no access point (DRT-0073)} access_covered_metal1 1 {access_covered_metal1 A is covered by an obstruction on Metal1 (0.300 1.400 1.140 1.920)} access_covered_metal2 14 {access_covered_metal2 A in R0 at offset 0 has no access point (DRT-0073)} access_squeezed 12 {access_squeezed A in R0 at offset 0 has no access point on a Metal2 track} access_gatpoly 1 {access_gatpoly A is drawn on GatPoly, Metal1, where a pin must be on Metal1 alone}}
 
 # The copies stand at multiples of 3.36 um plus the offset in sites, so a point is
 # on a 0.42 um track exactly where x + 0.06 um times the offset is a whole number

@@ -12,6 +12,9 @@ file mkdir [file join $scratch cells demo] [file join $scratch cells half] [file
 foreach file {demo/demo.sch demo/demo.tcl half/half.sch} {
     close [open [file join $scratch cells $file] w]
 }
+file mkdir [file join $scratch signoff]
+lintel::write_file [file join $scratch signoff pending] \
+    "plan:cell-later      release 2: not drawn yet\nplan:doc-library     not written yet\n"
 file link -symbolic [file join $scratch bin tclsh] [info nameofexecutable]
 
 set real_root $lintel::root
@@ -39,13 +42,122 @@ test cells-real {the first divider is a known cell} -body {
     expr {"tspc_div2_x1" in [lintel::cells]}
 } -result 1
 
-test build-unknown-cell {an unknown cell is refused and the known ones listed} -setup {
+test build-unknown-cell {an unknown cell is refused and the drawn and planned ones listed} -setup {
     use_scratch
 } -body {
     lintel::build nosuchcell
 } -cleanup {
     use_real
-} -returnCodes error -match glob -result {unknown cell nosuchcell (known cells: demo)}
+} -returnCodes error -result {unknown cell nosuchcell (drawn: demo; planned: later)}
+
+test planned-cells {the planned cells are the plan:cell- rows of signoff/pending} -setup {
+    use_scratch
+} -body {
+    lintel::planned_cells
+} -cleanup {
+    use_real
+} -result later
+
+test planned-cells-missing {a missing signoff/pending fails with its name} -setup {
+    use_scratch
+    file rename [file join $scratch signoff pending] [file join $scratch signoff kept]
+} -body {
+    lintel::cell_list demo
+} -cleanup {
+    file rename [file join $scratch signoff kept] [file join $scratch signoff pending]
+    use_real
+} -returnCodes error -result {signoff/pending is missing, so the planned cells are not known}
+
+test planned-cells-garbled {a plan:cell- row without a name and a reason fails with its line} -setup {
+    use_scratch
+    set saved [lintel::read_file [file join $scratch signoff pending]]
+    lintel::write_file [file join $scratch signoff pending] "plan:cell-later\n"
+} -body {
+    lintel::planned_cells
+} -cleanup {
+    lintel::write_file [file join $scratch signoff pending] $saved
+    use_real
+} -returnCodes error -result {signoff/pending line 1 is a plan:cell- row without a cell name and a reason: plan:cell-later}
+
+# Cell names on the real project. Every step that would run a tool is replaced by one
+# that records its cells, so nothing is built or simulated.
+proc record_calls {args} {
+    set ::recorded {}
+    set ::tool_runs 0
+    rename lintel::run_tool saved_run_tool
+    proc lintel::run_tool {args} {
+        incr ::tool_runs
+        error "run_tool is stubbed"
+    }
+    foreach name $args {
+        rename lintel::$name saved_$name
+        proc lintel::$name {args} [format {
+            lappend ::recorded %1$s $args
+            if {"%1$s" ne "build_cell"} {
+                error "%1$s is stubbed"
+            }
+        } $name]
+    }
+}
+
+proc restore_calls {args} {
+    rename lintel::run_tool {}
+    rename saved_run_tool lintel::run_tool
+    foreach name $args {
+        rename lintel::$name {}
+        rename saved_$name lintel::$name
+    }
+}
+
+test cell-names-typo {a name that is neither drawn nor planned stops every cell command before any run} -setup {
+    record_calls build_cell ensure_built ensure_rates ensure_characterised
+} -body {
+    set messages {}
+    foreach command {
+        {lintel::fmax -cells tspc_div2x1 -corners tt}
+        {lintel::fmin -cells {tspc_div2_x1 tspc_div2x1} -corners tt}
+        {lintel::slews -cells tspc_div2x1 -corners tt}
+        {lintel::char -cells tspc_div2x1 -corners tt}
+        {lintel::build tspc_div2_x1 tspc_div2x1}
+    } {
+        catch $command message
+        lappend messages [string match "unknown cell tspc_div2x1 (drawn: *tspc_div2_x1*; planned: *tspcso_div2_x1*)" $message]
+    }
+    list $messages $::tool_runs $::recorded
+} -cleanup {
+    restore_calls build_cell ensure_built ensure_rates ensure_characterised
+} -result {{1 1 1 1 1} 0 {}}
+
+test cell-names-planned-fmax {a planned name prints its line while a drawn cell in the same call goes on} -setup {
+    record_calls ensure_rates
+} -body {
+    catch {lintel::fmax -cells {tspcso_div2_x1 tspc_div2_x1} -corners tt}
+    set ::recorded
+} -cleanup {
+    restore_calls ensure_rates
+} -output "tspcso_div2_x1 is planned but not drawn yet (no cells/tspcso_div2_x1/tspcso_div2_x1.sch and tspcso_div2_x1.tcl), so it is left out\n" \
+    -result {ensure_rates {{tspc_div2_x1 sg13g2_dfrbp_1} tt fmax}}
+
+test cell-names-planned-char {char leaves a planned cell out and runs the drawn one once} -setup {
+    record_calls ensure_built
+} -body {
+    catch {lintel::char -cells {tspc_div2_x1 tspcso_div2_x1 tspc_div2_x1} -corners tt}
+    set ::recorded
+} -cleanup {
+    restore_calls ensure_built
+} -match glob -output "tspcso_div2_x1 is planned but not drawn yet*" -result {ensure_built tspc_div2_x1}
+
+test cell-names-build-twice {a name given twice is built once, and all gives the drawn cells} -setup {
+    record_calls build_cell
+} -body {
+    lintel::build tspc_div2_x1 tspc_div2_x1
+    set once $::recorded
+    set ::recorded {}
+    lintel::build all
+    list $once [lmap {name values} $::recorded {lindex $values 0}] [lintel::cells]
+} -cleanup {
+    restore_calls build_cell
+} -match glob -result {{build_cell {tspc_div2_x1 *}} {c2mos_div2_x1 tgms_div2_x1 tspc_div2_x1} {c2mos_div2_x1 tgms_div2_x1 tspc_div2_x1}}
 
 test build-missing-tool {a tool missing from PATH is named} -setup {
     use_scratch

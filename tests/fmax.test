@@ -303,9 +303,10 @@ test deck-run-missing-cell {a placed cell with no extracted netlist is refused w
     set lintel::root $root
 } -returnCodes error -result {build/extracted/absent_cell.spice is missing (lintel::build writes it)}
 
-test known-cells {a cell that is not drawn yet gives a message, not an error} -body {
-    lintel::known_cells {tspc_div2_x1 tspc_div23_x1 c2mos_div2_x1}
-} -result {{c2mos_div2_x1 tspc_div2_x1} {{tspc_div23_x1 is not drawn yet (no cells/tspc_div23_x1/tspc_div23_x1.sch and tspc_div23_x1.tcl), so it has no figures}}}
+test planned-cell {a planned cell gives a line, not an error, and the drawn cells stay} -body {
+    lintel::cell_list {tspc_div2_x1 tspcso_div2_x1 c2mos_div2_x1}
+} -output "tspcso_div2_x1 is planned but not drawn yet (no cells/tspcso_div2_x1/tspcso_div2_x1.sch and tspcso_div2_x1.tcl), so it is left out\n" \
+    -result {c2mos_div2_x1 tspc_div2_x1}
 
 test report-not-found {a cell with no rate result is reported as not found, with the command that makes it} -setup {
     foreach file {lintel.toml lintel.limits.toml} {

@@ -335,30 +335,10 @@ proc lintel::print_misses {results} {
     }
 }
 
-# Cells asked for by name, split into those that exist and a message for each that does not
-proc lintel::known_cells {names} {
-    set known [cells]
-    set result {}
-    set messages {}
-    foreach name $names {
-        if {$name eq "all"} {
-            lappend result {*}$known
-        } elseif {$name in $known} {
-            lappend result $name
-        } else {
-            lappend messages "$name is not drawn yet (no cells/$name/$name.sch and $name.tcl), so it has no figures"
-        }
-    }
-    return [list [lsort -unique $result] $messages]
-}
-
-# Cells and corners of a study command; a cell that is not drawn yet is reported and left out
+# Cells and corners of a study command
 proc lintel::study_options {given} {
     set options [options $given {-cells all -corners {tt ss}}]
-    lassign [known_cells [dict get $options -cells]] names messages
-    foreach message $messages {
-        puts $message
-    }
+    set names [cell_list [dict get $options -cells]]
     set corners [dict get $options -corners]
     foreach corner $corners {
         corner $corner

@@ -19,27 +19,63 @@ proc lintel::cells {} {
     return [lsort $names]
 }
 
-# Expands "all" and refuses names that are not cells
+# Cells that signoff/pending still plans, one plan:cell-NAME row each
+proc lintel::planned_cells {} {
+    variable root
+    set path [file join $root signoff pending]
+    if {![file isfile $path]} {
+        error "signoff/pending is missing, so the planned cells are not known"
+    }
+    set names {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {![string match plan:cell-* $line]} {
+            continue
+        }
+        if {![regexp {^plan:cell-([A-Za-z0-9_]+)\s+\S} $line -> name]} {
+            error "signoff/pending line $number is a plan:cell- row without a cell name and a reason: $line"
+        }
+        lappend names $name
+    }
+    return [lsort -unique $names]
+}
+
+# Drawn cells among the names, "all" giving every drawn cell. A planned cell gets a
+# line and is left out; any other name stops the command before anything runs.
 proc lintel::cell_list {names} {
-    set known [cells]
+    set drawn [cells]
+    set planned [planned_cells]
+    set listing "drawn: [expr {[llength $drawn] ? [join $drawn {, }] : {none}}];\
+        planned: [expr {[llength $planned] ? [join $planned {, }] : {none}}]"
     if {[llength $names] == 0} {
-        error "no cell given (known cells: [join $known {, }])"
+        error "no cell given ($listing)"
     }
     set result {}
+    set later {}
+    set unknown {}
     foreach name $names {
         if {$name eq "all"} {
-            if {[llength $known] == 0} {
+            if {[llength $drawn] == 0} {
                 error "no cells under cells/ (each needs NAME/NAME.sch and NAME/NAME.tcl)"
             }
-            lappend result {*}$known
-        } elseif {$name in $known} {
+            lappend result {*}$drawn
+        } elseif {$name in $drawn} {
             lappend result $name
-        } else {
-            if {[llength $known] == 0} {
-                error "unknown cell $name (no cells under cells/)"
+        } elseif {$name in $planned} {
+            if {$name ni $later} {
+                lappend later $name
             }
-            error "unknown cell $name (known cells: [join $known {, }])"
+        } elseif {$name ni $unknown} {
+            lappend unknown $name
         }
+    }
+    if {[llength $unknown] > 0} {
+        set text [expr {[llength $unknown] == 1 ? "unknown cell" : "unknown cells"}]
+        error "$text [join $unknown {, }] ($listing)"
+    }
+    foreach name $later {
+        puts "$name is planned but not drawn yet (no cells/$name/$name.sch and $name.tcl), so it is left out"
     }
     return [lsort -unique $result]
 }

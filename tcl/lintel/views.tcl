@@ -362,11 +362,15 @@ proc lintel::views {args} {
     if {"tt" ni $corners} {
         error "the Verilog delays come from tt, so -corners must include tt"
     }
-    ensure_characterised [cell_list [dict get $options -cells]] $corners
-    set written {}
-    foreach corner [dict get $options -corners] {
-        lappend written [liberty $corner [dict get $options -cells]]
+    set names [cell_list [dict get $options -cells]]
+    if {[llength $names] == 0} {
+        return {}
     }
-    verilog [dict get $options -cells]
+    ensure_characterised $names $corners
+    set written {}
+    foreach corner $corners {
+        lappend written [liberty $corner $names]
+    }
+    verilog $names
     return $written
 }

@@ -70,7 +70,7 @@ One Metal2 strap stays, on the internal net MF (x 3.095 to 3.305 um, an obstruct
 
 A cell can pass every sign-off check and still leave the router no way onto a pin, which only shows when a block is routed. `make access` (`lintel::access`, a stage of `make test`) runs OpenROAD's pin access on each cell as the flow scripts meet it. layout/pin_access.tcl reads the technology LEF and the standard-cell LEF of the platform in `$FLOW_HOME/platforms/ihp-sg13g2` and the cell's own LEF, places the cell in R0 and MX at 7 consecutive site offsets (3.36 um, after which the 0.42 um Metal2 tracks and the 0.48 um sites line up again), each between `sg13g2_buf_4` and `sg13g2_inv_1`, lays the platform's tracks with its make_tracks.tcl, sets the routing layers to Metal2 to Metal5 and runs `pin_access` as the flow's global_route.tcl does. Each placement is a copy of the macro of its own, because the database keeps a pin's access points by master and by an index that OpenROAD's Tcl interface does not reach. The script writes every access point that pin access stored, marked on a Metal2 track where its x lies on one of the platform's Metal2 tracks, and lintel judges that report (build/runs/access-CELL/access.txt).
 
-A signal pin passes when it is drawn on no metal but Metal1, no obstruction on its layer overlaps it, and in every placement it has at least two access points more than 0.08 um apart, one of them on a Metal2 track. The points are taken greedily from a point on a track, each more than 0.08 um from every point already taken, and the count is the number taken from the best such start. Plain `lef write` also puts the gate poly that joins a pin into the pin, which is no routing layer and which the check does not judge. The check prints the least count of each pin with the placement that gave it, and fails naming the cell, pin, orientation and offset.
+A signal pin passes when it is drawn on no layer but Metal1, no obstruction on its layer overlaps it, and in every placement it has at least two access points more than 0.08 um apart, one of them on a Metal2 track. The points are taken greedily from a point on a track, each more than 0.08 um from every point already taken, and the count is the number taken from the best such start. The LEF comes from `lef write -nomaster`, which leaves the gate poly (a masterslice layer in the kit's Magic technology) out of the pins and obstructions, as in the kit's own LEF. Plain `lef write` put the gate poly that joins a pin into the pin, and the check now fails such a pin. The check prints the least count of each pin with the placement that gave it, and fails naming the cell, pin, orientation and offset.
 
 The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave the least counts below, with the placement that gave each and the number of points that pin access stored there. Every pin has a point on a Metal2 track in every placement, and no cell has a fault.
 
@@ -85,7 +85,7 @@ The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave th
 
 Before the redraw, the same check on the plain `lef write` views of commit baf5e68, copied outside the project, found no access point for tspc_div2_x1 CLK in MX, one point for tgms_div2_x1 CLK, a Metal2 shape in the tgms_div2_x1 Q pin, and no point on a track at some offsets for c2mos_div2_x1 CLK and Q and tgms_div2_x1 Q.
 
-tests/access.test runs the check on five made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, and 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), which fail with the pin named. It also computes where the 0.42 um tracks fall at each offset from the site and track pitches alone, apart from the database's tracks, and holds the report's on-track marks to that, and it fails a LEF with two macros, a missing LEF or FLOW_HOME, two LEF files of one name, and garbled or cut-short reports.
+tests/access.test runs the check on six made-up three-site cells in tests/cases/: one whose pin is a 0.66 by 0.32 um bar, which passes, and one each with the pin narrowed to 0.10 um, under a Metal1 obstruction, under a Metal2 obstruction, 0.21 um wide between Metal1 0.18 um away on both sides (design review P2), and joined to a gate poly finger in its port, which fail with the cell and pin named. It also computes where the 0.42 um tracks fall at each offset from the site and track pitches alone, apart from the database's tracks, and holds the report's on-track marks to that, and it fails a LEF with two macros, a missing LEF or FLOW_HOME, two LEF files of one name, and garbled or cut-short reports.
 
 A trial route outside the project (2026-12-23, files not kept) then took three copies of the chain sg13g2_buf_4, tspc_div2_x1, buffer, c2mos_div2_x1, buffer, tgms_div2_x1, buffer through the flow scripts on ihp-sg13g2 with the committed LEF and tt Liberty and every instance dont_touch. Pin access found a point for all 42 cell pins, with no DRT-0073, and detailed routing ended with 0 violations and a merged final GDS. The placer put tspc_div2_x1 and tgms_div2_x1 in both R0 and MX but c2mos_div2_x1 in R0 only, so the flipped c2mos_div2_x1 has only the check above behind it.
 
@@ -292,5 +292,7 @@ In Tcl, with `TCLLIBPATH` set to tcl/:
 ```
 
 `lintel::build CELL` (or `all`) writes the schematic netlist, the Magic layout, GDS and LEF, and the netlist that `signoff extract` writes, which is the one every simulation uses. `lintel::char -cells {CELL ...} -corners {tt ss}` characterises, building first any cell whose netlist is missing or older than its sources, and `lintel::views` writes the Liberty and Verilog.
+
+Every command that takes cell names (`lintel::build`, `char`, `views`, `access`, `fmax`, `fmin` and `slews`) checks them before it runs anything. A name that is neither drawn (cells/NAME/ with NAME.sch and NAME.tcl) nor planned (a `plan:cell-NAME` row of signoff/pending) stops the command with an error that lists the drawn and the planned cells, so a typo never ends in an empty table. A planned cell gets a line saying it is not drawn yet and is left out while the other cells run, and a name given twice runs once.
 
 The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state.
