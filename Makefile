@@ -8,8 +8,8 @@ export TCLLIBPATH := $(CURDIR)/tcl
 
 .PHONY: all cells access char views study test clean
 
-# divide-by-2 cells of the toggle-rate comparison, beside the kit's sg13g2_dfrbp_1
-RATE_CELLS = tspc_div2_x1 c2mos_div2_x1 tgms_div2_x1
+# cells of the toggle-rate comparison, beside the kit's sg13g2_dfrbp_1
+RATE_CELLS = tspc_div2_x1 c2mos_div2_x1 tgms_div2_x1 tspc_div23_x1
 
 all:
 	$(LINTEL) 'lintel::build all' 'lintel::char' 'lintel::views' 'lintel::report'

@@ -1,8 +1,9 @@
 lintel arc bench: CLK to Q delay, transition, internal energy and CLK charge at one slew and load
 
-* Run inside a run folder that lintel::write_run fills. Three rising CLK edges follow
-* the power-up state Q = 0: the first warms the cell, the second gives the Q fall and
-* the third the Q rise. The CLK ramp is straight, and its 20 to 80 % time is slew.
+* Run inside a run folder that lintel::write_run fills. Rising CLK edges follow the
+* power-up state Q = 0: the first warms the cell, the second gives the Q fall and edge
+* rise_edge the Q rise (the third for a divide by 2, the fourth for a 2/3 cell with MC
+* high). The CLK ramp is straight, and its 20 to 80 % time is slew.
 .include corner.spice
 .include params.spice
 .include cell.spice
@@ -17,6 +18,7 @@ lintel arc bench: CLK to Q delay, transition, internal energy and CLK charge at 
 .csparam t1 = {t1}
 .csparam cload = {cload}
 .csparam qedge = {qedge}
+.csparam rise_edge = {rise_edge}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -25,7 +27,7 @@ Cload Q 0 {cload}
 
 .control
 set num_threads=1
-let stop = t1 + 3 * period
+let stop = t1 + rise_edge * period
 * The step limit is a fifth of the faster of the CLK ramp and qedge, the fastest Q
 * edge that the bench resolves (14 ps, spec/char.tcl), kept off round numbers:
 * with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint
@@ -40,7 +42,7 @@ let high = 0.8 * supply
 
 * delays and transitions
 meas tran delay_fall trig v(clk) val=$&mid rise=2 targ v(q) val=$&mid fall=1
-meas tran delay_rise trig v(clk) val=$&mid rise=3 targ v(q) val=$&mid rise=2
+meas tran delay_rise trig v(clk) val=$&mid rise=$&rise_edge targ v(q) val=$&mid rise=2
 meas tran slew_fall trig v(q) val=$&high fall=1 targ v(q) val=$&low fall=1
 meas tran slew_rise trig v(q) val=$&low rise=2 targ v(q) val=$&high rise=2
 
@@ -48,8 +50,8 @@ meas tran slew_rise trig v(q) val=$&low rise=2 targ v(q) val=$&high rise=2
 let guard = 5p
 let rise2 = t1 + period - guard
 let fall2 = t1 + period + half - guard
-let rise3 = t1 + 2 * period - guard
-let fall3 = t1 + 2 * period + half - guard
+let rise3 = t1 + (rise_edge - 1) * period - guard
+let fall3 = t1 + (rise_edge - 1) * period + half - guard
 meas tran charge_qfall integ i(vdd) from=$&rise2 to=$&fall2
 meas tran charge_clkfall integ i(vdd) from=$&fall2 to=$&rise3
 meas tran charge_qrise integ i(vdd) from=$&rise3 to=$&fall3

@@ -41,6 +41,27 @@ namespace eval lintel::settings {
         tgms_div2_x1 {x1_m x1_mb}
     }
 
+    # Nets of the Q-high leakage state where inverting the power-up nets would give a
+    # state that the cell never reaches: tspc_div23_x1 takes state 10, not 11.
+    variable high_nets {
+        tspc_div23_x1 {AN 0 BN vdd}
+    }
+
+    # MC setup and hold of the 2/3 cells, over the CLK slews and the MC slews of the
+    # pulse-width axis. The first search of a row starts at its guess, the others from
+    # their neighbour. Each moves up by 10 ps, doubled after each move, until a value
+    # works, then down by 10 ps until one fails (at most 12 moves each way), and bisects
+    # that step to 1 ps (at most 10 times). The guesses, for each kind and MC edge, lie
+    # on the side that works at the fastest slews of tspc_div23_x1.
+    # A run that must load B with 1 may let BN fall this share later than with MC held
+    # high, the usual 10 % push-out
+    variable constraint_pushout 0.1
+    variable constraint_guess {setup_rise 30e-12 setup_fall 100e-12 hold_rise 40e-12 hold_fall -30e-12}
+    variable constraint_step 10e-12
+    variable constraint_steps 12
+    variable constraint_resolution 1e-12
+    variable constraint_bisections 10
+
     # fmax search (GHz): from the cell's floor rate at the corner, or 2 GHz for a cell
     # with no floor row; the start is halved at most 3 times until the cell divides,
     # then the rate steps up by 5 % (at most 20 steps) and the last step is bisected 3 times

@@ -295,6 +295,70 @@ test pulse-upward {a guess that fails steps up to a pass, then bisects} -body {
     expr {$width >= 150e-12 && $width < 150e-12 * 1.25 ** (1.0 / 16) * 1.0001}
 } -result 1
 
+# MC setup and hold search
+
+test constraint-upward {a guess that fails moves up by doubled steps, then bisects to a bracket under 1 ps} -setup {
+    set calls 0
+} -body {
+    # 0, 10 and 30 ps fail, 70 ps passes, and six bisections take the bracket under 1 ps
+    lassign [lintel::constraint_search {above 35e-12} 0 10e-12 8 1e-12 10] value fail
+    list [expr {$value >= 35e-12 && $value - $fail < 1e-12 && $fail < 35e-12}] $calls
+} -result {1 10}
+
+test constraint-downward {a guess that works moves down to a negative value} -body {
+    set value [lindex [lintel::constraint_search {above -47e-12} 0 10e-12 8 1e-12 10] 0]
+    expr {$value >= -47e-12 && $value < -46e-12}
+} -result 1
+
+test constraint-bracket-at-limit {a bracket found at the eighth move is bisected} -body {
+    # the moves reach 2550 ps
+    set value [lindex [lintel::constraint_search {above 2540e-12} 0 10e-12 8 1e-12 20] 0]
+    expr {$value >= 2540e-12 && $value < 2541e-12}
+} -result 1
+
+test constraint-never-works {nothing working within the moves fails with its reason} -body {
+    lintel::constraint_search {above 2560e-12} 0 10e-12 8 1e-12 10
+} -returnCodes error -result {nothing up to 2550.0 ps works (step limit 8)}
+
+test constraint-always-works {no failing value within the moves fails with its reason} -body {
+    lintel::constraint_search {above -2560e-12} 0 10e-12 8 1e-12 10
+} -returnCodes error -result {the cell still works at -2550.0 ps, no failing value is found (step limit 8)}
+
+test constraint-bisection-count {the bisections stop at their count before the resolution} -setup {
+    set calls 0
+} -body {
+    # 50 and 40 ps pass and 35 ps fails
+    lassign [lintel::constraint_search {above 36e-12} 0 10e-12 8 0 3] value fail
+    list [format %.1f [expr {$value * 1e12}]] [format %.1f [expr {$fail * 1e12}]] $calls
+} -result {40.0 35.0 7}
+
+# slower MC level of a CLK to Q point
+
+test slower-level-high {each Q edge takes the delay and transition of the slower level, MC high slower on rise} -body {
+    lintel::slower_point {delay_rise 100 slew_rise 30 delay_fall 90 slew_fall 20 energy_qrise 5} \
+        {delay_rise 101 slew_rise 33 delay_fall 89 slew_fall 25 energy_qrise 7}
+} -result {delay_rise 101 slew_rise 33 delay_fall 90 slew_fall 20 energy_qrise 5}
+
+test slower-level-low {each Q edge takes the delay and transition of the slower level, MC low slower on rise} -body {
+    lintel::slower_point {delay_rise 101 slew_rise 30 delay_fall 89 slew_fall 20 energy_qrise 5} \
+        {delay_rise 100 slew_rise 33 delay_fall 90 slew_fall 25 energy_qrise 7}
+} -result {delay_rise 101 slew_rise 30 delay_fall 90 slew_fall 25 energy_qrise 5}
+
+test slower-level-missing {a point without a delay is an error} -body {
+    lintel::slower_point {delay_rise 101 slew_rise 30} {delay_rise 100 slew_rise 33 delay_fall 90 slew_fall 25}
+} -returnCodes error -match glob -result {*delay_fall*}
+
+# study entries of 2/3 cells
+
+test entries-levels {a 2/3 cell gives an entry at each MC level, a divide by 2 one entry} -body {
+    set entries [lintel::entries {tspc_div2_x1 tspc_div23_x1}]
+    list $entries [lmap entry $entries {lintel::entry_cell $entry}] [lmap entry $entries {lintel::entry_params $entry}]
+} -result {{tspc_div2_x1 tspc_div23_x1_mc0 tspc_div23_x1_mc1} {tspc_div2_x1 tspc_div23_x1 tspc_div23_x1} {{} {mc 0} {mc 1}}}
+
+test entries-plain-name {a name ending in _mc1 that is no 2/3 cell is its own cell} -body {
+    list [lintel::entry_cell tspc_div2_x1_mc1] [lintel::entry_params tspc_div2_x1_mc1] [lintel::mc_levels sg13g2_dfrbp_1]
+} -result {tspc_div2_x1_mc1 {} {}}
+
 # sharp bends
 
 test bends-steeper-left {a bend whose left segment is steeper adds a point on the left} -body {

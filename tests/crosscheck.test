@@ -47,11 +47,11 @@ proc attribute {text name} {
 
 # Runs a plain deck beside the kit's .spiceinit and the extracted cell, and returns
 # its "name = value" lines as a dict.
-proc plain_run {deck {extra {}} {tag ""}} {
+proc plain_run {deck {extra {}} {tag ""} {cell tspc_div2_x1}} {
     set folder [file join $::root build runs crosscheck-[file rootname $deck]$tag]
     file delete -force $folder
     file mkdir $folder
-    set netlist [file join $::root build extracted tspc_div2_x1.spice]
+    set netlist [file join $::root build extracted $cell.spice]
     if {![file isfile $netlist]} {
         error "$netlist is missing; make cells writes it"
     }
@@ -333,11 +333,77 @@ foreach corner {tt ss} {
     } -match glob -result {1 1 * *}
 }
 
+# The same for the divide by 3 of tspc_div23_x1 with MC high: Q is high for one input
+# period of three, plus the fall delay less the rise delay. A judge that took the
+# ratio as 2 would read about 50 %.
+foreach corner {tt ss} {
+    test duty-hand-div3-$corner "divide-by-3 duty cycle at $corner within 0.3 % of 33.3 % + (fall - rise) / (3 T)" -body {
+        set clkq [dict get [rate_result tspc_div23_x1_mc1 $corner] clkq]
+        set period_ps [expr {1e3 / [dict get $clkq rate]}]
+        set hand [expr {100.0 / 3 + 100 * ([dict get $clkq clkq_fall_ps] - [dict get $clkq clkq_rise_ps]) / (3 * $period_ps)}]
+        set miss [expr {abs($hand - [dict get $clkq duty_pct])}]
+        list [expr {$miss <= 0.3}] [format %.2f $hand] [format %.2f [dict get $clkq duty_pct]]
+    } -match glob -result {1 * *}
+}
+
+# MC setup and hold of tspc_div23_x1, which signoff does not simulate again (no input
+# sequence of its own reaches state 10). A plain deck with its own clock and MC sources
+# and a longer clock period reads B on its n-latch output at the end of the edge's high
+# phase against VDD/2, where lintel's bench asks for BN's fall within 10 % of its delay
+# with MC held, or BN within 10 % of VDD, and Q right one edge later. Each kind is taken
+# from its table for a falling MC at the fastest CLK and MC slews, where MC moving 5 ps
+# inside the figure must land on the right side and 15 ps outside it on the other. The
+# setup is about 67 ps and the hold about -64 ps there, so a factor of 2, a swapped MC
+# edge (about 11 ps and 6 ps for a rising MC) or a swapped sense all fail. At slow slews
+# B can take hundreds of ps to settle near the figure, which the two methods read
+# differently.
+proc mc_table_point {kind edge} {
+    set text [cell_group [liberty tt] tspc_div23_x1]
+    set start [string first "timing_type : ${kind}_rising;" $text]
+    if {$start < 0} {
+        error "no ${kind}_rising timing on MC"
+    }
+    set group [expr {$edge eq "rise" ? "rise_constraint" : "fall_constraint"}]
+    if {![regexp "$group \\(\\w+\\) \\{(\[^\}\]*)\\}" [string range $text $start end] -> table]} {
+        error "no $group in ${kind}_rising"
+    }
+    if {![regexp {index_1 \("([^",]*),} $table -> mcslew] || ![regexp {index_2 \("([^",]*),} $table -> slew]
+            || ![regexp {values \( \\\s*"([^",]*),} $table -> value]} {
+        error "the $group table of ${kind}_rising does not parse"
+    }
+    return [list [expr {$slew * 1e-9}] [expr {$mcslew * 1e-9}] [expr {$value * 1e-9}]]
+}
+
+proc b_stored {edge slew mcslew offset tag} {
+    lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] from to
+    set text [join [list ".param slew = $slew" ".param mcslew = $mcslew" ".param offset = $offset" \
+        ".param mc_from = $from" ".param mc_to = $to"] \n]
+    return [dict get [plain_run mc_constraint_plain.sp [list mc.spice $text\n] -$tag tspc_div23_x1] stored]
+}
+
+# A falling MC loads B with 0 where it lands before the boundary and leaves 1 in B
+# where it lands after it.
+foreach kind {setup hold} {
+    test mc-$kind-fall-second-simulation "MC $kind for a fall of MC at tt, 5 ps inside and 15 ps outside the table's first figure" -body {
+        lassign [mc_table_point $kind fall] slew mcslew value
+        if {$kind eq "setup"} {
+            set inside [b_stored fall $slew $mcslew [expr {-$value - 5e-12}] $kind-fall-inside]
+            set outside [b_stored fall $slew $mcslew [expr {-$value + 15e-12}] $kind-fall-outside]
+            list $inside $outside [expr {abs($value) > 30e-12}]
+        } else {
+            set inside [b_stored fall $slew $mcslew [expr {$value + 5e-12}] $kind-fall-inside]
+            set outside [b_stored fall $slew $mcslew [expr {$value - 15e-12}] $kind-fall-outside]
+            list $inside $outside [expr {abs($value) > 30e-12}]
+        }
+    } -result [expr {$kind eq "setup" ? {0 1 1} : {1 0 1}}]
+}
+
 # The clock-slew row of each cell simulates the CLK max_transition of the committed
 # Liberty, at both corners.
-foreach cell [lintel::cells] {
-    test clock-slew-row-$cell "the clock-slew row of $cell equals its CLK max_transition at tt and ss" -body {
-        set row [dict get [lintel::spec_rows] ${cell}_clock_slew]
+foreach entry [lintel::entries [lintel::cells]] {
+    test clock-slew-row-$entry "the clock-slew row of $entry equals its CLK max_transition at tt and ss" -body {
+        set row [dict get [lintel::spec_rows] ${entry}_clock_slew]
+        set cell [lintel::entry_cell $entry]
         set slews {}
         foreach corner {tt ss} {
             set path [file join $::root lib [dict get [lintel::corner $corner] lib].lib]

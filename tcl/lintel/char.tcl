@@ -193,10 +193,10 @@ proc lintel::seconds_text {value} {
     return [format %.6g $value]
 }
 
-# Does the cell divide with this CLK slew? Used by the slew search.
+# Does the cell (a study entry) divide with this CLK slew? Used by the slew search.
 proc lintel::slew_divides {cell corner slew} {
-    set folder [write_deck_run [run_name $cell $corner slew slew $slew] bench/slew_$cell.sp $corner \
-        [list slew_ps [format %.6g [expr {$slew * 1e12}]]]]
+    set folder [write_deck_run [run_name $cell $corner slew slew $slew] bench/slew_[entry_cell $cell].sp $corner \
+        [concat [list slew_ps [format %.6g [expr {$slew * 1e12}]]] [entry_params $cell]]]
     return [dict get [simulate $folder run divides ""] divides]
 }
 
@@ -206,9 +206,13 @@ proc lintel::pulse_works {cell corner polarity slew width} {
     set vdd [dict get [corner $corner] vdd]
     set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
     set bench pulse_$polarity
+    # A 2/3 cell is judged as a divide by 2, with MC low.
+    set params [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half]]
+    if {[llength [mc_levels $cell]] > 0} {
+        lappend params mc 0
+    }
     set folder [write_run [run_name $cell $corner $bench slew $slew width $width] $bench $cell $corner \
-        [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half]] \
-        [start_state $cell]]
+        $params [start_state $cell]]
     set names {q1 q2 q3 q4 q5 q6}
     set figures [simulate $folder $bench $names]
     set levels {}
@@ -243,21 +247,30 @@ proc lintel::check_q_edges {cell corner slews loads tables} {
     }
 }
 
-# One point of the CLK to Q tables
-proc lintel::arc_point {cell corner slew load} {
+# One point of the CLK to Q tables. A 2/3 cell runs at an MC level; with MC high its Q
+# rises on the fourth edge, and only the delays and transitions of that run are used.
+proc lintel::arc_point {cell corner slew load {level ""}} {
     # Q must settle well before each half period ends, because the leakage that is taken
     # off the energy comes from the last 200 ps: 20 ns per pF covers about 15 Q time constants.
     set half [expr {1.0e-9 + $slew / 0.6 + $load * 20e-9}]
-    set folder [write_run [run_name $cell $corner arc slew $slew load [expr {$load * 1e-12}]] arc $cell $corner \
-        [list slew [seconds_text $slew] cload ${load}p half [seconds_text $half] \
-            qedge [seconds_text [setting q_edge]]] [start_state $cell]]
+    set params [list slew [seconds_text $slew] cload ${load}p half [seconds_text $half] \
+        qedge [seconds_text [setting q_edge]] rise_edge 3]
+    set bench arc
+    if {$level ne ""} {
+        dict set params mc $level
+        dict set params rise_edge [expr {3 + $level}]
+        set bench arc-mc$level
+    }
+    set folder [write_run [run_name $cell $corner $bench slew $slew load [expr {$load * 1e-12}]] arc $cell $corner \
+        $params [start_state $cell]]
     return [simulate $folder arc {delay_rise delay_fall slew_rise slew_fall energy_qrise energy_qfall
         energy_clkfall cap_clk_rise cap_clk_fall}]
 }
 
 # Leakage with CLK stopped low and high, in state 0 (the power-up nets) and state 1
-# (every power-up net inverted), keyed leak_clkC_qQ. Each operating point is a run of
-# its own, because a static cell's master nets take other levels with CLK high.
+# (every power-up net inverted, or the nets that spec/char.tcl gives for Q high), keyed
+# leak_clkC_qQ, with _mcM added for each MC level of a 2/3 cell. Each operating point is
+# a run of its own, because a static cell's master nets take other levels with CLK high.
 proc lintel::leakage_point {cell corner} {
     set vdd [dict get [corner $corner] vdd]
     set share [setting level_share]
@@ -266,36 +279,56 @@ proc lintel::leakage_point {cell corner} {
     if {$static} {
         set master [dict get [setting master_nets] $cell]
     }
+    set levels [mc_levels $cell]
+    if {[llength $levels] == 0} {
+        set levels {""}
+    }
+    set runs {}
+    foreach mc $levels {
+        foreach state {0 1} {
+            foreach clock {0 1} {
+                lappend runs $mc $state $clock
+            }
+        }
+    }
     set result {}
-    foreach state {0 1} {
-        foreach clock {0 1} {
-            set nets [list Q [expr {$state ? "vdd" : "0"}]]
-            foreach {net level} [start_state $cell] {
+    foreach {mc state clock} $runs {
+        set nets [list Q [expr {$state ? "vdd" : "0"}]]
+        if {$state && [dict exists [setting high_nets] $cell]} {
+            lappend nets {*}[dict get [setting high_nets] $cell]
+        } else {
+            foreach {net start} [start_state $cell] {
                 set invert $state
                 if {$clock == 1 && [lsearch -exact -nocase $master $net] >= 0} {
                     set invert [expr {!$invert}]
                 }
                 if {$invert} {
-                    set level [expr {$level eq "vdd" ? "0" : "vdd"}]
+                    set start [expr {$start eq "vdd" ? "0" : "vdd"}]
                 }
-                lappend nets $net $level
+                lappend nets $net $start
             }
-            set folder [write_run [run_name $cell $corner leakage-clk$clock-q$state] leakage $cell $corner \
-                [list clock $clock] $nets nodeset]
-            set figures [simulate $folder leakage {leak q}]
-            set level [dict get $figures q]
-
-            # A static cell holds its state in both phases, so its Q must be the state's.
-            if {$static} {
-                set rail [expr {$state ? $vdd : 0.0}]
-                if {abs($level - $rail) > $share * $vdd} {
-                    error [format "%s: the operating point of %s at %s with CLK %s has Q at %.3f V, not state %d" \
-                        $folder $cell $corner [expr {$clock ? "high" : "low"}] $level $state]
-                }
-            }
-            dict set result leak_clk${clock}_q$state [dict get $figures leak]
-            dict set result level_clk${clock}_q$state $level
         }
+        set params [list clock $clock]
+        set suffix ""
+        if {$mc ne ""} {
+            lappend params mc $mc
+            set suffix _mc$mc
+        }
+        set folder [write_run [run_name $cell $corner leakage-clk$clock-q$state$suffix] leakage $cell $corner \
+            $params $nets nodeset]
+        set figures [simulate $folder leakage {leak q}]
+        set level [dict get $figures q]
+
+        # A static cell holds its state in both phases, so its Q must be the state's.
+        if {$static} {
+            set rail [expr {$state ? $vdd : 0.0}]
+            if {abs($level - $rail) > $share * $vdd} {
+                error [format "%s: the operating point of %s at %s with CLK %s has Q at %.3f V, not state %d" \
+                    $folder $cell $corner [expr {$clock ? "high" : "low"}] $level $state]
+            }
+        }
+        dict set result leak_clk${clock}_q$state$suffix [dict get $figures leak]
+        dict set result level_clk${clock}_q$state$suffix [dict get $figures q]
     }
     return $result
 }
@@ -338,8 +371,18 @@ proc lintel::slews {args} {
         foreach corner $corners {
             set tail [expr {$name eq $reference ? "$name-$corner-slew.dict" : "$name-$corner.dict"}]
             set search [string trim [read_file [file join $root build char $tail]]]
-            if {$name ne $reference && [catch {dict get $search slew_search} search]} {
+            if {$name ne $reference && [catch {dict get $search slew_search} found]} {
                 error "build/char/$tail holds no slew search"
+            }
+            # a 2/3 cell has a search at each MC level
+            if {$name ne $reference && [dict exists $search slew_searches]} {
+                dict for {entry found} [dict get $search slew_searches] {
+                    lappend searches $entry $corner $found build/char/$tail
+                }
+                continue
+            }
+            if {$name ne $reference} {
+                set search $found
             }
             lappend searches $name $corner $search build/char/$tail
         }
@@ -378,7 +421,8 @@ proc lintel::reference_slew {cell corner path} {
 }
 
 # End of the CLK slew axis: half the least slew that divided at any corner, so every
-# corner's Liberty has the same axis. searches maps corner to a slew_limit result.
+# corner's Liberty has the same axis. searches maps corner (with the MC level of a 2/3
+# cell) to a slew_limit result.
 proc lintel::slew_axis_end {searches} {
     set least ""
     dict for {corner search} $searches {
@@ -413,20 +457,22 @@ proc lintel::char {args} {
     foreach name $names {
         ensure_deck bench/slew_$name.sp
     }
-    foreach bench {arc pulse_high pulse_low leakage} {
+    foreach bench {arc pulse_high pulse_low leakage constraint} {
         extract_kit [deck_cells [read_file [file join $root bench $bench.sp]]]
     }
     file mkdir [file join $root build char]
 
-    # Slew bench at every corner of the specification, even where fewer corners are
-    # asked for, because the axis ends at half the least result and must be the same
-    # in every corner's Liberty.
+    # Slew bench at every corner of the specification and every MC level, even where
+    # fewer corners are asked for, because the axis ends at half the least result and
+    # must be the same in every corner's Liberty.
     array unset ::lintel::slews
     set scripts {}
     foreach name $names {
-        foreach corner [dict keys [corners]] {
-            lappend scripts [list [namespace current]::keep ::lintel::slews($name,$corner) \
-                [namespace current]::slew_limit $name $corner]
+        foreach entry [entries [list $name]] {
+            foreach corner [dict keys [corners]] {
+                lappend scripts [list [namespace current]::keep ::lintel::slews($entry,$corner) \
+                    [namespace current]::slew_limit $entry $corner]
+            }
         }
     }
     parallel $scripts
@@ -434,34 +480,55 @@ proc lintel::char {args} {
     set scripts {}
     foreach name $names {
         set searches {}
-        foreach corner [dict keys [corners]] {
-            dict set searches $corner $::lintel::slews($name,$corner)
+        foreach entry [entries [list $name]] {
+            foreach corner [dict keys [corners]] {
+                dict set searches "$corner [entry_params $entry]" $::lintel::slews($entry,$corner)
+            }
         }
         set last [slew_axis_end $searches]
         foreach corner $corners {
-            lappend scripts [list [namespace current]::char_cell $name $corner $last $::lintel::slews($name,$corner)]
+            set own {}
+            foreach entry [entries [list $name]] {
+                dict set own $entry $::lintel::slews($entry,$corner)
+            }
+            lappend scripts [list [namespace current]::char_cell $name $corner $last $own]
         }
     }
     parallel $scripts
     return $names
 }
 
-proc lintel::char_cell {name corner last search} {
+# searches maps each study entry of the cell to its slew search at this corner
+proc lintel::char_cell {name corner last searches} {
     variable root
     set slews {}
     foreach share [setting slew_shares] {
         lappend slews [expr {$share * $last}]
     }
     set loads [setting loads]
-    set result [dict create cell $name corner $corner slew_search $search max_transition $last]
+    set levels [mc_levels $name]
 
-    # CLK to Q grid, all points at once
+    # The slew search kept as the cell's is the one with the least slowest slew.
+    set search ""
+    dict for {entry found} $searches {
+        if {$search eq "" || [dict get $found slowest] < [dict get $search slowest]} {
+            set search $found
+        }
+    }
+    set result [dict create cell $name corner $corner slew_search $search max_transition $last]
+    if {[llength $levels] > 0} {
+        dict set result slew_searches $searches
+    }
+
+    # CLK to Q grid, all points at once, at each MC level of a 2/3 cell
     set scripts {}
     foreach slew $slews {
         foreach load $loads {
-            lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,$slew,$load) \
-                [namespace current]::arc_point $name $corner $slew $load]
+            lappend scripts {*}[arc_scripts $name $corner $slew $load]
         }
+    }
+    if {[llength $levels] > 0} {
+        lappend scripts [list [namespace current]::constraint_tables $name $corner $last]
     }
     lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,leakage) \
         [namespace current]::leakage_point $name $corner]
@@ -488,8 +555,7 @@ proc lintel::char_cell {name corner last search} {
         puts [format "%-16s %s adds CLK slew %.1f ps where the delay bends" $name $corner [expr {$slew * 1e12}]]
         set scripts {}
         foreach load $loads {
-            lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,$slew,$load) \
-                [namespace current]::arc_point $name $corner $slew $load]
+            lappend scripts {*}[arc_scripts $name $corner $slew $load]
         }
         parallel $scripts
         set slews [lsort -real [concat $slews $slew]]
@@ -522,9 +588,214 @@ proc lintel::char_cell {name corner last search} {
     dict set result cap_clk_fall [dict get $point cap_clk_fall]
     dict set result leakage $::lintel::points($name,$corner,leakage)
     dict set result pulse $::lintel::pulses($name,$corner)
+    if {[llength $levels] > 0} {
+        dict set result constraints $::lintel::constraints($name,$corner)
+        unset ::lintel::constraints($name,$corner)
+    }
 
     write_file [file join $root build char $name-$corner.dict] $result\n
     array unset ::lintel::points $name,$corner,*
+}
+
+# Least value that works, for a works prefix that takes a value and gives 1 or 0. The
+# search comes from the side that works: from guess it moves up by step, doubled after
+# each move, until a value works, then down by step until one fails (at most steps
+# moves each way), and the last step is bisected until it is narrower than resolution,
+# at most bisections times. Coming from the working side keeps a narrow window that
+# works again beyond the first failure out of the figure. Returns the least pass and the
+# greatest fail.
+proc lintel::constraint_search {works guess step steps resolution bisections} {
+    set pass ""
+    set value $guess
+    set move $step
+    for {set count 0} {$pass eq ""} {incr count} {
+        if {$count > $steps} {
+            error [format "nothing up to %.1f ps works (step limit %d)" [expr {$fail * 1e12}] $steps]
+        }
+        if {[{*}$works $value]} {
+            set pass $value
+        } else {
+            set fail $value
+            set value [expr {$value + $move}]
+            set move [expr {2 * $move}]
+        }
+    }
+    if {![info exists fail] || $fail < $pass - $step} {
+        set fail ""
+        for {set count 0} {$fail eq ""} {incr count} {
+            if {$count == $steps} {
+                error [format "the cell still works at %.1f ps, no failing value is found (step limit %d)" \
+                    [expr {$pass * 1e12}] $steps]
+            }
+            set value [expr {$pass - $step}]
+            if {[{*}$works $value]} {
+                set pass $value
+            } else {
+                set fail $value
+            }
+        }
+    }
+    for {set count 0} {$count < $bisections && $pass - $fail > $resolution} {incr count} {
+        set value [expr {($pass + $fail) / 2.0}]
+        if {[{*}$works $value]} {
+            set pass $value
+        } else {
+            set fail $value
+        }
+    }
+    return [list $pass $fail]
+}
+
+# One run of the constraint bench: MC moves on edge (rise or fall, or is held high or
+# low) at offset from the second CLK edge; returns its figures
+proc lintel::constraint_run {cell corner tag edge slew mcslew offset} {
+    set vdd [dict get [corner $corner] vdd]
+    set share [setting level_share]
+    lassign [dict get {rise {0 1} fall {1 0} high {1 1} low {0 0}} $edge] from to
+    set folder [write_run [run_name $cell $corner $tag slew $slew mcslew $mcslew offset $offset] constraint \
+        $cell $corner [list slew [seconds_text $slew] mcslew [seconds_text $mcslew] offset [seconds_text $offset] \
+        mc_from $from mc_to $to] [start_state $cell]]
+    set figures [simulate $folder constraint {q1 q2 q3 bn bn_min bn_max bn_delay cap_mc}]
+    if {[dict get $figures q1] < (1 - $share) * $vdd || [dict get $figures q2] > $share * $vdd} {
+        error [format "%s: Q is not high after the first edge and low after the second (%.3f and %.3f V)" \
+            $folder [dict get $figures q1] [dict get $figures q2]]
+    }
+    dict set figures folder $folder
+    return $figures
+}
+
+# Reference for the setup and hold runs at one CLK and MC slew, which set the clock
+# period of the bench: the delay from the second CLK edge to BN's fall with MC held
+# high, which loads B with 1
+proc lintel::constraint_reference {cell corner slew mcslew} {
+    set high [constraint_run $cell $corner reference high $slew $mcslew 0]
+    set delay [dict get $high bn_delay]
+    if {$delay <= 0} {
+        error "[dict get $high folder]: BN does not fall with MC held high"
+    }
+    return $delay
+}
+
+# Does the 2/3 cell load B as it should, with MC moving on edge (rise or fall) at
+# value before (setup) or after (hold) the second CLK edge? Setup asks for the new MC
+# in B and hold for the old one. Where B must take 1, BN must fall no more than the
+# push-out share later than with MC held high and end within the level share of
+# ground; where B must stay 0, BN must end within the level share of VDD. Q must be
+# right one edge later as well. Near the boundary BN can stop at mid-rail or fall late,
+# which neither rule lets through. BN dips on every edge that keeps it high, because
+# the n-latch's clocked NMOS opens before its precharged gate falls, and a slow MC
+# deepens the dip; that is not judged, because B's only load, A's first stage, reads
+# BN while CLK is low.
+proc lintel::constraint_works {cell corner kind edge slew mcslew value} {
+    set vdd [dict get [corner $corner] vdd]
+    set share [setting level_share]
+    set offset [expr {$kind eq "setup" ? -$value : $value}]
+    set figures [constraint_run $cell $corner $kind-$edge $edge $slew $mcslew $offset]
+    set ::lintel::mc_caps($cell,$corner,$edge,$slew,$mcslew) [dict get $figures cap_mc]
+    set stored [expr {($kind eq "setup") == ($edge eq "rise")}]
+    set q3 [dict get $figures q3]
+    set reference $::lintel::bn_references($cell,$corner,$slew,$mcslew)
+    if {$stored} {
+        set limit [expr {(1 + [setting constraint_pushout]) * $reference}]
+        set delay [dict get $figures bn_delay]
+        return [expr {$delay > 0 && $delay <= $limit && [dict get $figures bn] <= $share * $vdd
+            && $q3 <= $share * $vdd}]
+    }
+    return [expr {[dict get $figures bn] >= (1 - $share) * $vdd && $q3 >= (1 - $share) * $vdd}]
+}
+
+# MC setup and hold tables of a 2/3 cell at one corner, each over CLK slew and MC slew
+# on the pulse-width axis, with the MC capacitance at the middle point
+proc lintel::constraint_tables {name corner last} {
+    set slews {}
+    foreach share [setting pulse_shares] {
+        lappend slews [expr {$share * $last}]
+    }
+    set scripts {}
+    foreach slew $slews {
+        foreach mcslew $slews {
+            lappend scripts [list [namespace current]::keep ::lintel::bn_references($name,$corner,$slew,$mcslew) \
+                [namespace current]::constraint_reference $name $corner $slew $mcslew]
+        }
+    }
+    parallel $scripts
+    set scripts {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            lappend scripts [list [namespace current]::constraint_chain $name $corner $kind $edge $slews]
+        }
+    }
+    parallel $scripts
+    array unset ::lintel::bn_references $name,$corner,*
+    set result [dict create slews $slews]
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            # rows by MC slew, columns by CLK slew, as the Liberty template reads them
+            set table {}
+            foreach mcslew $slews {
+                set row {}
+                foreach slew $slews {
+                    lappend row $::lintel::constraint_values($name,$corner,$kind,$edge,$slew,$mcslew)
+                }
+                lappend table $row
+            }
+            dict set result ${kind}_$edge $table
+        }
+    }
+    set middle [lindex $slews 1]
+    foreach edge {rise fall} {
+        dict set result cap_mc_$edge $::lintel::mc_caps($name,$corner,$edge,$middle,$middle)
+    }
+    array unset ::lintel::constraint_values $name,$corner,*
+    array unset ::lintel::mc_caps $name,$corner,*
+    set ::lintel::constraints($name,$corner) $result
+}
+
+# One table (setup or hold, for a rise or fall of MC), its points taken in a snake over
+# CLK slew and MC slew so that each search starts from its neighbour's result
+proc lintel::constraint_chain {name corner kind edge slews} {
+    set guess [dict get [setting constraint_guess] ${kind}_$edge]
+    set settings [list [setting constraint_step] [setting constraint_steps] [setting constraint_resolution] \
+        [setting constraint_bisections]]
+    set order $slews
+    foreach slew $slews {
+        foreach mcslew $order {
+            set works [list [namespace current]::constraint_works $name $corner $kind $edge $slew $mcslew]
+            set guess [lindex [constraint_search $works $guess {*}$settings] 0]
+            set ::lintel::constraint_values($name,$corner,$kind,$edge,$slew,$mcslew) $guess
+        }
+        set order [lreverse $order]
+    }
+}
+
+# Scripts for one CLK to Q point. A 2/3 cell runs at both MC levels, and the point
+# keeps, for each edge of Q, the delay and transition of the slower level, because a
+# table without a when condition must hold the slowest side state; the energies come
+# from MC low, where every rising edge toggles Q.
+proc lintel::arc_scripts {name corner slew load} {
+    set levels [mc_levels $name]
+    set key ::lintel::points($name,$corner,$slew,$load)
+    if {[llength $levels] == 0} {
+        return [list [list [namespace current]::keep $key [namespace current]::arc_point $name $corner $slew $load]]
+    }
+    return [list [list apply {{key name corner slew load} {
+        set low [lintel::arc_point $name $corner $slew $load 0]
+        set high [lintel::arc_point $name $corner $slew $load 1]
+        set $key [lintel::slower_point $low $high]
+    }} $key $name $corner $slew $load]]
+}
+
+# Arc figures of MC low with the delay and transition of each Q edge taken from the
+# level whose delay is longer
+proc lintel::slower_point {low high} {
+    set result $low
+    foreach {delay transition} {delay_rise slew_rise delay_fall slew_fall} {
+        if {[dict get $high $delay] > [dict get $low $delay]} {
+            dict set result $delay [dict get $high $delay]
+            dict set result $transition [dict get $high $transition]
+        }
+    }
+    return $result
 }
 
 proc lintel::pulse_table {name corner polarity last} {

@@ -116,9 +116,11 @@ proc lintel::rate_run_name {cell corner rate} {
     return $cell-$corner-rate-[format %.6g $rate]GHz
 }
 
+# One run of the rate bench; cell is a study entry, a 2/3 cell at one MC level
 proc lintel::rate_point {cell corner rate} {
     set name [rate_run_name $cell $corner $rate]
-    set folder [write_deck_run $name bench/rate_$cell.sp $corner [list rate_ghz [format %.6g $rate]]]
+    set folder [write_deck_run $name bench/rate_[entry_cell $cell].sp $corner \
+        [concat [list rate_ghz [format %.6g $rate]] [entry_params $cell]]]
     set figures [simulate $folder run [judge_figures] ""]
     if {[dict get $figures divides]} {
         foreach key {clkq_rise_ps clkq_fall_ps duty_pct} {
@@ -209,7 +211,7 @@ proc lintel::rate_result_path {cell corner kind} {
 
 # Is a rate result missing or older than what it was made from?
 proc lintel::rate_result_stale {cell corner kind} {
-    return [result_stale [rate_result_path $cell $corner $kind] bench/rate_$cell.sp]
+    return [result_stale [rate_result_path $cell $corner $kind] bench/rate_[entry_cell $cell].sp]
 }
 
 # Is a result file missing or older than its deck (a path from the project root), the
@@ -307,7 +309,7 @@ proc lintel::read_rate_result {cell corner kind} {
 # whose result is missing or stale, all at once on the job pool
 proc lintel::ensure_rates {names corners kind} {
     variable root
-    foreach name $names {
+    foreach name [lsort -unique [lmap entry $names {entry_cell $entry}]] {
         ensure_deck bench/rate_$name.sp
     }
     file mkdir [file join $root build char]
@@ -368,6 +370,7 @@ proc lintel::fmax_text {result} {
 proc lintel::fmax {args} {
     variable reference
     lassign [study_options $args] names corners
+    set names [entries $names]
     lappend names $reference
     require_tools ngspice
 
@@ -463,6 +466,7 @@ proc lintel::fmin_study {cell corner} {
 # specification. This is a study; the binding row is the one fixed rate that signoff runs.
 proc lintel::fmin {args} {
     lassign [study_options $args] names corners
+    set names [entries $names]
     set rows [spec_rows]
     set dynamic {}
     foreach name $names {

@@ -80,6 +80,47 @@ proc lintel::cell_list {names} {
     return [lsort -unique $result]
 }
 
+# MC levels of a cell: 0 and 1 for a 2/3 cell (an MC pin on its symbol), none otherwise
+proc lintel::mc_levels {cell} {
+    variable root
+    set symbol [file join $root cells $cell $cell.sym]
+    if {[file isfile $symbol] && [regexp {\{name=MC dir=in\}} [read_file $symbol]]} {
+        return {0 1}
+    }
+    return {}
+}
+
+# Study entries of cells: a cell, or CELL_mc0 and CELL_mc1 for a 2/3 cell, because each
+# MC level has rows and searches of its own
+proc lintel::entries {names} {
+    set result {}
+    foreach name $names {
+        set levels [mc_levels $name]
+        if {[llength $levels] == 0} {
+            lappend result $name
+        }
+        foreach level $levels {
+            lappend result ${name}_mc$level
+        }
+    }
+    return $result
+}
+
+# Cell of a study entry, and the deck parameters that the entry sets
+proc lintel::entry_cell {entry} {
+    if {[regexp {^(.+)_mc[01]$} $entry -> cell] && [llength [mc_levels $cell]] > 0} {
+        return $cell
+    }
+    return $entry
+}
+
+proc lintel::entry_params {entry} {
+    if {[regexp {^(.+)_mc([01])$} $entry -> cell level] && [llength [mc_levels $cell]] > 0} {
+        return [list mc $level]
+    }
+    return {}
+}
+
 # Entries of the array table [[header]] in a sign-off configuration and the files it
 # includes, merged by their name key. Values may be strings, numbers, booleans, arrays of
 # strings and inline tables of strings and numbers; any other line inside such an entry is an error.

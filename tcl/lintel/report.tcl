@@ -56,7 +56,7 @@ proc lintel::report {} {
     variable reference
     puts ""
     set results {}
-    foreach name [concat [cells] [list $reference]] {
+    foreach name [concat [entries [cells]] [list $reference]] {
         foreach corner [dict keys [corners]] {
             if {![file isfile [rate_result_path $name $corner fmax]]} {
                 puts [format "%-16s %-6s fmax not found (lintel::fmax makes it)" $name $corner]

@@ -101,7 +101,7 @@ proc lintel::corner_lines {corner} {
 #   bench    a deck under bench/, copied as it is
 #   cell     the cell, instantiated from its extracted netlist as Xdut on nets named as its ports
 #   corner   tt or ss
-#   params   .param names and values for this run
+#   params   .param names and values for this run; mc also holds a 2/3 cell's MC there
 #   start    net and level (vdd or 0) pairs for the power-up state
 #   kind     ic (held at the start of a transient) or nodeset (a guess for an operating point)
 proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
@@ -125,6 +125,14 @@ proc lintel::write_run {name bench cell corner params {start {}} {kind ic}} {
     }
     set ports [subckt_ports $netlist $cell]
     set lines [list "* $cell from build/extracted" [list .include $netlist] "Xdut $ports $cell"]
+
+    # A 2/3 cell's MC is held at the level mc, unless the bench drives MC itself.
+    if {[dict exists $params mc]} {
+        if {"MC" ni $ports} {
+            error "run $name sets mc, but $cell has no MC pin"
+        }
+        lappend lines "Vmc MC 0 \{[dict get $params mc] * vdd\}"
+    }
 
     # kit cells that the bench places, such as its Q load, extracted as signoff does
     foreach name [deck_cells [read_file $deck]] {

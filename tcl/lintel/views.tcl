@@ -132,6 +132,16 @@ proc lintel::liberty {corner {names all}} {
             "    variable_1 : constrained_pin_transition;" \
             "    index_1 ([numbers [dict get $pulse slews] 1e9]);" \
             "  \}"
+        if {[dict exists $data constraints]} {
+            set constraint_slews [dict get $data constraints slews]
+            lappend lines \
+                "  lu_table_template (${name}_constraint) \{" \
+                "    variable_1 : constrained_pin_transition;" \
+                "    variable_2 : related_pin_transition;" \
+                "    index_1 ([numbers $constraint_slews 1e9]);" \
+                "    index_2 ([numbers $constraint_slews 1e9]);" \
+                "  \}"
+        }
     }
 
     dict for {name data} $results {
@@ -143,12 +153,18 @@ proc lintel::liberty {corner {names all}} {
         set leakage [dict get $data leakage]
         set axes [list $slews 1e9 $loads 1]
 
-        # leakage in the four states of CLK and Q, in pW
+        # leakage in the four states of CLK and Q, at both MC levels of a 2/3 cell, in pW
+        set modulus [dict exists $data constraints]
         set states {
             leak_clk0_q0 "!CLK&!Q"
             leak_clk0_q1 "!CLK&Q"
             leak_clk1_q0 "CLK&!Q"
             leak_clk1_q1 "CLK&Q"
+        }
+        if {$modulus} {
+            set states [concat \
+                [lmap {key when} $states {list ${key}_mc0 "$when&!MC" ${key}_mc1 "$when&MC"}]]
+            set states [concat {*}$states]
         }
         set total 0.0
         foreach {key when} $states {
@@ -157,7 +173,7 @@ proc lintel::liberty {corner {names all}} {
         lappend lines \
             "  cell ($name) \{" \
             "    area : [number $area];" \
-            "    cell_leakage_power : [number [expr {$total / 4 * 1e12}]];"
+            "    cell_leakage_power : [number [expr {$total / ([llength $states] / 2) * 1e12}]];"
         foreach {key when} $states {
             lappend lines \
                 "    leakage_power () \{" \
@@ -165,11 +181,31 @@ proc lintel::liberty {corner {names all}} {
                 "      value : [number [expr {[dict get $leakage $key] * 1e12}]];" \
                 "    \}"
         }
-        lappend lines \
-            "    ff (IQ, IQN) \{" \
-            "      clocked_on : \"CLK\";" \
-            "      next_state : \"IQN\";" \
-            "    \}"
+        # A 2/3 cell: on each rising CLK, A takes NOR(A, B) and B takes A AND MC.
+        if {$modulus} {
+            lappend lines \
+                "    statetable (\"CLK MC\", \"A B\") \{" \
+                "      table : \"~R - : - - : N N, \\" \
+                "                R - : L L : H L, \\" \
+                "                R - : L H : L L, \\" \
+                "                R L : H - : L L, \\" \
+                "                R H : H - : L H\";" \
+                "    \}" \
+                "    pin (A) \{" \
+                "      direction : internal;" \
+                "      internal_node : \"A\";" \
+                "    \}" \
+                "    pin (B) \{" \
+                "      direction : internal;" \
+                "      internal_node : \"B\";" \
+                "    \}"
+        } else {
+            lappend lines \
+                "    ff (IQ, IQN) \{" \
+                "      clocked_on : \"CLK\";" \
+                "      next_state : \"IQN\";" \
+                "    \}"
+        }
 
         # CLK
         set cap_rise [dict get $data cap_clk_rise]
@@ -201,11 +237,39 @@ proc lintel::liberty {corner {names all}} {
             "      \}" \
             "    \}"
 
+        # MC
+        if {$modulus} {
+            set constraints [dict get $data constraints]
+            set constraint_slews [dict get $constraints slews]
+            set cap_rise [dict get $constraints cap_mc_rise]
+            set cap_fall [dict get $constraints cap_mc_fall]
+            set constraint_axes [list $constraint_slews 1e9 $constraint_slews 1e9]
+            lappend lines \
+                "    pin (MC) \{" \
+                "      direction : input;" \
+                "      capacitance : [number [expr {($cap_rise + $cap_fall) / 2 * 1e12}]];" \
+                "      rise_capacitance : [number [expr {$cap_rise * 1e12}]];" \
+                "      fall_capacitance : [number [expr {$cap_fall * 1e12}]];" \
+                "      max_transition : [number [expr {[lindex $constraint_slews end] * 1e9}]];"
+            foreach kind {setup hold} {
+                lappend lines \
+                    "      timing () \{" \
+                    "        related_pin : \"CLK\";" \
+                    "        timing_type : ${kind}_rising;"
+                lappend lines {*}[table_lines 8 rise_constraint ${name}_constraint $constraint_axes \
+                    [dict get $constraints ${kind}_rise] 1e9]
+                lappend lines {*}[table_lines 8 fall_constraint ${name}_constraint $constraint_axes \
+                    [dict get $constraints ${kind}_fall] 1e9]
+                lappend lines "      \}"
+            }
+            lappend lines "    \}"
+        }
+
         # Q
         lappend lines \
             "    pin (Q) \{" \
             "      direction : output;" \
-            "      function : \"IQ\";" \
+            "      function : \"[expr {$modulus ? "A" : "IQ"}]\";" \
             "      max_capacitance : [number [lindex $loads end]];" \
             "      timing () \{" \
             "        related_pin : \"CLK\";" \
@@ -234,7 +298,7 @@ proc lintel::liberty {corner {names all}} {
 }
 
 # Index axes and values of the first table called group inside pin (PIN) of cell (CELL)
-proc lintel::liberty_table {text cell pin group} {
+proc lintel::liberty_table {text cell pin group {after ""}} {
     set start [string first "cell ($cell) \{" $text]
     if {$start < 0} {
         error "no cell $cell"
@@ -248,6 +312,14 @@ proc lintel::liberty_table {text cell pin group} {
         set next [string length $text]
     }
     set body [string range $text $start $next]
+    # a group inside the pin after a given line, such as a timing_type
+    if {$after ne ""} {
+        set from [string first $after $body]
+        if {$from < 0} {
+            error "pin $pin of cell $cell has no \"$after\""
+        }
+        set body [string range $body $from end]
+    }
     if {![regexp "\\m$group \\(\[^)\]*\\) \\{(\[^\}\]*)\\}" $body -> table]} {
         error "pin $pin of cell $cell has no $group table"
     }
@@ -328,6 +400,11 @@ proc lintel::verilog {{names all}} {
             set values [dict get [liberty_table $text $name CLK $group] values]
             lappend widths [format %.4f [lindex $values 0 0]]
         }
+        if {[llength [mc_levels $name]] > 0} {
+            write_file [file join $root build verilog $name.v] \
+                [join [modulus_verilog $text $library $name $delays $widths] \n]\n
+            continue
+        }
         set lines [list \
             "// Generated by lintel::verilog from build/lib/$library.lib (make); do not edit." \
             "`timescale 1ns / 1ps" \
@@ -353,6 +430,47 @@ proc lintel::verilog {{names all}} {
         write_file [file join $root build verilog $name.v] [join $lines \n]\n
     }
     return $names
+}
+
+# Verilog of a 2/3 cell. MC setup and hold are the greater of the rise and fall
+# constraints at the middle of each table, in one $setuphold, which takes negative limits.
+proc lintel::modulus_verilog {text library name delays widths} {
+    set limits {}
+    foreach kind {setup hold} {
+        set values {}
+        foreach group {rise_constraint fall_constraint} {
+            set table [dict get [liberty_table $text $name MC $group "timing_type : ${kind}_rising;"] values]
+            lappend values [lindex $table 1 1]
+        }
+        lappend limits [format %.4f [tcl::mathfunc::max {*}$values]]
+    }
+    return [list \
+        "// Generated by lintel::verilog from build/lib/$library.lib (make); do not edit." \
+        "`timescale 1ns / 1ps" \
+        "" \
+        "module $name (CLK, MC, Q);" \
+        "    input CLK;" \
+        "    input MC;" \
+        "    output Q;" \
+        "" \
+        "    // A and B start low, the state that the Liberty calls 0." \
+        "    reg a = 1'b0;" \
+        "    reg b = 1'b0;" \
+        "" \
+        "    always @(posedge CLK) begin" \
+        "        a <= !(a | b);" \
+        "        b <= a & MC;" \
+        "    end" \
+        "" \
+        "    buf (Q, a);" \
+        "" \
+        "    specify" \
+        "        (posedge CLK => (Q : 1'bx)) = ([lindex $delays 0], [lindex $delays 1]);" \
+        "        \$setuphold (posedge CLK, MC, [lindex $limits 0], [lindex $limits 1]);" \
+        "        \$width (posedge CLK, [lindex $widths 0]);" \
+        "        \$width (negedge CLK, [lindex $widths 1]);" \
+        "    endspecify" \
+        "endmodule"]
 }
 
 # Liberty at each corner, then Verilog, characterising first what is missing or stale

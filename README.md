@@ -9,6 +9,7 @@ lintel is a library of clock-divider cells for IHP SG13G2 and a Tcl package (`pa
 | tspc_div2_x1 | positive edge-triggered TSPC flip-flop with QN fed back to D ("Latches and Flip-Flops", section "Master-Slave TSPC Flip-flops", (a)) | CLK, Q, VDD, VSS | 12 sites, 5.76 x 3.78 um |
 | c2mos_div2_x1 | positive edge-triggered C2MOS master-slave flip-flop with feedback for static operation and locally generated clock phases ("Latches and Flip-Flops", section "Master-Slave Latches", Case 2) | CLK, Q, VDD, VSS | 23 sites, 11.04 x 3.78 um |
 | tgms_div2_x1 | positive edge-triggered transmission-gate master-slave flip-flop with static feedback and locally generated clock phases ("Latches and Flip-Flops", section "T-G Master-Slave Latch") | CLK, Q, VDD, VSS | 23 sites, 11.04 x 3.78 um |
+| tspc_div23_x1 | dual-modulus 2/3 divider of two TSPC flip-flops with the next-state gates in their first stages ("Latches and Flip-Flops", section "TSPC - True Single Phase Clock Logic", including logic into the latch) | CLK, MC, Q, VDD, VSS | 24 sites, 11.52 x 3.78 um |
 
 Q toggles on every rising CLK. In every cell Q is driven by an inverter of at least the kit's X1 size, so a load never reaches a storage node, and every device is `sg13_lv_nmos` or `sg13_lv_pmos` with L = 0.13 um. Each schematic (cells/CELL/) keeps the flip-flop core with D exposed (`tspc_dff`, `c2mos_dff`, `tgms_dff`), and the cell is its wrapper with QN tied to D. The pins CLK and Q are labelled on Metal1.
 
@@ -65,6 +66,24 @@ The slave gate's NMOS stays at 0.31 um, because its gate contact sits on the cha
 The clock inverters sit at the left end and the output inverter at the right. The PMOS row starts at y = 2.06 um, the lowest that the NWell enclosure allows, which leaves two Metal1 tracks over it: one brings QN back from the QN inverter to the master gate, and the other carries CK to the transmission gates and then S to the output inverter. Every drain joins its NMOS and PMOS contacts on vertical Metal1, except SF, whose drains meet on a short poly bridge under the S track, and MF. CKB reaches the master gates on the poly of the second clock inverter and hops under MB and S on short poly runs, and CK crosses M and S on the crossed transmission-gate polys. The redraw took the cell from 20 to 23 sites.
 
 One Metal2 strap stays, on the internal net MF (x 3.095 to 3.305 um, an obstruction in the LEF). Both M, on its way to the M inverter's NMOS gate, and CKB, on its way to the slave, must cross MF's column in the channel. The two tracks over the PMOS row are taken there by QN and CK, a poly bridge like SF's leaves room for only one track between its contacts, and a bridge with a CKB hop stacked on it needs about 0.16 um more channel height than the rows leave. M has no poly path to the M inverter, whose gate sits behind the feedback inverter's, and CKB cannot come down past that inverter on poly, because its supply diffusion and source are in the way. The CLK pin is a Metal1 bar 0.75 by 0.27 um (x 0.56 to 1.31 um) and Q a bar 0.98 by 0.30 um (x 9.91 to 10.89 um) across its drain strip, so a Via1_XX pad fits anywhere along 0.46 and 0.69 um of x inside them.
+
+### tspc_div23_x1
+
+The cell holds two state bits, A (which is Q) and B. On each rising CLK, A takes NOR(A, B) and B takes A AND MC. With MC low, B stays low and Q toggles (divide by 2). With MC high the states (AB) run 00, 10, 01, so Q is high for one input period in three (divide by 3). The unused state 11 leaves in one edge. MC is sampled at the rising CLK edge, so it has setup and hold times.
+
+Each bit is a TSPC flip-flop of the same three stages as tspc_div2_x1, and its next-state gate is the clocked first stage itself. A TSPC flip-flop's n-latch output is the complement of what its first stage saw, so the first stage of A is the NAND of AN and BN (which is A OR B, so AN takes A OR B and A takes NOR(A, B)) and the first stage of B is the NAND of Q and MC (BN takes NOT(A AND MC)). B needs no output inverter, and Q is A through the output inverter.
+
+| Stage | Devices (W in um) |
+|---|---|
+| A, clocked p-stage, NAND of AN and BN to XA | MPA1 0.84 (AN) and MPA2 0.84 (BN) in parallel, MPA3 0.84 (CLK), MNA1 0.72 (AN) and MNA2 0.72 (BN) in series |
+| A, precharged n-stage, XA to YA | MPA4 0.84 (CLK), MNA3 0.72 (XA), MNA4 0.83 (CLK) |
+| A, n-latch, YA to AN | MPA5 1.12 (YA), MNA5 0.74 (CLK), MNA6 0.6 (YA) |
+| output inverter, AN to Q | MPQ 2 x 0.56, MNQ 2 x 0.71 |
+| B, clocked p-stage, NAND of Q and MC to XB | MPB1 0.84 (Q) and MPB2 0.84 (MC) in parallel, MPB3 0.84 (CLK), MNB1 0.72 (Q) and MNB2 0.72 (MC) in series |
+| B, precharged n-stage, XB to YB | MPB4 0.84 (CLK), MNB3 0.72 (XB), MNB4 0.83 (CLK) |
+| B, n-latch, YB to BN | MPB5 1.12 (YB), MNB5 0.74 (CLK), MNB6 0.6 (YB) |
+
+The stages 2 and 3 and the output inverter have the sizes of tspc_div2_x1, so the two TSPC cells compare directly. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.56 um fingers each, so their gates can be contacted in the channel. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.13 um over the CLK gate contacts, Q from 7.65 to 8.49 um, and MC from 10.19 to 11.31 um over the MPB2 and MNB2 gate, so a Via1_XX pad fits along 5.86, 0.55 and 0.77 um of x inside them.
 
 ## Pin access
 
