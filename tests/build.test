@@ -157,7 +157,7 @@ test cell-names-build-twice {a name given twice is built once, and all gives the
     list $once [lmap {name values} $::recorded {lindex $values 0}] [lintel::cells]
 } -cleanup {
     restore_calls build_cell
-} -match glob -result {{build_cell {tspc_div2_x1 *}} {c2mos_div2_x1 tgms_div2_x1 tspc_div2_x1} {c2mos_div2_x1 tgms_div2_x1 tspc_div2_x1}}
+} -match glob -result {{build_cell {tspc_div2_x1 *}} {c2mos_div2_x1 tgms_div2_x1 tspc_div23_x1 tspc_div2_x1} {c2mos_div2_x1 tgms_div2_x1 tspc_div23_x1 tspc_div2_x1}}
 
 test build-missing-tool {a tool missing from PATH is named} -setup {
     use_scratch

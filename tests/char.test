@@ -297,40 +297,50 @@ test pulse-upward {a guess that fails steps up to a pass, then bisects} -body {
 
 # MC setup and hold search
 
-test constraint-upward {a guess that fails moves up by doubled steps, then bisects to a bracket under 1 ps} -setup {
+test constraint-upward {a guess that fails moves up by doubled steps to a pass, then down by single steps to a fail, then bisects under 1 ps} -setup {
     set calls 0
 } -body {
-    # 0, 10 and 30 ps fail, 70 ps passes, and six bisections take the bracket under 1 ps
-    lassign [lintel::constraint_search {above 35e-12} 0 10e-12 8 1e-12 10] value fail
-    list [expr {$value >= 35e-12 && $value - $fail < 1e-12 && $fail < 35e-12}] $calls
-} -result {1 10}
+    # 0, 10 and 30 ps fail and 70 ps passes; 60, 50 and 40 ps pass and 30 ps fails; then
+    # 35 ps passes, 32.5 and 33.75 ps fail and 34.375 ps passes
+    lassign [lintel::constraint_search {above 34e-12} 0 10e-12 8 1e-12 10] value fail
+    list [format %.3f [expr {$value * 1e12}]] [format %.3f [expr {$fail * 1e12}]] $calls
+} -result {34.375 33.750 12}
 
-test constraint-downward {a guess that works moves down to a negative value} -body {
+test constraint-downward {a guess that works moves down by single steps to a negative value} -body {
     set value [lindex [lintel::constraint_search {above -47e-12} 0 10e-12 8 1e-12 10] 0]
     expr {$value >= -47e-12 && $value < -46e-12}
 } -result 1
 
-test constraint-bracket-at-limit {a bracket found at the eighth move is bisected} -body {
-    # the moves reach 2550 ps
-    set value [lindex [lintel::constraint_search {above 2540e-12} 0 10e-12 8 1e-12 20] 0]
-    expr {$value >= 2540e-12 && $value < 2541e-12}
+test constraint-window {a value that works again past the first failure below it is never reached} -body {
+    # works from 20 ps up and in a window from -31 to -29 ps
+    set value [lindex [lintel::constraint_search {apply {{value} {
+        expr {$value >= 20e-12 || ($value >= -31e-12 && $value <= -29e-12)}
+    }}} 50e-12 10e-12 8 1e-12 10] 0]
+    expr {$value >= 20e-12 && $value < 21e-12}
 } -result 1
 
-test constraint-never-works {nothing working within the moves fails with its reason} -body {
+test constraint-bracket-at-limit {a pass found at the eighth move up is bracketed and bisected} -body {
+    # the moves up reach 2550 ps
+    set value [lindex [lintel::constraint_search {above 2541e-12} 0 10e-12 8 1e-12 20] 0]
+    expr {$value >= 2541e-12 && $value < 2542e-12}
+} -result 1
+
+test constraint-never-works {nothing working within the moves up fails with its reason} -body {
     lintel::constraint_search {above 2560e-12} 0 10e-12 8 1e-12 10
 } -returnCodes error -result {nothing up to 2550.0 ps works (step limit 8)}
 
-test constraint-always-works {no failing value within the moves fails with its reason} -body {
-    lintel::constraint_search {above -2560e-12} 0 10e-12 8 1e-12 10
-} -returnCodes error -result {the cell still works at -2550.0 ps, no failing value is found (step limit 8)}
+test constraint-always-works {no failing value within the moves down fails with its reason} -body {
+    lintel::constraint_search {above -1e-9} 0 10e-12 8 1e-12 10
+} -returnCodes error -result {the cell still works at -80.0 ps, no failing value is found (step limit 8)}
 
 test constraint-bisection-count {the bisections stop at their count before the resolution} -setup {
     set calls 0
 } -body {
-    # 50 and 40 ps pass and 35 ps fails
+    # 0, 10 and 30 ps fail, 70, 60, 50 and 40 ps pass, 30 ps fails; 35 ps fails, 37.5 and
+    # 36.25 ps pass
     lassign [lintel::constraint_search {above 36e-12} 0 10e-12 8 0 3] value fail
-    list [format %.1f [expr {$value * 1e12}]] [format %.1f [expr {$fail * 1e12}]] $calls
-} -result {40.0 35.0 7}
+    list [format %.2f [expr {$value * 1e12}]] [format %.2f [expr {$fail * 1e12}]] $calls
+} -result {36.25 35.00 11}
 
 # slower MC level of a CLK to Q point
 

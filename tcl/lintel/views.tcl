@@ -185,11 +185,7 @@ proc lintel::liberty {corner {names all}} {
         if {$modulus} {
             lappend lines \
                 "    statetable (\"CLK MC\", \"A B\") \{" \
-                "      table : \"~R - : - - : N N, \\" \
-                "                R - : L L : H L, \\" \
-                "                R - : L H : L L, \\" \
-                "                R L : H - : L L, \\" \
-                "                R H : H - : L H\";" \
+                "      table : \"~R - : - - : N N, R - : L L : H L, R - : L H : L L, R L : H - : L L, R H : H - : L H\";" \
                 "    \}" \
                 "    pin (A) \{" \
                 "      direction : internal;" \

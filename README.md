@@ -114,16 +114,21 @@ The kit's sg13g2_dfrbp_1 was run through the same check once, from a copy of its
 
 `lintel::char` simulates each cell with ngspice on the netlist that `signoff extract` writes, at the corners of the specification, tt (1.20 V, 25 C) and ss (1.08 V, 125 C), which it reads from signoff/lintel.limits.toml, and `lintel::views` turns the results into build/lib/lintel_tt_1p20V_25C.lib, build/lib/lintel_ss_1p08V_125C.lib and build/verilog/CELL.v. The benches are plain decks under bench/. Each run gets a folder of its own under build/runs/ with the deck, its include files and ngspice.log, so any point can be rerun with `ngspice -b` inside that folder (PDK=ihp-sg13g2). Runs are spread over as many ngspice processes as there are cores, one thread each, and every search is limited by a count of steps.
 
-The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. Every cell powers up with Q low (net QN high) and CLK low, which Liberty and Verilog take as state 0. The benches take the power-up nets from the cell's start key in signoff/lintel.toml, which `signoff` reads too. For the static cells these include both latches, and the master's nets carry the levels it has with CLK low, where it follows D (QN).
+The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and delays are taken at 50 %, as in the kit's own Liberty. Every cell powers up with Q low (net QN high, or AN and BN high for tspc_div23_x1) and CLK low, which Liberty and Verilog take as state 0. A divide-by-2 cell is an `ff` group in the Liberty. tspc_div23_x1 is a `statetable` over CLK and MC with the internal pins A and B, because OpenSTA warns when one `ff` group's next state names another's, and its MC pin has setup and hold tables over MC slew and CLK slew for both MC edges. Its Verilog model holds the same rule, with one `$setuphold` that takes the greater of the rise and fall figures at the middle of each table. The benches take the power-up nets from the cell's start key in signoff/lintel.toml, which `signoff` reads too. For the static cells these include both latches, and the master's nets carry the levels it has with CLK low, where it follows D (QN).
 
 | Bench | What it gives | Step limit |
 |---|---|---|
 | bench/slew_CELL.sp with bench/slew.inc | whether the cell divides with a slow CLK edge on its pin; the search starts at 20 ps and lengthens by 1.5 times, at most 12 steps (2594.9 ps) | a fifth of the CLK ramp, at most a fifth of the 100 ps that the division judge leaves around each Q crossing |
 | bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load | a fifth of the CLK ramp, at most a fifth of 14 ps, the fastest Q edge that the bench resolves (spec/char.tcl) |
 | bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q, once from Q high and once from Q low; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections | a fifth of the CLK ramp or of the short pulse, whichever is shorter |
-| bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state | none (operating point) |
+| bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state (and each MC level of a 2/3 cell) | none (operating point) |
+| bench/constraint.sp | for a 2/3 cell, whether B is loaded as it should be when MC rises or falls at a given time before (setup) or after (hold) the CLK edge that loads it, and the MC charge over swing | a fifth of the faster of the CLK and MC ramps |
 
 Each step limit is multiplied by 0.19731, not 0.2, to keep it off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint and stop with "timestep too small". The pulse benches place the extracted `sg13g2_inv_1` as the Q load, as the rate and slew benches do, and lintel stops if a Q transition in the tables is faster than the 14 ps that the arc bench's limit assumes. A search that divides at every slew up to its twelfth step takes 2594.9 ps as its slowest slew, marked as the end of the search.
+
+A 2/3 cell is characterised at both MC levels where MC matters. The slew search runs at each level, and the axis ends at half the least result. Each CLK to Q point runs with MC low and with MC high (where Q rises on the fourth edge) and keeps, for each Q edge, the delay and transition of the slower level, because a table without a `when` must hold the slowest side state; the energies come from MC low, where every rising edge toggles Q. The pulse-width searches run with MC low, and the leakage is taken in every state of CLK, Q and MC (Q high is state 10, because state 11 is never reached).
+
+MC setup and hold tables run over the three CLK slews and three MC slews of the pulse-width axis, for a rising and a falling MC, and the MC max_transition is the end of that axis. From state 00 the first CLK edge gives state 10, so the second edge loads B from MC. Where B must take 1, its n-latch output BN must fall no more than 10 % later than it does with MC held high, and end within 10 % of ground; where B must stay 0, BN must end the edge's high phase within 10 % of VDD. Q must also be right one edge later. Between the two lies a window of about 30 ps at the middle slews in which BN stops at mid-rail or falls late, and there Q can come out either way from one run to the next, so a rule that read Q alone put the boundary inside that window. BN dips on every edge that keeps it high, because the n-latch's clocked NMOS opens before its precharged gate falls, and a slow MC deepens the dip; the dip is not judged, because B's only load, A's first stage, reads BN while CLK is low. Each search comes from the side that works: it moves by 10 ps (doubled while it still fails) until a value works, then down by 10 ps until one fails, and bisects that step to 1 ps, so a narrow window that works again beyond the first failure stays out of the figure. The points of a table are taken in a snake over CLK slew and MC slew, each from its neighbour's result.
 
 The CLK slew axis ends at half the slowest slew that divided, and the same end is used at both corners: 864.976 ps for tspc_div2_x1 and 1297.46 ps for the static cells. The Q load axis runs from 1 to 100 fF. A point is added to the slew axis where the delay bends sharply (tspc_div2_x1 adds 168.7 ps at tt and 354.6 ps at ss). Pulse-width tables have three CLK slews, and each search starts from its neighbour's result.
 
