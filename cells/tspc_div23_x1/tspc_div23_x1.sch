@@ -78,15 +78,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -120 0 0 {name=MPA5
 l=0.13u
-w=1.12u
-ng=1
+w=1.68u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=MNA5
 l=0.13u
-w=0.74u
+w=1.11u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -94,7 +94,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=MNA6
 l=0.13u
-w=0.6u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -182,8 +182,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 480 0 0 {name=MPB5
 l=0.13u
-w=1.12u
-ng=1
+w=1.68u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
