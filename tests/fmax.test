@@ -303,6 +303,56 @@ test deck-run-missing-cell {a placed cell with no extracted netlist is refused w
     set lintel::root $root
 } -returnCodes error -result {build/extracted/absent_cell.spice is missing (lintel::build writes it)}
 
+# fmin runs that stop the solver
+
+proc stopped_probe {text script} {
+    set folder [file join $::scratch build runs demo-tt-rate-1e-05GHz]
+    file mkdir $folder
+    lintel::write_file [file join $folder ngspice.log] $text
+    rename lintel::rate_probe saved_rate_probe
+    proc lintel::rate_probe {args} {
+        error "build/runs/demo-tt-rate-1e-05GHz: ngspice exited with status 1 (see ngspice.log)"
+    }
+    set lintel::root $::scratch
+    try {
+        uplevel 1 $script
+    } finally {
+        set lintel::root $::root
+        rename lintel::rate_probe {}
+        rename saved_rate_probe lintel::rate_probe
+        file delete -force $folder
+    }
+}
+
+test fmin-stopped-run {a run that ngspice stops with timestep too small counts as a rate that does not divide} -body {
+    stopped_probe "doAnalyses: TRAN:  Timestep too small; time = 0.0028, timestep = 2.5e-18: trouble with node \"xdut.bn\"\n" {
+        set figures [lintel::fmin_run demo tt 1e-5]
+    }
+    list [dict get $figures divides] [dict get $::lintel::rate_runs(demo,tt,fmin) 1e-05]
+} -cleanup {
+    unset -nocomplain ::lintel::rate_runs(demo,tt,fmin)
+} -match glob -output {*ngspice stopped: Timestep too small*} \
+    -result {0 {build/runs/demo-tt-rate-1e-05GHz {does not divide (ngspice stopped: Timestep too small; time = 0.0028, timestep = 2.5e-18: trouble with node "xdut.bn")}}}
+
+test fmin-other-failure {a run that fails for any other reason stops the search} -body {
+    stopped_probe "Error: could not find a valid modelname\n" {
+        lintel::fmin_run demo tt 1e-5
+    }
+} -returnCodes error -result {build/runs/demo-tt-rate-1e-05GHz: ngspice exited with status 1 (see ngspice.log)}
+
+test fmin-missing-log {a failed run with no log stops the search} -body {
+    set lintel::root $::scratch
+    rename lintel::rate_probe saved_rate_probe
+    proc lintel::rate_probe {args} {
+        error "build/runs/none-tt-rate-1e-05GHz: ngspice could not be started"
+    }
+    lintel::fmin_run none tt 1e-5
+} -cleanup {
+    set lintel::root $::root
+    rename lintel::rate_probe {}
+    rename saved_rate_probe lintel::rate_probe
+} -returnCodes error -result {build/runs/none-tt-rate-1e-05GHz: ngspice could not be started}
+
 test planned-cell {a planned cell gives a line, not an error, and the drawn cells stay} -body {
     lintel::cell_list {tspc_div2_x1 tspcso_div2_x1 c2mos_div2_x1}
 } -output "tspcso_div2_x1 is planned but not drawn yet (no cells/tspcso_div2_x1/tspcso_div2_x1.sch and tspcso_div2_x1.tcl), so it is left out\n" \

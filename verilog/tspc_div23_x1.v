@@ -18,9 +18,9 @@ module tspc_div23_x1 (CLK, MC, Q);
     buf (Q, a);
 
     specify
-        (posedge CLK => (Q : 1'bx)) = (0.1337, 0.1220);
-        $setuphold (posedge CLK, MC, 0.1487, 0.0125);
-        $width (posedge CLK, 0.0789);
-        $width (negedge CLK, 0.0415);
+        (posedge CLK => (Q : 1'bx)) = (0.1039, 0.1092);
+        $setuphold (posedge CLK, MC, 0.1200, 0.0169);
+        $width (posedge CLK, 0.0534);
+        $width (negedge CLK, 0.0377);
     endspecify
 endmodule

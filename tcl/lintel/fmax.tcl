@@ -452,10 +452,32 @@ proc lintel::below_target {results} {
     return $lines
 }
 
+# A run of the fmin search. Far below the lowest-rate row the floating nodes of a
+# dynamic cell can stop ngspice with "timestep too small". Such a run counts as a rate
+# that does not divide, with the solver's message as its reason; any other failure
+# stops the search.
+proc lintel::fmin_run {cell corner rate} {
+    variable root
+    if {![catch {rate_probe $cell $corner fmin $rate} figures]} {
+        return $figures
+    }
+    set message $figures
+    set folder build/runs/[rate_run_name $cell $corner $rate]
+    set log [file join $root $folder ngspice.log]
+    if {![file isfile $log] || ![regexp {Timestep too small[^\n]*} [read_file $log] reason]} {
+        error $message
+    }
+    set text "does not divide (ngspice stopped: [string trim $reason])"
+    dict set ::lintel::rate_runs($cell,$corner,fmin) [format %.6g $rate] [list $folder $text]
+    puts [format "%-16s %-4s fmin %s GHz: %s (%s)" $cell $corner [format %.6g $rate] $text $folder]
+    flush stdout
+    return [dict create divides 0 folder $folder]
+}
+
 # fmin search of one dynamic cell at one corner, kept in build/char/
 proc lintel::fmin_study {cell corner} {
     unset -nocomplain ::lintel::rate_runs($cell,$corner,fmin)
-    set search [fmin_search [list [namespace current]::rate_probe $cell $corner fmin] \
+    set search [fmin_search [list [namespace current]::fmin_run $cell $corner] \
         [setting fmin_start] [setting fmin_decades] [setting fmin_bisections]]
     set result [search_result $cell $corner fmin $search]
     write_file [rate_result_path $cell $corner fmin] $result\n

@@ -77,13 +77,13 @@ Each bit is a TSPC flip-flop of the same three stages as tspc_div2_x1, and its n
 |---|---|
 | A, clocked p-stage, NAND of AN and BN to XA | MPA1 0.84 (AN) and MPA2 0.84 (BN) in parallel, MPA3 0.84 (CLK), MNA1 0.72 (AN) and MNA2 0.72 (BN) in series |
 | A, precharged n-stage, XA to YA | MPA4 0.84 (CLK), MNA3 0.72 (XA), MNA4 0.83 (CLK) |
-| A, n-latch, YA to AN | MPA5 1.12 (YA), MNA5 0.74 (CLK), MNA6 0.6 (YA) |
+| A, n-latch, YA to AN | MPA5 2 x 0.84 (YA), MNA5 1.11 (CLK), MNA6 0.9 (YA) |
 | output inverter, AN to Q | MPQ 2 x 0.56, MNQ 2 x 0.71 |
 | B, clocked p-stage, NAND of Q and MC to XB | MPB1 0.84 (Q) and MPB2 0.84 (MC) in parallel, MPB3 0.84 (CLK), MNB1 0.72 (Q) and MNB2 0.72 (MC) in series |
 | B, precharged n-stage, XB to YB | MPB4 0.84 (CLK), MNB3 0.72 (XB), MNB4 0.83 (CLK) |
-| B, n-latch, YB to BN | MPB5 1.12 (YB), MNB5 0.74 (CLK), MNB6 0.6 (YB) |
+| B, n-latch, YB to BN | MPB5 2 x 0.84 (YB), MNB5 0.74 (CLK), MNB6 0.6 (YB) |
 
-The stages 2 and 3 and the output inverter have the sizes of tspc_div2_x1, so the two TSPC cells compare directly. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.56 um fingers each, so their gates can be contacted in the channel. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.13 um over the CLK gate contacts, Q from 7.65 to 8.49 um, and MC from 10.19 to 11.31 um over the MPB2 and MNB2 gate, so a Via1_XX pad fits along 5.86, 0.55 and 0.77 um of x inside them.
+The first cut took the second and third stages and the output inverter of tspc_div2_x1 as they are. It divided up to 5.66 GHz (tt) and 3.34 GHz (ss) with MC low and 4.80 and 2.94 GHz with MC high, below both toggle-rate targets. Sweeps of its extracted netlist (widths and diffusion scaled by 1.3, wiring kept, scratch decks outside the project) found the n-latches to limit it: wider first stages, stage-2 devices, precharge PMOS or output inverter each divided no faster or slower, while A's n-latch NMOS 1.5 times wider (MNA5 and MNA6) and both n-latch PMOS 1.5 times wider (MPA5, MPB5) gave the most, and NMOS twice as wide gave less. Those are the sizes above. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.84 um fingers each, so their gates can be contacted in the channel. MNA5 is wider than the 0.96 um of NMOS that the template's NWell and pSD leave in the bottom row, so the NWell and the pSD hint start 0.20 um higher (at y 1.95 and 1.96 um) over x 6.70 to 8.02 um, 0.31 um either side of MNA5, and the cells from MNA6 rightwards sit 0.17 um further right to give YA a poly contact beside MNA6. The NWell keeps its full height at both cell edges, so the cell abuts as every other. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.30 um over the CLK gate contacts, Q from 7.82 to 8.66 um, and MC from 10.36 to 11.31 um over the MPB2 and MNB2 gate. By the drawn coordinates a Via1_XX pad with its Metal1 enclosure fits along about 6.0, 0.55 and 0.6 um of x inside them, spans worked out by hand and not by a tool, and the pin-access check below passes every pin.
 
 ## Pin access
 
@@ -91,7 +91,7 @@ A cell can pass every sign-off check and still leave the router no way onto a pi
 
 A signal pin passes when it is drawn on no layer but Metal1, no obstruction on its layer overlaps it, and in every placement it has at least two access points more than 0.08 um apart, one of them on a Metal2 track. The points are taken greedily from a point on a track, each more than 0.08 um from every point already taken, and the count is the number taken from the best such start. The LEF comes from `lef write -nomaster`, which leaves the gate poly (a masterslice layer in the kit's Magic technology) out of the pins and obstructions, as in the kit's own LEF. Plain `lef write` put the gate poly that joins a pin into the pin, and the check now fails such a pin. The check prints the least count of each pin with the placement that gave it, and fails naming the cell, pin, orientation and offset.
 
-The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave the least counts below, with the placement that gave each and the number of points that pin access stored there. Every pin has a point on a Metal2 track in every placement, and no cell has a fault.
+The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/, after tspc_div23_x1 was resized) gave the least counts below, with the placement that gave each and the number of points that pin access stored there. Every pin has a point on a Metal2 track in every placement, and no cell has a fault.
 
 | Cell | Pin | Least count | Placement | Points there |
 |---|---|---|---|---|
@@ -101,6 +101,9 @@ The run of `make access` on 2026-12-23 (folders build/runs/access-CELL/) gave th
 | c2mos_div2_x1 | Q | 5 | R0, offset 0 | 5 |
 | tgms_div2_x1 | CLK | 3 | R0, offset 0 | 9 |
 | tgms_div2_x1 | Q | 3 | R0, offset 0 | 3 |
+| tspc_div23_x1 | CLK | 3 | R0, offset 2 | 3 |
+| tspc_div23_x1 | MC | 3 | R0, offset 0 | 3 |
+| tspc_div23_x1 | Q | 3 | R0, offset 1 | 5 |
 
 Before the redraw, the same check on the plain `lef write` views of commit baf5e68, copied outside the project, found no access point for tspc_div2_x1 CLK in MX, one point for tgms_div2_x1 CLK, a Metal2 shape in the tgms_div2_x1 Q pin, and no point on a track at some offsets for c2mos_div2_x1 CLK and Q and tgms_div2_x1 Q.
 
@@ -202,18 +205,23 @@ Table 1. Area, from the lvs figure `CELL.area_um2` of `signoff run signoff/linte
 | tspc_div2_x1 | 12 | 21.773 |
 | c2mos_div2_x1 | 23 | 41.731 |
 | tgms_div2_x1 | 23 | 41.731 |
+| tspc_div23_x1 | 24 | 43.546 |
 | sg13g2_dfrbp_1 | 29 | 52.62 |
 
-Table 2. Rate bench, from `make study` on 2026-12-23 with the division judge of the section "Rate benches" and the step limits of the section "Characterisation" (`lintel::fmax`, results in build/char/, run folders in build/runs/). Clk-Q and duty are taken at 2 GHz (tt) and 1 GHz (ss).
+Table 2. Rate bench, from `make study` on 2026-12-23 with the division judge of the section "Rate benches", the step limits of the section "Characterisation" and the rate bench's trtol of 1 from 1 MHz up (`lintel::fmax`, results in build/char/, run folders in build/runs/). Clk-Q and duty are taken at 2 GHz (tt) and 1 GHz (ss). tspc_div23_x1 is given at each MC level, with its resized n-latches.
 
 | Cell | Corner | fmax (GHz) | Run of the last rate that divided | First rate that failed, and why | Clk-Q rise / fall (ps) | Duty (%) | Run of the Clk-Q point |
 |---|---|---|---|---|---|---|---|
-| tspc_div2_x1 | tt | 6.06 | tspc_div2_x1-tt-rate-6.05757GHz | 6.0945 GHz: swing, Q still 12.26 % of VDD above ground a quarter period after its falling crossing | 95.9 / 113.4 | 51.78 | tspc_div2_x1-tt-rate-2GHz |
+| tspc_div2_x1 | tt | 6.06 | tspc_div2_x1-tt-rate-6.05757GHz | 6.0945 GHz: swing, Q still 12.26 % of VDD above ground a quarter period after its falling crossing | 95.8 / 113.4 | 51.78 | tspc_div2_x1-tt-rate-2GHz |
 | tspc_div2_x1 | ss | 3.61 | tspc_div2_x1-ss-rate-3.61238GHz | 3.63454 GHz: swing, Q 11.12 % of VDD from its rail | 155.9 / 184.6 | 51.46 | tspc_div2_x1-ss-rate-1GHz |
 | c2mos_div2_x1 | tt | 3.06 | c2mos_div2_x1-tt-rate-3.05776GHz | 3.07675 GHz: ratio, 6 rises, 5 of them off their time | 169.3 / 196.4 | 52.71 | c2mos_div2_x1-tt-rate-2GHz |
-| c2mos_div2_x1 | ss | 1.83 | c2mos_div2_x1-ss-rate-1.83465GHz | 1.84605 GHz: swing, Q 10.11 % of VDD from its rail | 278.9 / 316.2 | 51.86 | c2mos_div2_x1-ss-rate-1GHz |
+| c2mos_div2_x1 | ss | 1.83 | c2mos_div2_x1-ss-rate-1.83465GHz | 1.84605 GHz: swing, Q 10.11 % of VDD from its rail | 278.9 / 316.1 | 51.86 | c2mos_div2_x1-ss-rate-1GHz |
 | tgms_div2_x1 | tt | 3.31 | tgms_div2_x1-tt-rate-3.31036GHz | 3.3303 GHz: swing, Q 10.97 % of VDD from its rail | 164.2 / 178.0 | 51.38 | tgms_div2_x1-tt-rate-2GHz |
 | tgms_div2_x1 | ss | 1.97 | tgms_div2_x1-ss-rate-1.97425GHz | 1.98621 GHz: swing, Q 10.81 % of VDD from its rail | 272.4 / 288.6 | 50.81 | tgms_div2_x1-ss-rate-1GHz |
+| tspc_div23_x1, MC low | tt | 6.56 | tspc_div23_x1_mc0-tt-rate-6.5563GHz | 6.59702 GHz: swing, Q 17.68 % of VDD from its rail | 90.0 / 98.8 | 50.89 | tspc_div23_x1_mc0-tt-rate-2GHz |
+| tspc_div23_x1, MC low | ss | 4.01 | tspc_div23_x1_mc0-ss-rate-4.00708GHz | 4.03151 GHz: swing, Q 12.51 % of VDD from its rail | 143.9 / 158.4 | 50.73 | tspc_div23_x1_mc0-ss-rate-1GHz |
+| tspc_div23_x1, MC high | tt | 5.77 | tspc_div23_x1_mc1-tt-rate-5.76911GHz | 5.80429 GHz: swing, Q 10.84 % of VDD from its rail | 90.6 / 98.7 | 33.87 | tspc_div23_x1_mc1-tt-rate-2GHz |
+| tspc_div23_x1, MC high | ss | 3.52 | tspc_div23_x1_mc1-ss-rate-3.52479GHz | 3.54589 GHz: swing, Q 10.13 % of VDD from its rail | 144.7 / 158.2 | 33.78 | tspc_div23_x1_mc1-ss-rate-1GHz |
 | sg13g2_dfrbp_1 | tt | 3.28 | sg13g2_dfrbp_1-tt-rate-3.27815GHz | 3.29851 GHz: ratio, 9 rises, 2 off their time | 165.7 / 165.7 | 50.00 | sg13g2_dfrbp_1-tt-rate-2GHz |
 | sg13g2_dfrbp_1 | ss | 1.98 | sg13g2_dfrbp_1-ss-rate-1.97993GHz | 1.99231 GHz: ratio, 9 rises, 2 off their time | 265.2 / 269.6 | 50.22 | sg13g2_dfrbp_1-ss-rate-1GHz |
 
@@ -221,23 +229,27 @@ Every cell was redrawn for pin access (section "Pin access") after the table of 
 
 tspc_div2_x1 stops on its swing and not on its ratio. At its first failing rate it still gives exactly 8 rises on time, but QN no longer reaches VDD: node Y is precharged again before QN has risen, so QN floats and the output inverter pulls Q down slowly against its half-open PMOS. Netlist-level runs of the extracted netlist of baf5e68 at tt (scratch decks outside the project, not kept, 2 % steps without bisection) had found that widening MN3, the clocked foot of the precharged stage, by 15 % makes the cell divide at 6.10 GHz, and that a wider output inverter does not help (an MP5 15 % wider failed at 5.98 GHz). The same runs on the first redraw divided at 6.0 GHz (tt) and 3.6 GHz (ss) with MN3 at 0.83 um, and at 6.1 GHz (tt) with MN2 at 0.83 um too, which is why MN3 was built at 0.83 um. MN2 stays at 0.72 um, because its poly contact on track B sits where a taller diffusion would go. The plain deck of tests/crosscheck.test, which judges by Q's period and extremes and not by Q's level between crossings, still divides at 6.4 GHz and fails at 6.5 GHz at tt, where Q's low no longer reaches within 10 % of ground (runs crosscheck-rate_plain-probe-6.4 and -6.5, made with that deck).
 
-No fmax in table 2 is driver-limited. The buffer itself stops swinging to within 10 % of the rails between 8.7 and 12 GHz (an ideal divider on the rate bench, tests/fmax.test). The lowest rate at which tspc_div2_x1 divides is 10 kHz at tt and 100 kHz at ss (`lintel::fmin`, runs tspc_div2_x1-tt-rate-1e-05GHz and tspc_div2_x1-ss-rate-0.0001GHz), far below the 25 MHz row. Below it, at 5.6 kHz (tt) and 56 kHz (ss), Q still rises 8 times on time but sags 14.7 % and 14.2 % of VDD from its rail between crossings, the leak of design review V1. The static cells have no lowest rate.
+tspc_div23_x1 stops on its swing at both MC levels, like tspc_div2_x1. With MC low it divides faster than tspc_div2_x1, because its n-latches are wider. With MC high it is 12 % slower at tt. In the netlist sweeps a wider first stage of B made it slower, not faster, and the path that limits it with MC high was not traced further. It meets both toggle-rate targets with MC low and the ss target with MC high, and misses the tt target with MC high (5.77 against 6.0 GHz), which signoff/pending lists. Before the resize of its n-latches it reached 5.66 and 3.34 GHz with MC low and 4.80 and 2.94 GHz with MC high (`lintel::fmax` on that layout, runs not kept). A first resize with A's n-latch NMOS 1.5 times wider and nothing else reached 5.2 GHz (tt) with MC high in the netlist sweeps, and twice as wide gave less.
 
-Table 3. Specification rows, as `signoff run signoff/lintel.toml` judged them on 2026-12-23 with the division judge of the section "Rate benches" and the step limits of the section "Characterisation" (every binding row passed; SIGNOFF OPEN, with only the routed block open)
+The resized cell first failed its lowest-rate row at tt with MC high: at 25 MHz the rate bench saw Q glitch to 21 % of VDD at the edge that takes state 01 to 00, where Q stays low. The same deck with a 9.7 ps step limit, or with ngspice's truncation-error limit trtol at 1 in place of its default 7, kept Q within 1.5 % of ground there, so the glitch came from the long steps of a slow rate and not from the cell. The rate bench therefore sets trtol to 1 from 1 MHz up (bench/rate.inc). Below 1 MHz the tighter limit stopped the fmin search of tspc_div23_x1 at 5.6 and 17.8 kHz with "timestep too small" on node BN, so the default stays there. With the change every fmax of table 2 is marked by the same run as before it, and no Clk-Q moved by more than 0.1 ps.
 
-| Row | Limit | Kind | tspc_div2_x1 | c2mos_div2_x1 | tgms_div2_x1 |
-|---|---|---|---|---|---|
-| floor rate, tt | divides at 4.0 GHz (TSPC), 2.5 GHz (static) | binding | divides | divides | divides |
-| floor rate, ss | divides at 2.4 GHz (TSPC), 1.5 GHz (static) | binding | divides | divides | divides |
-| toggle-rate target, tt | divides at 6.0 GHz | stretch | divides (fmax 6.06 GHz) | no (fmax 3.06 GHz) | no (fmax 3.31 GHz) |
-| toggle-rate target, ss | divides at 3.5 GHz | stretch | divides (fmax 3.61 GHz) | no (fmax 1.83 GHz) | no (fmax 1.97 GHz) |
-| duty cycle, 2 GHz tt | 47 to 53 % | binding | 51.78 % | 52.71 % | 51.38 % |
-| duty cycle, 1 GHz ss | 47 to 53 % | binding | 51.46 % | 51.86 % | 50.81 % |
-| clock slew, tt and ss | divides with a CLK slew equal to the Liberty max_transition (864.976 ps for tspc_div2_x1, 1297.46 ps for the static cells) | binding | divides | divides | divides |
-| lowest rate, tt and ss | divides at 25 MHz | binding (dynamic cells) | divides | no row | no row |
-| static hold, tt and ss | Q moves less than 10 % of VDD | binding (static cells) | no row | 0.0046 % (tt), 0.0183 % (ss) | 0.0030 % (tt), 0.0137 % (ss) |
-| hold sequence, tt and ss | exact | binding (static cells) | no row | exact | exact |
-| area | at most 26 um2 | stretch | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline | 50.57 um2 (bounding box), 41.73 um2 (outline) | 50.57 um2 (bounding box), 41.73 um2 (outline) |
+No fmax in table 2 is driver-limited. The buffer itself stops swinging to within 10 % of the rails between 8.7 and 12 GHz (an ideal divider on the rate bench, tests/fmax.test). The lowest rate at which tspc_div2_x1 divides is 10 kHz at tt and 100 kHz at ss (`lintel::fmin`, runs tspc_div2_x1-tt-rate-1e-05GHz and tspc_div2_x1-ss-rate-0.0001GHz), far below the 25 MHz row. Below it, at 5.6 kHz (tt) and 56 kHz (ss), Q still rises 8 times on time but sags 14.7 % and 14.2 % of VDD from its rail between crossings, the leak of design review V1. The static cells have no lowest rate. tspc_div23_x1 divides down to 56 kHz (tt) and 100 kHz (ss) with MC low and to 32 kHz (tt) and 178 kHz (ss) with MC high (`make study`, runs tspc_div23_x1_mc0-tt-rate-5.62341e-05GHz, tspc_div23_x1_mc0-ss-rate-0.0001GHz, tspc_div23_x1_mc1-tt-rate-3.16228e-05GHz and tspc_div23_x1_mc1-ss-rate-0.000177828GHz). Far below the 25 MHz row, some of its fmin runs stop ngspice with "timestep too small" on the floating node BN, and the fmin search counts such a run as a rate that does not divide, with the solver's message as its reason (tests/fmax.test, cases fmin-stopped-run and fmin-other-failure).
+
+Table 3. Specification rows, as `signoff run signoff/lintel.toml` judged them on 2026-12-23 with the division judge of the section "Rate benches" and the step limits of the section "Characterisation" (every binding row passed; SIGNOFF OPEN, with only the routed block open). tspc_div23_x1 is given as MC low / MC high.
+
+| Row | Limit | Kind | tspc_div2_x1 | c2mos_div2_x1 | tgms_div2_x1 | tspc_div23_x1 |
+|---|---|---|---|---|---|---|
+| floor rate, tt | divides at 4.0 GHz (TSPC), 2.5 GHz (static) | binding | divides | divides | divides | divides / divides |
+| floor rate, ss | divides at 2.4 GHz (TSPC), 1.5 GHz (static) | binding | divides | divides | divides | divides / divides |
+| toggle-rate target, tt | divides at 6.0 GHz | stretch | divides (fmax 6.06 GHz) | no (fmax 3.06 GHz) | no (fmax 3.31 GHz) | divides (fmax 6.56 GHz) / no (fmax 5.77 GHz) |
+| toggle-rate target, ss | divides at 3.5 GHz | stretch | divides (fmax 3.61 GHz) | no (fmax 1.83 GHz) | no (fmax 1.97 GHz) | divides (fmax 4.01 GHz) / divides (fmax 3.52 GHz) |
+| duty cycle, 2 GHz tt | 47 to 53 % (divide by 2), 30.3 to 36.3 % (divide by 3) | binding | 51.78 % | 52.71 % | 51.38 % | 50.89 % / 33.87 % |
+| duty cycle, 1 GHz ss | 47 to 53 % (divide by 2), 30.3 to 36.3 % (divide by 3) | binding | 51.46 % | 51.86 % | 50.81 % | 50.73 % / 33.78 % |
+| clock slew, tt and ss | divides with a CLK slew equal to the Liberty max_transition (864.976 ps for tspc_div2_x1, 1297.46 ps for the static cells, 384.434 ps for tspc_div23_x1) | binding | divides | divides | divides | divides / divides |
+| lowest rate, tt and ss | divides at 25 MHz | binding (dynamic cells) | divides | no row | no row | divides / divides |
+| static hold, tt and ss | Q moves less than 10 % of VDD | binding (static cells) | no row | 0.0046 % (tt), 0.0183 % (ss) | 0.0030 % (tt), 0.0137 % (ss) | no row |
+| hold sequence, tt and ss | exact | binding (static cells) | no row | exact | exact | no row |
+| area | at most 26 um2 | stretch (x1 divide-by-2 cells) | 27.39 um2 as signoff reads it (the GDS bounding box), 21.77 um2 at the cell outline | 50.57 um2 (bounding box), 41.73 um2 (outline) | 50.57 um2 (bounding box), 41.73 um2 (outline) | no row |
 
 The static cells are below both toggle-rate targets, so `lintel::fmax` and `lintel::report` list them. They were expected to be: the kit's own master-slave flip-flop reaches 3.28 and 1.98 GHz on the same bench (design review, row R1).
 
@@ -261,6 +273,24 @@ Table 4. Liberty figures, written by `make char` on 2026-12-23 after the redraw 
 
 The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter. The static cells leak about a thousandth of what tspc_div2_x1 leaks, whose settled nodes draw a cross current (section Characterisation).
 
+Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make char` on 2026-12-23, at the first point of its CLK slew axis (23.1 ps) and 5 fF; the CLK to Q figures are the slower of the two MC levels, and the MC setup and hold are given at the middle point of their tables (CLK and MC slews of 155.7 ps)
+
+| Figure | tt | ss |
+|---|---|---|
+| Clk-Q, Q rising / falling (ps) | 91.0 / 95.5 | 142.1 / 148.4 |
+| Q transition rising / falling (ps) | 43.6 / 20.9 | 67.6 / 33.1 |
+| CLK capacitance (fF) | 12.24 | 11.96 |
+| CLK and MC max_transition (ps) | 384.4 | 384.4 |
+| CLK minimum pulse width high / low (ps) | 53.4 / 37.7 | 82.3 / 56.5 |
+| internal energy per Q rise / Q fall / CLK fall (fJ) | 12.3 / 20.5 / 18.7 | 9.9 / 16.6 / 14.9 |
+| MC capacitance (fF) | 2.31 | 2.37 |
+| MC setup, MC rising / falling (ps) | 11.9 / 120.0 | 16.2 / 162.5 |
+| MC hold, MC rising / falling (ps) | 16.9 / -116.2 | 19.4 / -155.6 |
+| leakage, CLK low, MC low or high (nW) | 157.6 | 3.66 to 3.75 |
+| leakage, CLK high, MC low / MC high (nW) | 18280 / 53550 | 7692 / 21970 |
+
+A falling MC must arrive over 100 ps before the CLK edge, because B's first stage must then pull XB up through MPB3 and MPB2 in series, and it may fall up to about 116 ps before the edge and still leave 1 in B. A rising MC only has to turn on MNB2, so its setup is about 12 ps and its hold about 17 ps, and the window between them, in which B settles at mid-rail or late, is about 29 ps wide. Like tspc_div2_x1, the cell draws a cross current with CLK stopped high.
+
 The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and 10.3 ps), so the earlier tables held the width for one state only.
 
 The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.8 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
@@ -281,7 +311,7 @@ With the step limits of the section "Characterisation", characterisation takes 5
 
 ## Tools
 
-The flow needs xschem, Magic, ngspice 45, OpenROAD and the kit under `$PDK_ROOT/ihp-sg13g2`, the flow scripts' platform under `$FLOW_HOME/platforms/ihp-sg13g2` (for its LEF and tracks), plus tclsh with tcllib and GNU make. The kit's .spiceinit reads PDK, which names another kit on this machine, so lintel runs ngspice with PDK=ihp-sg13g2. Sign-off is the machine's `signoff` command, which the project needs and never wraps or edits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which also holds every cell, bench, fault, corner and block that is not built yet.
+The flow needs xschem, Magic, ngspice 45, OpenROAD and the kit under `$PDK_ROOT/ihp-sg13g2`, the flow scripts' platform under `$FLOW_HOME/platforms/ihp-sg13g2` (for its LEF and tracks), plus tclsh with tcllib and GNU make. The kit's .spiceinit reads PDK, which names another kit on this machine, so lintel runs ngspice with PDK=ihp-sg13g2. Sign-off is the machine's `signoff` command, which the project needs and never wraps or edits. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which also holds every cell, bench, fault, corner and block that is not built yet. The configuration's three faults each apply a deliberate test bug from tests/faults/ to a copy of the project: `clk_d_swap` swaps CLK and D in tspc_div2_x1 and must fail the logic check, `tgms_feedback_cut` removes an inverter of the slave feedback of tgms_div2_x1 and must fail its static-hold row, and `div23_mc_sense` puts an inverter on MC inside tspc_div23_x1, so that it divides by 3 with MC low, and must fail the logic check. `signoff run` on 2026-12-23 caught all three (faults, 3 of 3 items).
 
 On a fresh machine, from the project's root:
 
@@ -300,7 +330,7 @@ make test
 | `make cells` | schematic netlist, layout, GDS, LEF and extracted netlist of every cell |
 | `make access` | OpenROAD pin access on every cell's LEF in R0 and MX at 7 site offsets (section "Pin access") |
 | `make char` | characterises every cell at tt and ss and writes Liberty and Verilog into build/ |
-| `make study` | `lintel::fmax` on the divide-by-2 cells beside `sg13g2_dfrbp_1`, `lintel::fmin`, and `lintel::slews`, which runs `sg13g2_dfrbp_1` on the slew bench beside our cells |
+| `make study` | `lintel::fmax` on every cell (a 2/3 cell at each MC level) beside `sg13g2_dfrbp_1`, `lintel::fmin`, and `lintel::slews`, which runs `sg13g2_dfrbp_1` on the slew bench beside our cells |
 | `make views` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/, the committed views |
 | `make test` | builds, checks pin access, characterises, signs off with `signoff run signoff/lintel.toml`, runs the study, runs the tests and prints the report with signoff/pending; each stage prints its wall time, core-seconds and ngspice run count |
 | `make clean` | removes build/ |
@@ -319,4 +349,4 @@ In Tcl, with `TCLLIBPATH` set to tcl/:
 
 Every command that takes cell names (`lintel::build`, `char`, `views`, `access`, `fmax`, `fmin` and `slews`) checks them before it runs anything. A name that is neither drawn (cells/NAME/ with NAME.sch and NAME.tcl) nor planned (a `plan:cell-NAME` row of signoff/pending) stops the command with an error that lists the drawn and the planned cells, so a typo never ends in an empty table. A planned cell gets a line saying it is not drawn yet and is left out while the other cells run, and a name given twice runs once.
 
-The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state.
+The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state, holds the divide-by-3 duty cycle of tspc_div23_x1 to 33.3 % + (fall - rise) / (3 T), and checks its MC setup and hold with a plain deck (tests/cases/mc_constraint_plain.sp) that has its own sources and a longer clock period and reads B on BN against VDD/2: at the first point of the tables for a falling MC (about 67 ps of setup and -64 ps of hold at tt), MC moving 5 ps inside a figure must land on the right side and 15 ps outside it on the other. tests/div23.test starts the extracted tspc_div23_x1 from each of its four states at both MC levels, at tt and ss, and requires the sequence that a small model of the rule gives from the third edge on, and it steps MC from 0 to 1 and from 1 to 0 while the cell runs and requires the new ratio within two output periods; its judging code has cases of its own on made-up levels and rise times. signoff does not simulate the MC setup and hold itself (no input sequence of its own reaches state 10), which its report notes.
