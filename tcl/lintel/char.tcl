@@ -691,7 +691,6 @@ proc lintel::constraint_works {cell corner kind edge slew mcslew value} {
     set share [setting level_share]
     set offset [expr {$kind eq "setup" ? -$value : $value}]
     set figures [constraint_run $cell $corner $kind-$edge $edge $slew $mcslew $offset]
-    set ::lintel::mc_caps($cell,$corner,$edge,$slew,$mcslew) [dict get $figures cap_mc]
     set stored [expr {($kind eq "setup") == ($edge eq "rise")}]
     set q3 [dict get $figures q3]
     set reference $::lintel::bn_references($cell,$corner,$slew,$mcslew)
@@ -742,12 +741,14 @@ proc lintel::constraint_tables {name corner last} {
             dict set result ${kind}_$edge $table
         }
     }
+    # MC charge over swing from one run a edge at the middle slews, with MC moving 0.4 ns
+    # before the edge, while CLK is low and B's first stage follows it
     set middle [lindex $slews 1]
     foreach edge {rise fall} {
-        dict set result cap_mc_$edge $::lintel::mc_caps($name,$corner,$edge,$middle,$middle)
+        set figures [constraint_run $name $corner capacitance $edge $middle $middle -0.4e-9]
+        dict set result cap_mc_$edge [dict get $figures cap_mc]
     }
     array unset ::lintel::constraint_values $name,$corner,*
-    array unset ::lintel::mc_caps $name,$corner,*
     set ::lintel::constraints($name,$corner) $result
 }
 

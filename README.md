@@ -125,7 +125,7 @@ The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and 
 | bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load | a fifth of the CLK ramp, at most a fifth of 14 ps, the fastest Q edge that the bench resolves (spec/char.tcl) |
 | bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q, once from Q high and once from Q low; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections | a fifth of the CLK ramp or of the short pulse, whichever is shorter |
 | bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state (and each MC level of a 2/3 cell) | none (operating point) |
-| bench/constraint.sp | for a 2/3 cell, whether B is loaded as it should be when MC rises or falls at a given time before (setup) or after (hold) the CLK edge that loads it, and the MC charge over swing | a fifth of the faster of the CLK and MC ramps |
+| bench/constraint.sp | for a 2/3 cell, whether B is loaded as it should be when MC rises or falls at a given time before (setup) or after (hold) the CLK edge that loads it, and the MC charge over swing, taken from one run an edge with MC moving 0.4 ns before the edge at the middle slews | a fifth of the faster of the CLK and MC ramps |
 
 Each step limit is multiplied by 0.19731, not 0.2, to keep it off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint and stop with "timestep too small". The pulse benches place the extracted `sg13g2_inv_1` as the Q load, as the rate and slew benches do, and lintel stops if a Q transition in the tables is faster than the 14 ps that the arc bench's limit assumes. A search that divides at every slew up to its twelfth step takes 2594.9 ps as its slowest slew, marked as the end of the search.
 
@@ -283,7 +283,7 @@ Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make ch
 | CLK and MC max_transition (ps) | 384.4 | 384.4 |
 | CLK minimum pulse width high / low (ps) | 53.4 / 37.7 | 82.3 / 56.5 |
 | internal energy per Q rise / Q fall / CLK fall (fJ) | 12.3 / 20.5 / 18.7 | 9.9 / 16.6 / 14.9 |
-| MC capacitance (fF) | 2.31 | 2.37 |
+| MC capacitance (fF) | 2.55 | 2.42 |
 | MC setup, MC rising / falling (ps) | 11.9 / 120.0 | 16.2 / 162.5 |
 | MC hold, MC rising / falling (ps) | 16.9 / -116.2 | 19.4 / -155.6 |
 | leakage, CLK low, MC low or high (nW) | 157.6 | 3.66 to 3.75 |
