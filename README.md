@@ -295,19 +295,21 @@ The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to ju
 
 The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.8 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
-Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 73ecc24, held to 2 cores with `taskset -c 0-1` (2026-12-23)
+Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 28cdc02, held to 2 cores with `taskset -c 0-1` (2026-12-23)
 
 | Stage | Wall (s) | Core-seconds | ngspice runs |
 |---|---|---|---|
-| build | 5.0 | 5.3 | 0 |
-| access | 20.1 | 33.7 | 0 |
-| characterise | 299.3 | 514.1 | 549 |
-| signoff | 77.0 | 146.7 | 0 (signoff's own runs are not counted) |
-| study | 161.0 | 271.9 | 146 |
-| tests | 57.4 | 89.1 | 67 |
-| whole run | 623 | | |
+| build | 5.5 | 5.7 | 0 |
+| access | 8.8 | 12.0 | 0 |
+| characterise | 603.9 | 1062.1 | 1528 |
+| signoff | 143.1 | 261.7 | 0 (signoff's own runs are not counted) |
+| study | 224.2 | 391.9 | 231 |
+| tests | 79.3 | 122.6 | 91 |
+| whole run | 1068 | | |
 
-With the step limits of the section "Characterisation", characterisation takes 514.1 core-seconds for the three cells, 0.94 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. The access stage runs one OpenROAD process a cell, about 11 core-seconds each. The whole run, package installation included, took 10.4 minutes of the 60 that CI allows on 2 cores.
+tspc_div23_x1 takes about 980 of the 1528 characterisation runs (the divide-by-2 cells took 549 without it), most of them in its MC setup and hold searches (4 tables of 9 points at each corner, about 9 runs a point, and 9 reference runs), against the architecture's estimate of about 300 for a 2/3 cell. At 0.70 s a run the whole stage is still 10 minutes of the 60 that CI allows on 2 cores.
+
+With the step limits of the section "Characterisation", characterisation of the three divide-by-2 cells alone took 514.1 core-seconds for 549 runs on commit 73ecc24, 0.94 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. The access stage runs one OpenROAD process a cell, about 3 core-seconds each with the plain LEF. The whole run of table 5, package installation included, took 17.8 minutes of the 60 that CI allows on 2 cores (10.4 minutes on commit 73ecc24, before tspc_div23_x1).
 
 ## Tools
 
