@@ -4,9 +4,9 @@ lintel constraint bench: setup or hold of MC against a rising CLK edge of a 2/3 
 * first rising CLK edge gives state 10, so the second edge loads B from MC (B takes A
 * AND MC). MC ramps from mc_from to mc_to (0 or 1) with its 50 % point offset from the
 * 50 % point of the second edge (negative is before it). B's n-latch output BN (the
-* complement of B) is read over that edge's high phase: its least and greatest level,
-* its level at the end, and bn_delay, from the edge's 50 % point to BN's falling 50 %
-* point, which is 0 where BN does not fall. B also shows on Q one edge later: state 01
+* complement of B) is read over that edge's high phase: its level at the end, and
+* bn_delay, from the edge's 50 % point to BN's falling 50 % point, which is 0 where BN
+* does not fall. B also shows on Q one edge later: state 01
 * keeps Q low after the third edge and state 00 sets it, so q3 is low when B took 1. q1
 * and q2 must read high and low, or the run is not judged.
 .include corner.spice
@@ -56,7 +56,6 @@ let e2 = t1 + period
 let sb = e2 + half - 20p
 meas tran bn find v(xdut.bn) at=$&sb
 meas tran bn_min min v(xdut.bn) from=$&e2 to=$&sb
-meas tran bn_max max v(xdut.bn) from=$&e2 to=$&sb
 let mid = supply / 2
 let bn_delay = 0
 if bn_min < mid
@@ -73,8 +72,6 @@ echo figure q1 = $&q1
 echo figure q2 = $&q2
 echo figure q3 = $&q3
 echo figure bn = $&bn
-echo figure bn_min = $&bn_min
-echo figure bn_max = $&bn_max
 echo figure bn_delay = $&bn_delay
 echo figure cap_mc = $&cap_mc
 echo figure done = 1

@@ -43,6 +43,12 @@ proc draw::poly_contact {x y {caps x}} {
     }
 }
 
+# Drain or source contact of one cut at (x, y), with Metal1 capped along x
+proc draw::drain {layer x y} {
+    cuts $layer $x $y 1
+    rect metal1 [expr {$x - 0.05}] $y [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
 # Via1 centred on (x, y), Metal1 capped along x and Metal2 along y
 proc draw::via1 {x y} {
     set half 0.1

@@ -53,14 +53,15 @@ namespace eval lintel::settings {
     # works, then down by 10 ps until one fails (at most 12 moves each way), and bisects
     # that step to 1 ps (at most 10 times). The guesses, for each kind and MC edge, lie
     # on the side that works at the fastest slews of tspc_div23_x1.
-    # A run that must load B with 1 may let BN fall this share later than with MC held
-    # high, the usual 10 % push-out
-    variable constraint_pushout 0.1
     variable constraint_guess {setup_rise 30e-12 setup_fall 100e-12 hold_rise 40e-12 hold_fall -30e-12}
     variable constraint_step 10e-12
     variable constraint_steps 12
     variable constraint_resolution 1e-12
     variable constraint_bisections 10
+
+    # A run that must load B with 1 may let BN fall this share later than with MC held
+    # high, the usual 10 % push-out
+    variable constraint_pushout 0.1
 
     # fmax search (GHz): from the cell's floor rate at the corner, or 2 GHz for a cell
     # with no floor row; the start is halved at most 3 times until the cell divides,

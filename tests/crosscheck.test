@@ -358,19 +358,11 @@ foreach corner {tt ss} {
 # B can take hundreds of ps to settle near the figure, which the two methods read
 # differently.
 proc mc_table_point {kind edge} {
-    set text [cell_group [liberty tt] tspc_div23_x1]
-    set start [string first "timing_type : ${kind}_rising;" $text]
-    if {$start < 0} {
-        error "no ${kind}_rising timing on MC"
-    }
     set group [expr {$edge eq "rise" ? "rise_constraint" : "fall_constraint"}]
-    if {![regexp "$group \\(\\w+\\) \\{(\[^\}\]*)\\}" [string range $text $start end] -> table]} {
-        error "no $group in ${kind}_rising"
-    }
-    if {![regexp {index_1 \("([^",]*),} $table -> mcslew] || ![regexp {index_2 \("([^",]*),} $table -> slew]
-            || ![regexp {values \( \\\s*"([^",]*),} $table -> value]} {
-        error "the $group table of ${kind}_rising does not parse"
-    }
+    set table [lintel::liberty_table [liberty tt] tspc_div23_x1 MC $group "timing_type : ${kind}_rising;"]
+    set mcslew [lindex [dict get $table index_1] 0 0]
+    set slew [lindex [dict get $table index_2] 0 0]
+    set value [lindex [dict get $table values] 0 0]
     return [list [expr {$slew * 1e-9}] [expr {$mcslew * 1e-9}] [expr {$value * 1e-9}]]
 }
 

@@ -118,12 +118,6 @@ foreach x {1.27 2.29 3.31 4.84 6.46 7.48 9.01 10.54} {
     draw::rect metal1 [expr {$x - 0.05}] 3.07 [expr {$x + 0.21}] $template::height
 }
 
-# drain contacts, capped along x
-proc drain {layer x y} {
-    draw::cuts $layer $x $y 1
-    draw::rect metal1 [expr {$x - 0.05}] $y [expr {$x + 0.21}] [expr {$y + 0.16}]
-}
-
 # CLK bar on track C over the gate contacts from MPB4/MNB4 to MNA5
 # The MNA5 contact is capped along y to keep the bar 0.18 clear of AN, and its
 # cut sits 0.05 up to clear the MNA5 diffusion by 0.14.
@@ -136,8 +130,8 @@ set clk {0.98 1.68 7.30 1.89}
 draw::rect metal1 {*}$clk
 
 # YB: NMOS drain along A, PMOS drain along E, both to the MPB5/MNB6 gate
-drain ndiffc 0.33 0.96
-drain pdiffc 0.76 2.53
+draw::drain ndiffc 0.33 0.96
+draw::drain pdiffc 0.76 2.53
 draw::rect metal1 0.33 0.96 1.69 1.12
 draw::poly_contact 1.53 1.34
 draw::rect metal1 1.53 0.96 1.69 1.50
@@ -146,7 +140,7 @@ draw::poly_contact 1.44 2.16 y
 draw::rect metal1 1.44 2.11 1.60 2.69
 
 # BN: from the MPB5/MNB5 drains to the MPA2/MNA2 gate on B and D
-drain ndiffc 2.29 0.96
+draw::drain ndiffc 2.29 0.96
 draw::cuts pdiffc 1.78 2.53 1
 draw::rect metal1 1.78 2.16 1.94 2.74
 draw::rect metal1 1.78 2.16 3.12 2.32
@@ -156,13 +150,13 @@ draw::rect metal1 2.29 1.34 3.12 1.50
 draw::poly_contact 2.96 1.34
 
 # na1: the two MPA2/MPA1 drains joined along E under the VDD contact
-drain pdiffc 2.80 2.53
-drain pdiffc 3.82 2.53
+draw::drain pdiffc 2.80 2.53
+draw::drain pdiffc 3.82 2.53
 draw::rect metal1 2.80 2.53 3.98 2.69
 
 # XA: from the MNA1 and MPA3 drains to the MNA3 gate on B and D
-drain ndiffc 3.82 0.96
-drain pdiffc 4.33 2.53
+draw::drain ndiffc 3.82 0.96
+draw::drain pdiffc 4.33 2.53
 draw::rect metal1 3.82 0.96 3.98 1.50
 draw::rect metal1 3.82 1.34 5.77 1.50
 draw::poly_contact 5.61 1.34
@@ -173,8 +167,8 @@ draw::poly_contact 5.61 2.16
 # YA: from the MNA3 and MPA4 drains to the MPA5/MNA6 gate
 # MNA6 leaves no room for a contact on track B over it, so the NMOS side lands
 # on a poly contact beside it and reaches the gate on poly 0.07 above it.
-drain ndiffc 5.78 0.96
-drain pdiffc 5.35 2.53
+draw::drain ndiffc 5.78 0.96
+draw::drain pdiffc 5.35 2.53
 draw::rect metal1 5.78 0.96 6.25 1.12
 draw::rect metal1 6.09 0.96 6.25 1.50
 draw::poly_contact 6.09 1.34
@@ -187,7 +181,7 @@ draw::rect metal1 6.63 2.11 6.79 2.69
 # then to the inverter gates on B and D
 draw::cuts pdiffc 6.97 2.53 1
 draw::rect metal1 6.97 2.16 7.13 2.74
-drain ndiffc 7.48 0.96
+draw::drain ndiffc 7.48 0.96
 draw::rect metal1 6.97 2.16 8.28 2.32
 draw::rect metal1 6.97 2.135 7.64 2.345
 draw::rect metal1 7.48 0.96 7.64 2.32
@@ -197,7 +191,7 @@ draw::poly_contact 8.07 2.16
 
 # Q: the inverter drains joined on one strip, a bar on track C for Via1, and
 # a run on B to the MPB1/MNB1 gate
-drain ndiffc 8.50 0.96
+draw::drain ndiffc 8.50 0.96
 draw::cuts pdiffc 8.50 2.81 1
 draw::rect metal1 8.45 2.81 8.71 2.97
 draw::rect metal1 8.50 0.96 8.66 2.97
@@ -207,8 +201,8 @@ draw::rect metal1 8.50 1.34 10.46 1.50
 draw::poly_contact 10.30 1.34
 
 # nb1: the MPB3/MPB1 and MPB2 drains joined along E under the VDD contact
-drain pdiffc 10.03 2.53
-drain pdiffc 11.05 2.53
+draw::drain pdiffc 10.03 2.53
+draw::drain pdiffc 11.05 2.53
 draw::rect metal1 10.03 2.53 11.21 2.69
 
 # MC bar on track C over the MPB2/MNB2 gate contact, at the right end
@@ -219,8 +213,8 @@ draw::rect metal1 {*}$mc
 # XB on Metal2. Its drains sit at the right end and its only gate, MNB3, at
 # the left end, and every Metal1 track is taken by another net somewhere between
 # them, so XB runs along the bottom of the cell on Metal2.
-drain pdiffc 9.52 2.53
-drain ndiffc 10.03 0.96
+draw::drain pdiffc 9.52 2.53
+draw::drain ndiffc 10.03 0.96
 draw::via1 9.60 2.61
 draw::via1 10.11 1.04
 draw::rect metal1 9.45 2.40 9.75 2.75

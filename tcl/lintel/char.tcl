@@ -646,16 +646,16 @@ proc lintel::constraint_search {works guess step steps resolution bisections} {
     return [list $pass $fail]
 }
 
-# One run of the constraint bench: MC moves on edge (rise or fall, or is held high or
-# low) at offset from the second CLK edge; returns its figures
+# One run of the constraint bench: MC moves on edge (rise or fall, or is held high)
+# at offset from the second CLK edge; returns its figures
 proc lintel::constraint_run {cell corner tag edge slew mcslew offset} {
     set vdd [dict get [corner $corner] vdd]
     set share [setting level_share]
-    lassign [dict get {rise {0 1} fall {1 0} high {1 1} low {0 0}} $edge] from to
+    lassign [dict get {rise {0 1} fall {1 0} high {1 1}} $edge] from to
     set folder [write_run [run_name $cell $corner $tag slew $slew mcslew $mcslew offset $offset] constraint \
         $cell $corner [list slew [seconds_text $slew] mcslew [seconds_text $mcslew] offset [seconds_text $offset] \
         mc_from $from mc_to $to] [start_state $cell]]
-    set figures [simulate $folder constraint {q1 q2 q3 bn bn_min bn_max bn_delay cap_mc}]
+    set figures [simulate $folder constraint {q1 q2 q3 bn bn_delay cap_mc}]
     if {[dict get $figures q1] < (1 - $share) * $vdd || [dict get $figures q2] > $share * $vdd} {
         error [format "%s: Q is not high after the first edge and low after the second (%.3f and %.3f V)" \
             $folder [dict get $figures q1] [dict get $figures q2]]

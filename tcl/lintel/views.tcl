@@ -162,9 +162,11 @@ proc lintel::liberty {corner {names all}} {
             leak_clk1_q1 "CLK&Q"
         }
         if {$modulus} {
-            set states [concat \
-                [lmap {key when} $states {list ${key}_mc0 "$when&!MC" ${key}_mc1 "$when&MC"}]]
-            set states [concat {*}$states]
+            set both {}
+            foreach {key when} $states {
+                lappend both ${key}_mc0 "$when&!MC" ${key}_mc1 "$when&MC"
+            }
+            set states $both
         }
         set total 0.0
         foreach {key when} $states {

@@ -83,7 +83,7 @@ Each bit is a TSPC flip-flop of the same three stages as tspc_div2_x1, and its n
 | B, precharged n-stage, XB to YB | MPB4 0.84 (CLK), MNB3 0.72 (XB), MNB4 0.83 (CLK) |
 | B, n-latch, YB to BN | MPB5 2 x 0.84 (YB), MNB5 0.74 (CLK), MNB6 0.6 (YB) |
 
-The first cut took the second and third stages and the output inverter of tspc_div2_x1 as they are. It divided up to 5.66 GHz (tt) and 3.34 GHz (ss) with MC low and 4.80 and 2.94 GHz with MC high, below both toggle-rate targets. Sweeps of its extracted netlist (widths and diffusion scaled by 1.3, wiring kept, scratch decks outside the project) found the n-latches to limit it: wider first stages, stage-2 devices, precharge PMOS or output inverter each divided no faster or slower, while A's n-latch NMOS 1.5 times wider (MNA5 and MNA6) and both n-latch PMOS 1.5 times wider (MPA5, MPB5) gave the most, and NMOS twice as wide gave less. Those are the sizes above. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.84 um fingers each, so their gates can be contacted in the channel. MNA5 is wider than the 0.96 um of NMOS that the template's NWell and pSD leave in the bottom row, so the NWell and the pSD hint start 0.20 um higher (at y 1.95 and 1.96 um) over x 6.70 to 8.02 um, 0.31 um either side of MNA5, and the cells from MNA6 rightwards sit 0.17 um further right to give YA a poly contact beside MNA6. The NWell keeps its full height at both cell edges, so the cell abuts as every other. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.30 um over the CLK gate contacts, Q from 7.82 to 8.66 um, and MC from 10.36 to 11.31 um over the MPB2 and MNB2 gate. By the drawn coordinates a Via1_XX pad with its Metal1 enclosure fits along about 6.0, 0.55 and 0.6 um of x inside them, spans worked out by hand and not by a tool, and the pin-access check below passes every pin.
+The first cut used the second and third stages and the output inverter of tspc_div2_x1 as they are. It divided up to 5.66 GHz (tt) and 3.34 GHz (ss) with MC low and 4.80 and 2.94 GHz with MC high, below both toggle-rate targets. Its extracted netlist was then swept with the widths and diffusion of one device group at a time scaled by 1.3 and the wiring kept (scratch decks outside the project, not kept). Wider first stages, stage-2 devices, precharge PMOS or output inverter divided no faster or slower, so the n-latches limit the cell. A's n-latch NMOS (MNA5 and MNA6) and both n-latch PMOS (MPA5 and MPB5) 1.5 times wider gave the highest rates, and NMOS twice as wide gave less. Those are the sizes above. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.84 um fingers each, so their gates can be contacted in the channel. MNA5 is wider than the 0.96 um of NMOS that the template's NWell and pSD leave in the bottom row, so the NWell and the pSD hint start 0.20 um higher (at y 1.95 and 1.96 um) over x 6.70 to 8.02 um, 0.31 um either side of MNA5, and the cells from MNA6 rightwards sit 0.17 um further right to give YA a poly contact beside MNA6. The NWell keeps its full height at both cell edges, so the cell abuts as every other. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.30 um over the CLK gate contacts, Q from 7.82 to 8.66 um, and MC from 10.36 to 11.31 um over the MPB2 and MNB2 gate. By the drawn coordinates a Via1_XX pad with its Metal1 enclosure fits along about 6.0, 0.55 and 0.6 um of x inside them, spans worked out by hand and not by a tool, and the pin-access check below passes every pin.
 
 ## Pin access
 
@@ -289,7 +289,7 @@ Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make ch
 | leakage, CLK low, MC low or high (nW) | 157.6 | 3.66 to 3.75 |
 | leakage, CLK high, MC low / MC high (nW) | 18280 / 53550 | 7692 / 21970 |
 
-A falling MC must arrive over 100 ps before the CLK edge, because B's first stage must then pull XB up through MPB3 and MPB2 in series, and it may fall up to about 116 ps before the edge and still leave 1 in B. A rising MC only has to turn on MNB2, so its setup is about 12 ps and its hold about 17 ps, and the window between them, in which B settles at mid-rail or late, is about 29 ps wide. Like tspc_div2_x1, the cell draws a cross current with CLK stopped high.
+A falling MC must fall at least 120 ps before the CLK edge (tt) to load 0 into B, because B's first stage must then pull XB up through MPB3 and MPB2 in series, and one that falls less than 116 ps before the edge still leaves 1 in B. A rising MC only has to turn on MNB2, so its setup is about 12 ps and its hold about 17 ps, and the window between them, in which B settles at mid-rail or late, is about 29 ps wide. Like tspc_div2_x1, the cell draws a cross current with CLK stopped high.
 
 The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and 10.3 ps), so the earlier tables held the width for one state only.
 
