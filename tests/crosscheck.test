@@ -357,12 +357,12 @@ foreach corner {tt ss} {
 # edge (about 11 ps and 6 ps for a rising MC) or a swapped sense all fail. At slow slews
 # B can take hundreds of ps to settle near the figure, which the two methods read
 # differently.
-proc mc_table_point {kind edge} {
+proc mc_table_point {kind edge {point 0}} {
     set group [expr {$edge eq "rise" ? "rise_constraint" : "fall_constraint"}]
     set table [lintel::liberty_table [liberty tt] tspc_div23_x1 MC $group "timing_type : ${kind}_rising;"]
-    set mcslew [lindex [dict get $table index_1] 0 0]
-    set slew [lindex [dict get $table index_2] 0 0]
-    set value [lindex [dict get $table values] 0 0]
+    set mcslew [lindex [dict get $table index_1] 0 $point]
+    set slew [lindex [dict get $table index_2] 0 $point]
+    set value [lindex [dict get $table values] $point $point]
     return [list [expr {$slew * 1e-9}] [expr {$mcslew * 1e-9}] [expr {$value * 1e-9}]]
 }
 
@@ -389,6 +389,16 @@ foreach kind {setup hold} {
         }
     } -result [expr {$kind eq "setup" ? {0 1 1} : {1 0 1}}]
 }
+
+# At the slowest point of the rising-MC setup table, where both ramps are 384.434 ps, an
+# MC that rises 15.6 ps after the CLK edge leaves B at 0 on the plain deck, so the table
+# must ask for MC to rise before that.
+test mc-setup-rise-slowest-point "at tt and both slews 384.434 ps, MC rising 15.6 ps after CLK loads B with 0, and the rising-MC setup asks for an earlier MC" -body {
+    lassign [mc_table_point setup rise end] slew mcslew value
+    set stored [b_stored rise $slew $mcslew 15.6e-12 setup-rise-late]
+    list [format %.3f [expr {$slew * 1e12}]] [format %.3f [expr {$mcslew * 1e12}]] $stored \
+        [expr {$value > -15.6e-12}] [format %.1f [expr {$value * 1e12}]]
+} -match glob -result {384.434 384.434 0 1 *}
 
 # The clock-slew row of each cell simulates the CLK max_transition of the committed
 # Liberty, at both corners.
