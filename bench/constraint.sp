@@ -5,8 +5,8 @@ lintel constraint bench: setup or hold of MC against a rising CLK edge of a 2/3 
 * AND MC). MC ramps from mc_from to mc_to (0 or 1) with its 50 % point offset from the
 * 50 % point of the second edge (negative is before it). B's n-latch output BN (the
 * complement of B) is read over that edge's high phase: its level at the end, and
-* bn_delay, from the edge's 50 % point to BN's falling 50 % point, which is 0 where BN
-* does not fall. B also shows on Q one edge later: state 01
+* bn_delay, from the edge's 50 % point to BN's falling 50 % point, and bn_fall, its 20
+* to 80 % time, both 0 where BN does not fall. B also shows on Q one edge later: state 01
 * keeps Q low after the third edge and state 00 sets it, so q3 is low when B took 1. q1
 * and q2 must read high and low, or the run is not judged.
 .include corner.spice
@@ -27,6 +27,7 @@ lintel constraint bench: setup or hold of MC against a rising CLK edge of a 2/3 
 .csparam period = {period}
 .csparam t1 = {t1}
 .csparam mcstart = {mcstart}
+.csparam bnedge = {bnedge}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -37,10 +38,12 @@ Xload qb Q VDD VSS sg13g2_inv_1
 .control
 set num_threads=1
 let stop = t1 + 3 * period
-* The step limit is a fifth of the faster of the two ramps, kept off round numbers:
-* with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint
-* and stop with "timestep too small".
-let step = 0.19731 * min(ramp, mcramp)
+* The step limit is a fifth of the fastest of the two ramps and bnedge, the fastest BN
+* fall that the bench resolves (spec/char.tcl), kept off round numbers: with steps of
+* exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint and stop with
+* "timestep too small". A fifth of the ramps alone, 126 ps at 384 ps slews, read the
+* BN delay 20 % short and passed a late MC that leaves B at 0.
+let step = 0.19731 * min(min(ramp, mcramp), bnedge)
 tran $&step $&stop 0 $&step
 
 * Q a quarter period before the next rising edge
@@ -57,10 +60,18 @@ let sb = e2 + half - 20p
 meas tran bn find v(xdut.bn) at=$&sb
 meas tran bn_min min v(xdut.bn) from=$&e2 to=$&sb
 let mid = supply / 2
+let low = 0.2 * supply
+let high = 0.8 * supply
 let bn_delay = 0
+let bn_fall = 0
 if bn_min < mid
   meas tran bn_cross when v(xdut.bn)=$&mid fall=1 td=$&e2
   let bn_delay = bn_cross - e2 - ramp / 2
+end
+if bn_min < low
+  meas tran bn_high when v(xdut.bn)=$&high fall=1 td=$&e2
+  meas tran bn_low when v(xdut.bn)=$&low fall=1 td=$&e2
+  let bn_fall = bn_low - bn_high
 end
 
 * MC pin charge over its ramp and the 200 ps after it
@@ -73,6 +84,7 @@ echo figure q2 = $&q2
 echo figure q3 = $&q3
 echo figure bn = $&bn
 echo figure bn_delay = $&bn_delay
+echo figure bn_fall = $&bn_fall
 echo figure cap_mc = $&cap_mc
 echo figure done = 1
 .endc

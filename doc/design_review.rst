@@ -533,3 +533,25 @@ over a span of x and carry no Metal2, and ``lintel::access`` (README, section
        old tgms_div2_x1 failed it, because its Q strap became part of the Q
        pin. The redrawn cells carry no Metal2 but one strap on the internal
        net MF of tgms_div2_x1 (README, section "Cells").
+
+Characterisation faults
+-----------------------
+
+Faults found in the committed Liberty after release 1 was characterised, each
+with the test that shows it.
+
+.. list-table:: Table 6. Characterisation faults
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - C1
+     - tspc_div23_x1, tt, 384.4 ps slews: the rising-MC setup let MC rise
+       17.5 ps after CLK, but 15.6 ps leaves B at 0.
+     - high
+     - A constraint step under a fifth of BN's fastest fall.
+     - Built, crosscheck test mc-setup-rise-slowest-point.

@@ -59,6 +59,13 @@ namespace eval lintel::settings {
     variable constraint_resolution 1e-12
     variable constraint_bisections 10
 
+    # Fastest BN fall (20 to 80 %, s) that the constraint bench resolves: under the
+    # fastest in its reference runs, 26.0 ps (tspc_div23_x1 at tt, CLK slew 15.4 ps, runs
+    # tspc_div23_x1-tt-reference-slew15.3773-mcslewM-offset0).
+    # Its step limit is a fifth of the fastest of this and the CLK and MC ramps, and
+    # lintel::char stops where a reference run falls faster.
+    variable bn_edge 20e-12
+
     # A run that must load B with 1 may let BN fall this share later than with MC held
     # high, the usual 10 % push-out
     variable constraint_pushout 0.1

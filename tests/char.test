@@ -501,6 +501,23 @@ test q-edge-missing-row {a table with a row missing stops} -body {
         [list rise {{20e-12 200e-12}} fall $edge_rise]
 } -returnCodes error -result {tspc_div2_x1 tt: the rise transition table has 1 rows for 2 slews}
 
+# The constraint bench assumes BN falls no faster than bn_edge in spec/char.tcl (20 ps).
+test bn-edge-at-bound {a reference BN fall equal to the assumed fastest edge passes} -body {
+    lintel::check_bn_edge build/runs/r 20e-12
+} -result {}
+
+test bn-edge-just-past-bound {a reference BN fall 0.1 ps faster than the assumed edge stops, naming the run} -body {
+    lintel::check_bn_edge build/runs/r 19.9e-12
+} -returnCodes error -result {build/runs/r: BN falls in 19.90 ps, faster than the 20.00 ps that the constraint bench's step limit assumes (bn_edge in spec/char.tcl)}
+
+test bn-edge-not-measured {a reference run whose BN fall was not measured stops} -body {
+    lintel::check_bn_edge build/runs/r 0
+} -returnCodes error -result {build/runs/r: BN fall time 0 is not a positive number}
+
+test bn-edge-garbled {a BN fall time that is not a number stops} -body {
+    lintel::check_bn_edge build/runs/r failed
+} -returnCodes error -result {build/runs/r: BN fall time failed is not a positive number}
+
 test slew-rows-found-and-end {the slews table marks a found slew and the end of the search} -body {
     join [lintel::slew_rows {
         tspc_div2_x1 tt {status found slowest 1.72995e-09 failed 2.59493e-09 steps 12} build/char/a.dict

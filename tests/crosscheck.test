@@ -353,7 +353,7 @@ foreach corner {tt ss} {
 # with MC held, or BN within 10 % of VDD, and Q right one edge later. Each kind is taken
 # from its table for a falling MC at the fastest CLK and MC slews, where MC moving 5 ps
 # inside the figure must land on the right side and 15 ps outside it on the other. The
-# setup is about 67 ps and the hold about -64 ps there, so a factor of 2, a swapped MC
+# setup is about 61 ps and the hold about -58 ps there, so a factor of 2, a swapped MC
 # edge (about 11 ps and 6 ps for a rising MC) or a swapped sense all fail. At slow slews
 # B can take hundreds of ps to settle near the figure, which the two methods read
 # differently.

@@ -654,8 +654,8 @@ proc lintel::constraint_run {cell corner tag edge slew mcslew offset} {
     lassign [dict get {rise {0 1} fall {1 0} high {1 1}} $edge] from to
     set folder [write_run [run_name $cell $corner $tag slew $slew mcslew $mcslew offset $offset] constraint \
         $cell $corner [list slew [seconds_text $slew] mcslew [seconds_text $mcslew] offset [seconds_text $offset] \
-        mc_from $from mc_to $to] [start_state $cell]]
-    set figures [simulate $folder constraint {q1 q2 q3 bn bn_delay cap_mc}]
+        mc_from $from mc_to $to bnedge [seconds_text [setting bn_edge]]] [start_state $cell]]
+    set figures [simulate $folder constraint {q1 q2 q3 bn bn_delay bn_fall cap_mc}]
     if {[dict get $figures q1] < (1 - $share) * $vdd || [dict get $figures q2] > $share * $vdd} {
         error [format "%s: Q is not high after the first edge and low after the second (%.3f and %.3f V)" \
             $folder [dict get $figures q1] [dict get $figures q2]]
@@ -673,7 +673,20 @@ proc lintel::constraint_reference {cell corner slew mcslew} {
     if {$delay <= 0} {
         error "[dict get $high folder]: BN does not fall with MC held high"
     }
+    check_bn_edge [dict get $high folder] [dict get $high bn_fall]
     return $delay
+}
+
+# Stops where BN falls faster than the constraint bench's step limit assumes
+proc lintel::check_bn_edge {folder fall} {
+    set edge [setting bn_edge]
+    if {![string is double -strict $fall] || $fall <= 0} {
+        error "$folder: BN fall time $fall is not a positive number"
+    }
+    if {$fall < $edge * (1 - 1e-9)} {
+        error [format "%s: BN falls in %.2f ps, faster than the %.2f ps that the constraint bench's step limit assumes (bn_edge in spec/char.tcl)" \
+            $folder [expr {$fall * 1e12}] [expr {$edge * 1e12}]]
+    }
 }
 
 # Does the 2/3 cell load B as it should, with MC moving on edge (rise or fall) at

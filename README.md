@@ -125,13 +125,13 @@ The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and 
 | bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load | a fifth of the CLK ramp, at most a fifth of 14 ps, the fastest Q edge that the bench resolves (spec/char.tcl) |
 | bench/pulse_high.sp, bench/pulse_low.sp | whether a short high or low CLK pulse still toggles Q, once from Q high and once from Q low; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections | a fifth of the CLK ramp or of the short pulse, whichever is shorter |
 | bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state (and each MC level of a 2/3 cell) | none (operating point) |
-| bench/constraint.sp | for a 2/3 cell, whether B is loaded as it should be when MC rises or falls at a given time before (setup) or after (hold) the CLK edge that loads it, and the MC charge over swing, taken from one run an edge with MC moving 0.4 ns before the edge at the middle slews | a fifth of the faster of the CLK and MC ramps |
+| bench/constraint.sp | for a 2/3 cell, whether B is loaded as it should be when MC rises or falls at a given time before (setup) or after (hold) the CLK edge that loads it, and the MC charge over swing, taken from one run an edge with MC moving 0.4 ns before the edge at the middle slews | a fifth of the fastest of the CLK ramp, the MC ramp and 20 ps, under BN's fastest fall (spec/char.tcl) |
 
 Each step limit is multiplied by 0.19731, not 0.2, to keep it off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s short of a source breakpoint and stop with "timestep too small". The pulse benches place the extracted `sg13g2_inv_1` as the Q load, as the rate and slew benches do, and lintel stops if a Q transition in the tables is faster than the 14 ps that the arc bench's limit assumes. A search that divides at every slew up to its twelfth step takes 2594.9 ps as its slowest slew, marked as the end of the search.
 
 A 2/3 cell is characterised at both MC levels where MC matters. The slew search runs at each level, and the axis ends at half the least result. Each CLK to Q point runs with MC low and with MC high (where Q rises on the fourth edge) and keeps, for each Q edge, the delay and transition of the slower level, because a table without a `when` must hold the slowest side state; the energies come from MC low, where every rising edge toggles Q. The pulse-width searches run with MC low, and the leakage is taken in every state of CLK, Q and MC (Q high is state 10, because state 11 is never reached).
 
-MC setup and hold tables run over the three CLK slews and three MC slews of the pulse-width axis, for a rising and a falling MC, and the MC max_transition is the end of that axis. From state 00 the first CLK edge gives state 10, so the second edge loads B from MC. Where B must take 1, its n-latch output BN must fall no more than 10 % later than it does with MC held high, and end within 10 % of ground; where B must stay 0, BN must end the edge's high phase within 10 % of VDD. Q must also be right one edge later. Between the two lies a window of about 30 ps at the middle slews in which BN stops at mid-rail or falls late, and there Q can come out either way from one run to the next, so a rule that read Q alone put the boundary inside that window. BN dips on every edge that keeps it high, because the n-latch's clocked NMOS opens before its precharged gate falls, and a slow MC deepens the dip; the dip is not judged, because B's only load, A's first stage, reads BN while CLK is low. Each search comes from the side that works: it moves by 10 ps (doubled while it still fails) until a value works, then down by 10 ps until one fails, and bisects that step to 1 ps, so a narrow window that works again beyond the first failure stays out of the figure. The points of a table are taken in a snake over CLK slew and MC slew, each from its neighbour's result.
+MC setup and hold tables run over the three CLK slews and three MC slews of the pulse-width axis, for a rising and a falling MC, and the MC max_transition is the end of that axis. From state 00 the first CLK edge gives state 10, so the second edge loads B from MC. Where B must take 1, its n-latch output BN must fall no more than 10 % later than it does with MC held high, and end within 10 % of ground; where B must stay 0, BN must end the edge's high phase within 10 % of VDD. Q must also be right one edge later. Between the two lies a window of about 26 ps for a rising MC at the middle slews (tt) in which BN stops at mid-rail or falls late, and there Q can come out either way from one run to the next, so a rule that read Q alone put the boundary inside that window. BN dips on every edge that keeps it high, because the n-latch's clocked NMOS opens before its precharged gate falls, and a slow MC deepens the dip; the dip is not judged, because B's only load, A's first stage, reads BN while CLK is low. Each search comes from the side that works: it moves by 10 ps (doubled while it still fails) until a value works, then down by 10 ps until one fails, and bisects that step to 1 ps, so a narrow window that works again beyond the first failure stays out of the figure. The points of a table are taken in a snake over CLK slew and MC slew, each from its neighbour's result. The bench resolves BN with a step of at most a fifth of 20 ps, and lintel stops if BN falls faster than 20 ps (20 to 80 %) in a run with MC held high, which sets each point's reference; the fastest such fall is 26.0 ps, at tt and a CLK slew of 15.4 ps (`make char`, runs tspc_div23_x1-tt-reference-slew15.3773-mcslewM-offset0).
 
 The CLK slew axis ends at half the slowest slew that divided, and the same end is used at both corners: 864.976 ps for tspc_div2_x1 and 1297.46 ps for the static cells. The Q load axis runs from 1 to 100 fF. A point is added to the slew axis where the delay bends sharply (tspc_div2_x1 adds 168.7 ps at tt and 354.6 ps at ss). Pulse-width tables have three CLK slews, and each search starts from its neighbour's result.
 
@@ -273,7 +273,7 @@ Table 4. Liberty figures, written by `make char` on 2026-12-23 after the redraw 
 
 The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter. The static cells leak about a thousandth of what tspc_div2_x1 leaks, whose settled nodes draw a cross current (section Characterisation).
 
-Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make char` on 2026-12-23, at the first point of its CLK slew axis (23.1 ps) and 5 fF; the CLK to Q figures are the slower of the two MC levels, and the MC setup and hold are given at the middle point of their tables (CLK and MC slews of 155.7 ps)
+Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make char` on 2026-12-23, at the first point of its CLK slew axis (15.4 ps) and 5 fF; the CLK to Q figures are the slower of the two MC levels, and the MC setup and hold are given at the middle point of their tables (CLK and MC slews of 103.8 ps)
 
 | Figure | tt | ss |
 |---|---|---|
@@ -283,13 +283,13 @@ Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make ch
 | CLK and MC max_transition (ps) | 384.4 | 384.4 |
 | CLK minimum pulse width high / low (ps) | 53.4 / 37.7 | 82.3 / 56.5 |
 | internal energy per Q rise / Q fall / CLK fall (fJ) | 12.3 / 20.5 / 18.7 | 9.9 / 16.6 / 14.9 |
-| MC capacitance (fF) | 2.55 | 2.42 |
-| MC setup, MC rising / falling (ps) | 11.9 / 120.0 | 16.2 / 162.5 |
-| MC hold, MC rising / falling (ps) | 16.9 / -116.2 | 19.4 / -155.6 |
+| MC capacitance (fF) | 2.52 | 2.40 |
+| MC setup, MC rising / falling (ps) | 14.4 / 122.5 | 23.8 / 164.4 |
+| MC hold, MC rising / falling (ps) | 11.9 / -117.5 | 14.4 / -157.5 |
 | leakage, CLK low, MC low or high (nW) | 157.6 | 3.66 to 3.75 |
 | leakage, CLK high, MC low / MC high (nW) | 18280 / 53550 | 7692 / 21970 |
 
-A falling MC must fall at least 120 ps before the CLK edge (tt) to load 0 into B, because B's first stage must then pull XB up through MPB3 and MPB2 in series, and one that falls less than 116 ps before the edge still leaves 1 in B. A rising MC only has to turn on MNB2, so its setup is about 12 ps and its hold about 17 ps, and the window between them, in which B settles at mid-rail or late, is about 29 ps wide. Like tspc_div2_x1, the cell draws a cross current with CLK stopped high.
+A falling MC must fall at least 122.5 ps before the CLK edge (tt) to load 0 into B, because B's first stage must then pull XB up through MPB3 and MPB2 in series, and one that falls less than 117.5 ps before the edge still leaves 1 in B. A rising MC only has to turn on MNB2, so its setup is about 14 ps and its hold about 12 ps, and the window between them, in which B settles at mid-rail or late, is about 26 ps wide. With the slowest CLK and MC edges (384.4 ps) a rising MC needs 10.0 ps of setup at tt and 29.4 ps at ss, and a falling MC 215.0 and 311.3 ps. Like tspc_div2_x1, the cell draws a cross current with CLK stopped high.
 
 The minimum pulse widths of tspc_div2_x1 grew when the pulse benches began to judge both states (67.7 / 33.2 ps before at tt and 10.3 ps), so the earlier tables held the width for one state only.
 
@@ -351,4 +351,4 @@ In Tcl, with `TCLLIBPATH` set to tcl/:
 
 Every command that takes cell names (`lintel::build`, `char`, `views`, `access`, `fmax`, `fmin` and `slews`) checks them before it runs anything. A name that is neither drawn (cells/NAME/ with NAME.sch and NAME.tcl) nor planned (a `plan:cell-NAME` row of signoff/pending) stops the command with an error that lists the drawn and the planned cells, so a typo never ends in an empty table. A planned cell gets a line saying it is not drawn yet and is left out while the other cells run, and a name given twice runs once.
 
-The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state, holds the divide-by-3 duty cycle of tspc_div23_x1 to 33.3 % + (fall - rise) / (3 T), and checks its MC setup and hold with a plain deck (tests/cases/mc_constraint_plain.sp) that has its own sources and a longer clock period and reads B on BN against VDD/2: at the first point of the tables for a falling MC (about 67 ps of setup and -64 ps of hold at tt), MC moving 5 ps inside a figure must land on the right side and 15 ps outside it on the other. tests/div23.test starts the extracted tspc_div23_x1 from each of its four states at both MC levels, at tt and ss, and requires the sequence that a small model of the rule gives from the third edge on, and it steps MC from 0 to 1 and from 1 to 0 while the cell runs and requires the new ratio within two output periods; its judging code has cases of its own on made-up levels and rise times. signoff does not simulate the MC setup and hold itself (no input sequence of its own reaches state 10), which its report notes.
+The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state, holds the divide-by-3 duty cycle of tspc_div23_x1 to 33.3 % + (fall - rise) / (3 T), and checks its MC setup and hold with a plain deck (tests/cases/mc_constraint_plain.sp) that has its own sources and a longer clock period and reads B on BN against VDD/2: at the first point of the tables for a falling MC (about 61 ps of setup and -58 ps of hold at tt), MC moving 5 ps inside a figure must land on the right side and 15 ps outside it on the other, and at the slowest point of the rising-MC setup table (both slews 384.434 ps, tt) an MC that rises 15.6 ps after CLK must leave B at 0 and the table must ask for an earlier MC. tests/div23.test starts the extracted tspc_div23_x1 from each of its four states at both MC levels, at tt and ss, and requires the sequence that a small model of the rule gives from the third edge on, and it steps MC from 0 to 1 and from 1 to 0 while the cell runs and requires the new ratio within two output periods; its judging code has cases of its own on made-up levels and rise times. signoff does not simulate the MC setup and hold itself (no input sequence of its own reaches state 10), which its report notes.
