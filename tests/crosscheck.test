@@ -346,6 +346,63 @@ foreach corner {tt ss} {
     } -match glob -result {1 * *}
 }
 
+# One short low pulse on the plain deck pulse_low_plain.sp, ending with the third rising
+# edge, judged by Q's least and greatest values over the low phase after each other
+# rise, where the pulse benches read Q at instants. Returns the edges after which Q was
+# off the rail that the cell's sequence gives (ratio 3 for a 2/3 cell with MC high).
+proc low_pulse_plain {cell mc slew width tag} {
+    set corner [lintel::corner tt]
+    set supply [dict get $corner vdd]
+    set lines [list ".lib cornerMOSlv.lib [dict get $corner section]" ".temp [dict get $corner temp]" \
+        ".param supply = $supply" ".param slew = $slew" ".param width = $width"]
+    if {$mc eq ""} {
+        lappend lines "X1 CLK Q VDD VSS $cell"
+        set ratio 2
+    } else {
+        lappend lines "X1 CLK MC Q VDD VSS $cell" "Vmc MC 0 [expr {$mc * $supply}]"
+        set ratio [expr {$mc ? 3 : 2}]
+    }
+    foreach {net level} [lintel::start_state $cell] {
+        lappend lines ".ic v(x1.[string tolower $net]) = [expr {$level eq "vdd" ? $supply : 0}]"
+    }
+    set figures [plain_run pulse_low_plain.sp [list pulse.spice [join $lines \n]\n] -$tag $cell]
+    set wrong {}
+    foreach edge {1 3 4 5 6} {
+        if {$edge % $ratio == 1} {
+            set off [expr {[dict get $figures qmin$edge] < 0.9 * $supply}]
+        } else {
+            set off [expr {[dict get $figures qmax$edge] > 0.1 * $supply}]
+        }
+        if {$off} {
+            lappend wrong $edge
+        }
+    }
+    return $wrong
+}
+
+# Point of the Liberty's minimum low pulse of a cell at tt: CLK slew and width (s)
+proc low_pulse_point {cell point} {
+    set table [lintel::liberty_table [liberty tt] $cell CLK fall_constraint]
+    return [list [expr {[lindex [dict get $table index_1] 0 $point] * 1e-9}] \
+        [expr {[lindex [dict get $table values] 0 $point] * 1e-9}]]
+}
+
+# With MC high, a 39.6 ps low pulse that ends with the edge out of state 01 leaves B at
+# 1, so Q rises one edge late, and the table must not allow that pulse.
+test pulse-low-div23-mc-high-state-01 "at tt and the first CLK slew, a 39.6 ps low pulse from state 01 with MC high miscounts tspc_div23_x1, and its minimum low pulse is wider" -body {
+    lassign [low_pulse_point tspc_div23_x1 0] slew width
+    set wrong [low_pulse_plain tspc_div23_x1 1 $slew 39.6e-12 div23-mc1-state01]
+    list [format %.3f [expr {$slew * 1e12}]] $wrong [expr {$width > 39.6e-12}] [format %.1f [expr {$width * 1e12}]]
+} -match glob -result {15.377 4* 1 *}
+
+# From Q low at the second CLK slew, a 125.9 ps low pulse leaves QN between the rails,
+# so Q sags in the following low phase before the next rise.
+test pulse-low-div2-slow-slew-q-low "at tt and 233.543 ps CLK slew, a 125.9 ps low pulse from Q low leaves Q of tspc_div2_x1 off its rail before the next rise, and its minimum low pulse is wider" -body {
+    lassign [low_pulse_point tspc_div2_x1 1] slew width
+    set wrong [low_pulse_plain tspc_div2_x1 "" $slew 125.9e-12 div2-slew2-q0]
+    list [format %.3f [expr {$slew * 1e12}]] $wrong [expr {$width > 125.9e-12}] [format %.1f [expr {$width * 1e12}]]
+} -match glob -result {233.543 3* 1 *}
+
 # MC setup and hold of tspc_div23_x1, which signoff does not simulate again (no input
 # sequence of its own reaches state 10). A plain deck with its own clock and MC sources
 # and a longer clock period reads B on its n-latch output at the end of the edge's high
