@@ -1,60 +1,70 @@
-lintel pulse bench: short high CLK pulses between normal edges, from either state
+lintel pulse bench: one short high CLK pulse among normal phases
 
-* Run inside a run folder that lintel::write_run fills. From the power-up state Q = 0,
-* a normal CLK edge sets Q = 1 and the first short pulse (width, 50 % to 50 %) must
-* clear it. Two normal edges follow, and the second short pulse must then set Q from 0,
-* so the pulse is judged in both states. Q is printed before each edge after the first
-* and at the end. A pulse narrower than the ramp is a triangle with the same slopes, so
-* its 50 % points are still width apart.
+* Run inside a run folder that lintel::write_run fills. From the power-up state 0 the
+* cell takes pulse + 2 rising CLK edges (pulse is 2, 3 or 4). The high phase after
+* edge pulse lasts width (50 % to 50 %) and every other phase half, so the short pulse
+* starts with the edge that leaves the state after pulse - 1 edges. q1 to q6 are Q
+* after each edge, read 5 ps before the next rising ramp, or before the end of the low
+* phase after the last edge, where the run stops; the reads past the last edge repeat
+* that one. Each level is read after the following low phase. A pulse narrower than
+* the ramp is a triangle with the same slopes, so its 50 % points are still width
+* apart.
 .include corner.spice
 .include params.spice
 .include cell.spice
 
 .param ramp = {slew / 0.6}
-.param climb = {min(ramp, (ramp + width) / 2)}
-.param peak = {vdd * climb / ramp}
-.param top = {max(width, climb + 0.1p)}
-.param t1 = 0.2n
-.param t2 = {t1 + 2 * half}
-.param t3 = {t2 + width + half}
-.param t4 = {t3 + 2 * half}
-.param t5 = {t4 + 2 * half}
-.param t6 = {t5 + width + half}
-.param stop = {t6 + half}
-.csparam t2 = {t2}
-.csparam t3 = {t3}
-.csparam t4 = {t4}
-.csparam t5 = {t5}
-.csparam t6 = {t6}
+.func high(i) {i == pulse ? width : half}
+.func climb(w) {min(ramp, (ramp + w) / 2)}
+.func peak(w) {vdd * climb(w) / ramp}
+.func top(w) {max(w, climb(w) + 0.1p)}
+
+* r is where each rising ramp starts
+.param r1 = 0.2n
+.param r2 = {r1 + high(1) + half}
+.param r3 = {r2 + high(2) + half}
+.param r4 = {r3 + high(3) + half}
+.param r5 = {r4 + high(4) + half}
+.param r6 = {r5 + high(5) + half}
+.param r7 = {r6 + high(6) + half}
+.param stop = {pulse == 2 ? r5 : pulse == 3 ? r6 : r7}
+.csparam r2 = {r2}
+.csparam r3 = {r3}
+.csparam r4 = {r4}
+.csparam r5 = {r5}
+.csparam r6 = {r6}
 .csparam stop = {stop}
 .csparam ramp = {ramp}
 .csparam width = {width}
+.csparam pulseedge = {pulseedge}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vclk CLK 0 pwl(0 0 {t1} 0 {t1 + ramp} {vdd} {t1 + half} {vdd} {t1 + half + ramp} 0
-+ {t2} 0 {t2 + climb} {peak} {t2 + top} {peak} {t2 + top + climb} 0
-+ {t3} 0 {t3 + ramp} {vdd} {t3 + half} {vdd} {t3 + half + ramp} 0
-+ {t4} 0 {t4 + ramp} {vdd} {t4 + half} {vdd} {t4 + half + ramp} 0
-+ {t5} 0 {t5 + climb} {peak} {t5 + top} {peak} {t5 + top + climb} 0
-+ {t6} 0 {t6 + ramp} {vdd} {stop + 1n} {vdd})
+Vclk CLK 0 pwl(0 0
++ {r1} 0 {r1 + ramp} {vdd} {r1 + half} {vdd} {r1 + half + ramp} 0
++ {r2} 0 {r2 + climb(high(2))} {peak(high(2))} {r2 + top(high(2))} {peak(high(2))} {r2 + top(high(2)) + climb(high(2))} 0
++ {r3} 0 {r3 + climb(high(3))} {peak(high(3))} {r3 + top(high(3))} {peak(high(3))} {r3 + top(high(3)) + climb(high(3))} 0
++ {r4} 0 {r4 + climb(high(4))} {peak(high(4))} {r4 + top(high(4))} {peak(high(4))} {r4 + top(high(4)) + climb(high(4))} 0
++ {r5} 0 {r5 + ramp} {vdd} {r5 + half} {vdd} {r5 + half + ramp} 0
++ {r6} 0 {r6 + ramp} {vdd} {r6 + half} {vdd} {r6 + half + ramp} 0
++ {stop + 1n} 0)
 Xload qb Q VDD VSS sg13g2_inv_1
 
 .control
 set num_threads=1
-let tend = stop
-* The step limit is a fifth of the faster of the CLK ramp and the short pulse, the
-* fastest edges that this bench has to resolve (Q is read only as a level, before each
-* edge), kept off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s
-* short of a source breakpoint and stop with "timestep too small".
-let step = 0.19731 * min(ramp, width)
-tran $&step $&tend 0 $&step
-let s1 = t2 - 5p
-let s2 = t3 - 5p
-let s3 = t4 - 5p
-let s4 = t5 - 5p
-let s5 = t6 - 5p
-let s6 = stop - 5p
+* The step limit is a fifth of the fastest of the CLK ramp, the short pulse and
+* pulseedge (20 ps, spec/char.tcl), kept off round numbers: with steps of exactly 1 ps,
+* ngspice 45 can land 1e-24 s short of a source breakpoint and stop with "timestep too
+* small" (bench/pulse_low.sp says what a longer step missed).
+let step = 0.19731 * min(min(ramp, width), pulseedge)
+tran $&step $&stop 0 $&step
+let end = stop - 5p
+let s1 = min(r2 - 5p, end)
+let s2 = min(r3 - 5p, end)
+let s3 = min(r4 - 5p, end)
+let s4 = min(r5 - 5p, end)
+let s5 = min(r6 - 5p, end)
+let s6 = end
 meas tran q1 find v(q) at=$&s1
 meas tran q2 find v(q) at=$&s2
 meas tran q3 find v(q) at=$&s3

@@ -1,64 +1,74 @@
-lintel pulse bench: short low CLK pulses between normal edges, from either state
+lintel pulse bench: one short low CLK pulse among normal phases
 
-* Run inside a run folder that lintel::write_run fills. From the power-up state Q = 0,
-* a normal CLK edge sets Q = 1, and the edge that ends the first short low pulse
-* (width, 50 % to 50 %) must clear it. Two normal edges follow, and the edge that ends
-* the second short pulse must then set Q from 0, so the pulse is judged in both states.
-* Q is printed before each rising edge after the first and at the end. A pulse
-* narrower than the ramp is a triangle with the same slopes, so its 50 % points are
-* still width apart.
+* Run inside a run folder that lintel::write_run fills. From the power-up state 0 the
+* cell takes pulse + 2 rising CLK edges (pulse is 2, 3 or 4). The low phase before
+* edge pulse lasts width (50 % to 50 %) and every other phase half, so the short pulse
+* ends the edge that leaves the state after pulse - 1 edges. q1 to q6 are Q after each
+* edge, read 5 ps before the next rising ramp, or before the end of the low phase after
+* the last edge, where the run stops; the reads past the last edge repeat that one.
+* Each level is read after the following high and low phases. A pulse narrower than
+* the ramp is a triangle with the same slopes, so its 50 % points are still width
+* apart.
 .include corner.spice
 .include params.spice
 .include cell.spice
 
 .param ramp = {slew / 0.6}
-.param climb = {min(ramp, (ramp + width) / 2)}
-.param dip = {vdd - vdd * climb / ramp}
-.param bottom = {max(width, climb + 0.1p)}
-.param t1 = 0.2n
-.param t2 = {t1 + half}
-.param t3 = {t2 + width + half}
-.param t4 = {t3 + half}
-.param t5 = {t4 + half}
-.param t6 = {t5 + half}
-.param t7 = {t6 + half}
-.param t8 = {t7 + width + half}
-.param t9 = {t8 + half}
-.param stop = {t9 + half}
-.csparam t2 = {t2}
-.csparam t3 = {t3}
-.csparam t6 = {t6}
-.csparam t7 = {t7}
-.csparam t8 = {t8}
+.func low(i) {i == pulse ? width : half}
+.func climb(w) {min(ramp, (ramp + w) / 2)}
+.func dip(w) {vdd - vdd * climb(w) / ramp}
+.func bottom(w) {max(w, climb(w) + 0.1p)}
+
+* r is where each high phase starts, and rise where each rising ramp does
+.param r1 = 0.2n
+.param r2 = {r1 + half + low(2)}
+.param r3 = {r2 + half + low(3)}
+.param r4 = {r3 + half + low(4)}
+.param r5 = {r4 + half + low(5)}
+.param r6 = {r5 + half + low(6)}
+.param rise2 = {r1 + half + bottom(low(2))}
+.param rise3 = {r2 + half + bottom(low(3))}
+.param rise4 = {r3 + half + bottom(low(4))}
+.param rise5 = {r4 + half + bottom(low(5))}
+.param rise6 = {r5 + half + bottom(low(6))}
+.param stop = {pulse == 2 ? r4 + 2 * half : pulse == 3 ? r5 + 2 * half : r6 + 2 * half}
+.csparam rise2 = {rise2}
+.csparam rise3 = {rise3}
+.csparam rise4 = {rise4}
+.csparam rise5 = {rise5}
+.csparam rise6 = {rise6}
 .csparam stop = {stop}
 .csparam ramp = {ramp}
 .csparam width = {width}
+.csparam pulseedge = {pulseedge}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vclk CLK 0 pwl(0 0 {t1} 0 {t1 + ramp} {vdd}
-+ {t2} {vdd} {t2 + climb} {dip} {t2 + bottom} {dip} {t2 + bottom + climb} {vdd}
-+ {t3} {vdd} {t3 + ramp} 0 {t4} 0 {t4 + ramp} {vdd}
-+ {t5} {vdd} {t5 + ramp} 0 {t6} 0 {t6 + ramp} {vdd}
-+ {t7} {vdd} {t7 + climb} {dip} {t7 + bottom} {dip} {t7 + bottom + climb} {vdd}
-+ {t8} {vdd} {t8 + ramp} 0 {t9} 0 {t9 + ramp} {vdd} {stop + 1n} {vdd})
+Vclk CLK 0 pwl(0 0 {r1} 0 {r1 + ramp} {vdd}
++ {r1 + half} {vdd} {r1 + half + climb(low(2))} {dip(low(2))} {rise2} {dip(low(2))} {rise2 + climb(low(2))} {vdd}
++ {r2 + half} {vdd} {r2 + half + climb(low(3))} {dip(low(3))} {rise3} {dip(low(3))} {rise3 + climb(low(3))} {vdd}
++ {r3 + half} {vdd} {r3 + half + climb(low(4))} {dip(low(4))} {rise4} {dip(low(4))} {rise4 + climb(low(4))} {vdd}
++ {r4 + half} {vdd} {r4 + half + climb(low(5))} {dip(low(5))} {rise5} {dip(low(5))} {rise5 + climb(low(5))} {vdd}
++ {r5 + half} {vdd} {r5 + half + climb(low(6))} {dip(low(6))} {rise6} {dip(low(6))} {rise6 + climb(low(6))} {vdd}
++ {r6 + half} {vdd} {r6 + half + ramp} 0 {stop + 1n} 0)
 Xload qb Q VDD VSS sg13g2_inv_1
 
 .control
 set num_threads=1
-let tend = stop
-* The step limit is a fifth of the faster of the CLK ramp and the short pulse, the
-* fastest edges that this bench has to resolve (Q is read only as a level, before each
-* edge), kept off round numbers: with steps of exactly 1 ps, ngspice 45 can land 1e-24 s
-* short of a source breakpoint and stop with "timestep too small".
-let step = 0.19731 * min(ramp, width)
-tran $&step $&tend 0 $&step
-let s1 = t2 - 5p
-let s2 = t3 - 5p
-let s3 = t6 - 5p
-let s4 = t7 - 5p
-let s5 = t8 - 5p
-let s6 = stop - 5p
+* The step limit is a fifth of the fastest of the CLK ramp, the short pulse and
+* pulseedge (20 ps, spec/char.tcl), kept off round numbers: with steps of exactly 1 ps,
+* ngspice 45 can land 1e-24 s short of a source breakpoint and stop with "timestep too
+* small". A fifth of the ramp and the pulse alone, 24.8 ps for a 126 ps low pulse at
+* 233.5 ps slews, left Q 7 % of VDD above where 0.197 ps steps put it after the pulse.
+let step = 0.19731 * min(min(ramp, width), pulseedge)
+tran $&step $&stop 0 $&step
+let end = stop - 5p
+let s1 = min(rise2 - 5p, end)
+let s2 = min(rise3 - 5p, end)
+let s3 = min(rise4 - 5p, end)
+let s4 = min(rise5 - 5p, end)
+let s5 = min(rise6 - 5p, end)
+let s6 = end
 meas tran q1 find v(q) at=$&s1
 meas tran q2 find v(q) at=$&s2
 meas tran q3 find v(q) at=$&s3

@@ -555,3 +555,9 @@ with the test that shows it.
      - high
      - A constraint step under a fifth of BN's fastest fall.
      - Built, crosscheck test mc-setup-rise-slowest-point.
+   * - C2
+     - tspc_div23_x1, tt, MC high: a 39.6 ps low pulse out of state 01
+       miscounts, where the table gave 37.7 ps.
+     - high
+     - Pulses from every state at both MC levels, Q read before every rise.
+     - Built, crosscheck tests pulse-low-*.

@@ -24,11 +24,19 @@ namespace eval lintel::settings {
     variable slew_steps 12
 
     # pulse-width search: step by 1.25 times until a pass and a fail bracket it
-    # (at most 6 steps), then 4 bisections
+    # (at most 6 steps), then 4 bisections; a 2/3 cell is searched at each MC level and
+    # keeps the wider width
     variable pulse_guess 100e-12
     variable pulse_factor 1.25
     variable pulse_steps 6
     variable pulse_bisections 4
+
+    # Fastest internal edge (s) that the pulse benches resolve. Their step limit is a
+    # fifth of the fastest of this, the CLK ramp and the short pulse. At tt and 233.5 ps
+    # CLK slew, tspc_div2_x1 passes a low pulse from 129 ps and fails it at 128 ps with
+    # this limit (3.95 ps) as with 0.197 ps steps, and Q after the pulse lies within 5 mV
+    # of the 0.197 ps runs' level.
+    variable pulse_edge 20e-12
 
     # a Q level is good within this share of VDD from its rail
     variable level_share 0.1

@@ -223,6 +223,75 @@ test divides-garbled {a level that is not a number is an error} -body {
     lintel::divides_by_two {0.0 high 0.0} 1.2
 } -returnCodes error -result {Q level 1 is not a number: high}
 
+test sequence-divide-by-two {levels after each edge from state 0 that alternate from high pass} -body {
+    lintel::follows_sequence {1.2 0.0 1.081 0.119 1.2} 1.2 0.1 2
+} -result {1 {}}
+
+test sequence-divide-by-three {high after edges 1 and 4 and low after the others pass a divide by 3} -body {
+    lintel::follows_sequence {1.2 0.0 0.0 1.2 0.0 0.0 1.2} 1.2 0.1 3
+} -result {1 {}}
+
+test sequence-low-just-past {a low level just past 10 % of VDD fails, naming the edge} -body {
+    lintel::follows_sequence {1.2 0.121 1.2} 1.2 0.1 2
+} -result {0 {Q is 0.121 V after edge 2, not within 10 % of ground}}
+
+test sequence-high-just-past {a high level just under 90 % of VDD fails} -body {
+    lintel::follows_sequence {1.2 0.0 1.079} 1.2 0.1 2
+} -result {0 {Q is 1.079 V after edge 3, not within 10 % of VDD}}
+
+test sequence-divide-by-four-once {a divide by 3 that holds Q low one edge more fails where Q should rise} -body {
+    lintel::follows_sequence {1.2 0.0 0.0 0.0 1.2 0.0} 1.2 0.1 3
+} -result {0 {Q is 0.000 V after edge 4, not within 10 % of VDD}}
+
+test sequence-divide-by-two-on-three {a divide by 2 fails a divide-by-3 sequence} -body {
+    lindex [lintel::follows_sequence {1.2 0.0 1.2 0.0} 1.2 0.1 3] 0
+} -result 0
+
+test sequence-shifted {a divide by 2 that starts low fails at the first edge} -body {
+    lintel::follows_sequence {0.0 1.2 0.0} 1.2 0.1 2
+} -result {0 {Q is 0.000 V after edge 1, not within 10 % of VDD}}
+
+test sequence-garbled {a level that is not a number is an error} -body {
+    lintel::follows_sequence {1.2 low 1.2} 1.2 0.1 2
+} -returnCodes error -result {Q level after edge 2 is not a number: low}
+
+test sequence-too-few {fewer levels than the ratio and one is an error} -body {
+    lintel::follows_sequence {1.2 0.0 0.0} 1.2 0.1 3
+} -returnCodes error -result {too few Q levels to judge a divide by 3 (3)}
+
+test sequence-bad-ratio {a ratio that is not a whole number is an error} -body {
+    lintel::follows_sequence {1.2 0.0 1.2} 1.2 0.1 2.5
+} -returnCodes error -result {the ratio must be a whole number of at least 2, not "2.5"}
+
+test widest-both-orders {the widest of two width lists is taken value by value, whichever list comes first} -body {
+    list [lintel::widest {{40e-12 90e-12 130e-12} {42e-12 88e-12 131e-12}}] \
+        [lintel::widest {{42e-12 88e-12 131e-12} {40e-12 90e-12 130e-12}}]
+} -result {{42e-12 90e-12 131e-12} {42e-12 90e-12 131e-12}}
+
+test widest-one-list {a cell without MC keeps its own widths} -body {
+    lintel::widest {{40e-12 90e-12}}
+} -result {40e-12 90e-12}
+
+test widest-unequal-lengths {lists of different lengths are an error} -body {
+    lintel::widest {{40e-12 90e-12} {40e-12}}
+} -returnCodes error -result {width lists of 2 and 1 values}
+
+test widest-garbled {a width that is not a number is an error} -body {
+    lintel::widest {{40e-12 90e-12} {failed 90e-12}}
+} -returnCodes error -result {width 0 is not a number: failed}
+
+test widest-none {no lists at all is an error} -body {
+    lintel::widest {}
+} -returnCodes error -result {no widths to take the widest of}
+
+test pulse-level-needed {a 2/3 cell's pulse run without an MC level stops before it runs} -body {
+    lintel::pulse_works tspc_div23_x1 tt low 15e-12 40e-12
+} -returnCodes error -result {tspc_div23_x1 has an MC pin, so its pulse runs need an MC level of 0 or 1, not ""}
+
+test pulse-level-refused {a pulse run of a cell without MC refuses an MC level} -body {
+    lintel::pulse_works tspc_div2_x1 tt low 15e-12 40e-12 1
+} -returnCodes error -result {tspc_div2_x1 has no MC pin, so its pulse runs take no MC level}
+
 # slew search
 
 test slew-fails-at-last-step {a failure at the eighth lengthening is found} -setup {

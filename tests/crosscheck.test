@@ -166,9 +166,9 @@ test leakage-static-wrong-high {tspc_div2_x1 taken as static is refused, because
     leakage_with {tspc_div2_x1 {}} {lintel::leakage_point tspc_div2_x1 tt}
 } -returnCodes error -match glob -result {*tspc_div2_x1 at tt with CLK high has Q at 1.200 V, not state 0}
 
-# The pulse benches judge a short pulse from both states. At the first CLK slew the
+# The pulse benches judge a short pulse out of each state. At the first CLK slew the
 # Liberty's minimum high pulse of tspc_div2_x1 must fail 3 % short of the table and
-# work 3 % past it; 67.7 ps, which the first bench found from Q high alone, must fail.
+# work 3 % past it, and 67.7 ps, what a search from Q high alone gave, must fail.
 test pulse-high-both-states {the minimum high pulse of tspc_div2_x1 at tt fails 3 % short of the table, works 3 % past it, and fails at the one-state figure} -body {
     set table [lintel::liberty_table [liberty tt] tspc_div2_x1 CLK rise_constraint]
     set slew [expr {[lindex [dict get $table index_1] 0 0] * 1e-9}]
@@ -392,16 +392,16 @@ proc low_pulse_point {cell point} {
 test pulse-low-div23-mc-high-state-01 "at tt and the first CLK slew, a 39.6 ps low pulse from state 01 with MC high miscounts tspc_div23_x1, and its minimum low pulse is wider" -body {
     lassign [low_pulse_point tspc_div23_x1 0] slew width
     set wrong [low_pulse_plain tspc_div23_x1 1 $slew 39.6e-12 div23-mc1-state01]
-    list [format %.3f [expr {$slew * 1e12}]] $wrong [expr {$width > 39.6e-12}] [format %.1f [expr {$width * 1e12}]]
-} -match glob -result {15.377 4* 1 *}
+    list [format %.3f [expr {$slew * 1e12}]] [lindex $wrong 0] [expr {$width > 39.6e-12}] [format %.1f [expr {$width * 1e12}]]
+} -match glob -result {15.377 4 1 *}
 
 # From Q low at the second CLK slew, a 125.9 ps low pulse leaves QN between the rails,
 # so Q sags in the following low phase before the next rise.
 test pulse-low-div2-slow-slew-q-low "at tt and 233.543 ps CLK slew, a 125.9 ps low pulse from Q low leaves Q of tspc_div2_x1 off its rail before the next rise, and its minimum low pulse is wider" -body {
     lassign [low_pulse_point tspc_div2_x1 1] slew width
     set wrong [low_pulse_plain tspc_div2_x1 "" $slew 125.9e-12 div2-slew2-q0]
-    list [format %.3f [expr {$slew * 1e12}]] $wrong [expr {$width > 125.9e-12}] [format %.1f [expr {$width * 1e12}]]
-} -match glob -result {233.543 3* 1 *}
+    list [format %.3f [expr {$slew * 1e12}]] [lindex $wrong 0] [expr {$width > 125.9e-12}] [format %.1f [expr {$width * 1e12}]]
+} -match glob -result {233.543 3 1 *}
 
 # MC setup and hold of tspc_div23_x1, which signoff does not simulate again (no input
 # sequence of its own reaches state 10). A plain deck with its own clock and MC sources

@@ -15,7 +15,7 @@ module tgms_div2_x1 (CLK, Q);
 
     specify
         (posedge CLK => (Q : 1'bx)) = (0.2326, 0.2494);
-        $width (posedge CLK, 0.1359);
+        $width (posedge CLK, 0.1340);
         $width (negedge CLK, 0.1014);
     endspecify
 endmodule

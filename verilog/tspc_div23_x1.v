@@ -21,6 +21,6 @@ module tspc_div23_x1 (CLK, MC, Q);
         (posedge CLK => (Q : 1'bx)) = (0.1039, 0.1092);
         $setuphold (posedge CLK, MC, 0.1225, 0.0119);
         $width (posedge CLK, 0.0534);
-        $width (negedge CLK, 0.0377);
+        $width (negedge CLK, 0.0415);
     endspecify
 endmodule

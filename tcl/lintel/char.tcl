@@ -33,6 +33,58 @@ proc lintel::start_state {cell} {
     return [dict get $cells $cell start]
 }
 
+# Checks the Q levels read after each rising CLK edge from state 0 against a divider's
+# sequence: high after edge i where i mod ratio is 1 and low otherwise, each within the
+# level share of its rail. Returns {1 ""} or {0 reason}.
+proc lintel::follows_sequence {levels vdd share ratio} {
+    if {![string is integer -strict $ratio] || $ratio < 2} {
+        error "the ratio must be a whole number of at least 2, not \"$ratio\""
+    }
+    if {[llength $levels] <= $ratio} {
+        error "too few Q levels to judge a divide by $ratio ([llength $levels])"
+    }
+    set edge 1
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "Q level after edge $edge is not a number: $level"
+        }
+        set high [expr {$edge % $ratio == 1}]
+        if {$high ? $level < (1.0 - $share) * $vdd : $level > $share * $vdd} {
+            return [list 0 [format "Q is %.3f V after edge %d, not within %g %% of %s" $level $edge \
+                [expr {$share * 100}] [expr {$high ? "VDD" : "ground"}]]]
+        }
+        incr edge
+    }
+    return {1 {}}
+}
+
+# Each value the greatest of the lists at its place, for the pulse widths of the MC
+# levels of a 2/3 cell
+proc lintel::widest {lists} {
+    if {[llength $lists] == 0} {
+        error "no widths to take the widest of"
+    }
+    set result {}
+    foreach list $lists {
+        if {[llength $list] != [llength [lindex $lists 0]]} {
+            error "width lists of [llength [lindex $lists 0]] and [llength $list] values"
+        }
+        set index 0
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "width $index is not a number: $value"
+            }
+            if {[llength $result] <= $index} {
+                lappend result $value
+            } elseif {$value > [lindex $result $index]} {
+                lset result $index $value
+            }
+            incr index
+        }
+    }
+    return $result
+}
+
 # Checks Q levels sampled just before successive rising CLK edges: each within the
 # level share of its rail, and alternating. Returns {1 ""} or {0 reason}.
 proc lintel::divides_by_two {levels vdd {share 0.1}} {
@@ -200,26 +252,54 @@ proc lintel::slew_divides {cell corner slew} {
     return [dict get [simulate $folder run divides ""] divides]
 }
 
-# Does the cell toggle correctly around a short CLK pulse, from either state? polarity
-# is high or low.
-proc lintel::pulse_works {cell corner polarity slew width} {
+# Does the cell follow its sequence around a short CLK pulse of width from each of its
+# states? polarity is high or low; a 2/3 cell runs at an MC level, and divides by 3 with
+# MC high. Each state has a run of its own, with the pulse at the edge that leaves it,
+# because a pulse out of one state can leave the cell readier for the next one.
+proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
+    set ratio 2
+    if {[llength [mc_levels $cell]] > 0} {
+        if {$level ni {0 1}} {
+            error "$cell has an MC pin, so its pulse runs need an MC level of 0 or 1, not \"$level\""
+        }
+        set ratio [expr {$level ? 3 : 2}]
+    } elseif {$level ne ""} {
+        error "$cell has no MC pin, so its pulse runs take no MC level"
+    }
+    for {set pulse 2} {$pulse <= $ratio + 1} {incr pulse} {
+        if {![pulse_run $cell $corner $polarity $slew $width $level $pulse $ratio]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# One run of a pulse bench, with the short pulse at edge pulse: does Q follow the
+# sequence of a divide by ratio after every edge?
+proc lintel::pulse_run {cell corner polarity slew width level pulse ratio} {
     set vdd [dict get [corner $corner] vdd]
     set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
     set bench pulse_$polarity
-    # A 2/3 cell is judged as a divide by 2, with MC low.
-    set params [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half]]
-    if {[llength [mc_levels $cell]] > 0} {
-        lappend params mc 0
+    set params [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half] \
+        pulse $pulse pulseedge [seconds_text [setting pulse_edge]]]
+    set tag $bench
+    if {$level ne ""} {
+        lappend params mc $level
+        append tag -mc$level
     }
-    set folder [write_run [run_name $cell $corner $bench slew $slew width $width] $bench $cell $corner \
+    append tag -edge$pulse
+    set folder [write_run [run_name $cell $corner $tag slew $slew width $width] $bench $cell $corner \
         $params [start_state $cell]]
-    set names {q1 q2 q3 q4 q5 q6}
+    set names {}
+    for {set edge 1} {$edge <= $pulse + 2} {incr edge} {
+        lappend names q$edge
+    }
     set figures [simulate $folder $bench $names]
     set levels {}
     foreach name $names {
         lappend levels [dict get $figures $name]
     }
-    return [lindex [divides_by_two $levels $vdd [setting level_share]] 0]
+    return [lindex [follows_sequence $levels $vdd [setting level_share] $ratio] 0]
 }
 
 # Stops where a Q transition in the tables (s; rows by slew, columns by load in pF) is
@@ -533,9 +613,14 @@ proc lintel::char_cell {name corner last searches} {
     lappend scripts [list [namespace current]::keep ::lintel::points($name,$corner,leakage) \
         [namespace current]::leakage_point $name $corner]
 
-    # pulse widths, each search starting from its neighbour's result
+    # pulse widths at each MC level of a 2/3 cell, each search starting from its
+    # neighbour's result
+    set pulse_levels [expr {[llength $levels] > 0 ? $levels : [list {}]}]
     foreach polarity {high low} {
-        lappend scripts [list [namespace current]::pulse_table $name $corner $polarity $last]
+        foreach level $pulse_levels {
+            lappend scripts [list [namespace current]::keep ::lintel::pulse_widths($name,$corner,$polarity,$level) \
+                [namespace current]::pulse_chain $name $corner $polarity $last $level]
+        }
     }
     parallel $scripts
 
@@ -587,7 +672,20 @@ proc lintel::char_cell {name corner last searches} {
     dict set result cap_clk_rise [dict get $point cap_clk_rise]
     dict set result cap_clk_fall [dict get $point cap_clk_fall]
     dict set result leakage $::lintel::points($name,$corner,leakage)
-    dict set result pulse $::lintel::pulses($name,$corner)
+    # A min_pulse_width table has no when, so it keeps the wider width of the MC levels.
+    set pulse [dict create slews [pulse_slews $last]]
+    foreach polarity {high low} {
+        set tables {}
+        foreach level $pulse_levels {
+            lappend tables $::lintel::pulse_widths($name,$corner,$polarity,$level)
+            if {$level ne ""} {
+                dict set pulse ${polarity}_mc$level $::lintel::pulse_widths($name,$corner,$polarity,$level)
+            }
+        }
+        dict set pulse $polarity [widest $tables]
+    }
+    dict set result pulse $pulse
+    array unset ::lintel::pulse_widths $name,$corner,*
     if {[llength $levels] > 0} {
         dict set result constraints $::lintel::constraints($name,$corner)
         unset ::lintel::constraints($name,$corner)
@@ -719,10 +817,7 @@ proc lintel::constraint_works {cell corner kind edge slew mcslew value} {
 # MC setup and hold tables of a 2/3 cell at one corner, each over CLK slew and MC slew
 # on the pulse-width axis, with the MC capacitance at the middle point
 proc lintel::constraint_tables {name corner last} {
-    set slews {}
-    foreach share [setting pulse_shares] {
-        lappend slews [expr {$share * $last}]
-    }
+    set slews [pulse_slews $last]
     set scripts {}
     foreach slew $slews {
         foreach mcslew $slews {
@@ -812,20 +907,29 @@ proc lintel::slower_point {low high} {
     return $result
 }
 
-proc lintel::pulse_table {name corner polarity last} {
-    set guess [setting pulse_guess]
-    set widths {}
+proc lintel::pulse_slews {last} {
     set slews {}
     foreach share [setting pulse_shares] {
-        set slew [expr {$share * $last}]
-        set width [pulse_search [list [namespace current]::pulse_works $name $corner $polarity $slew] \
-            $guess [setting pulse_factor] [setting pulse_steps] [setting pulse_bisections] 1e-12]
-        lappend slews $slew
+        lappend slews [expr {$share * $last}]
+    }
+    return $slews
+}
+
+# Widths of one pulse table at an MC level ("" for a cell without MC), each search
+# starting from its neighbour's result
+proc lintel::pulse_chain {name corner polarity last level} {
+    set guess [setting pulse_guess]
+    set widths {}
+    foreach slew [pulse_slews $last] {
+        set works [list apply {{name corner polarity slew level width} {
+            lintel::pulse_works $name $corner $polarity $slew $width $level
+        }} $name $corner $polarity $slew $level]
+        set width [pulse_search $works $guess [setting pulse_factor] [setting pulse_steps] \
+            [setting pulse_bisections] 1e-12]
         lappend widths $width
         set guess $width
     }
-    dict set ::lintel::pulses($name,$corner) slews $slews
-    dict set ::lintel::pulses($name,$corner) $polarity $widths
+    return $widths
 }
 
 # Characterises the cells whose results at a corner are missing or older than their
