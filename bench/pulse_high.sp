@@ -1,14 +1,14 @@
 lintel pulse bench: one short high CLK pulse among normal phases
 
 * Run inside a run folder that lintel::write_run fills. From the power-up state 0 the
-* cell takes pulse + 2 rising CLK edges (pulse is 2, 3 or 4). The high phase after
-* edge pulse lasts width (50 % to 50 %) and every other phase half, so the short pulse
-* starts with the edge that leaves the state after pulse - 1 edges. q1 to q6 are Q
-* after each edge, read 5 ps before the next rising ramp, or before the end of the low
-* phase after the last edge, where the run stops; the reads past the last edge repeat
-* that one. Each level is read after the following low phase. A pulse narrower than
-* the ramp is a triangle with the same slopes, so its 50 % points are still width
-* apart.
+* cell takes edges rising CLK edges (3 to 5). The high phase after edge pulse (2, 3 or
+* 4, before the last edge) lasts width (50 % to 50 %) and every other phase half, so
+* the short pulse starts with the edge that leaves the state after pulse - 1 edges. q1
+* to q5 are Q after each edge, read 5 ps before the next rising ramp, or before the end
+* of the low phase after the last edge, where the run stops; the reads past the last
+* edge repeat that one. Each level is read after the following low phase. A pulse
+* narrower than the ramp is a triangle with the same slopes, so its 50 % points are
+* still width apart.
 .include corner.spice
 .include params.spice
 .include cell.spice
@@ -26,13 +26,11 @@ lintel pulse bench: one short high CLK pulse among normal phases
 .param r4 = {r3 + high(3) + half}
 .param r5 = {r4 + high(4) + half}
 .param r6 = {r5 + high(5) + half}
-.param r7 = {r6 + high(6) + half}
-.param stop = {pulse == 2 ? r5 : pulse == 3 ? r6 : r7}
+.param stop = {edges == 3 ? r4 : edges == 4 ? r5 : r6}
 .csparam r2 = {r2}
 .csparam r3 = {r3}
 .csparam r4 = {r4}
 .csparam r5 = {r5}
-.csparam r6 = {r6}
 .csparam stop = {stop}
 .csparam ramp = {ramp}
 .csparam width = {width}
@@ -46,7 +44,6 @@ Vclk CLK 0 pwl(0 0
 + {r3} 0 {r3 + climb(high(3))} {peak(high(3))} {r3 + top(high(3))} {peak(high(3))} {r3 + top(high(3)) + climb(high(3))} 0
 + {r4} 0 {r4 + climb(high(4))} {peak(high(4))} {r4 + top(high(4))} {peak(high(4))} {r4 + top(high(4)) + climb(high(4))} 0
 + {r5} 0 {r5 + ramp} {vdd} {r5 + half} {vdd} {r5 + half + ramp} 0
-+ {r6} 0 {r6 + ramp} {vdd} {r6 + half} {vdd} {r6 + half + ramp} 0
 + {stop + 1n} 0)
 Xload qb Q VDD VSS sg13g2_inv_1
 
@@ -63,20 +60,17 @@ let s1 = min(r2 - 5p, end)
 let s2 = min(r3 - 5p, end)
 let s3 = min(r4 - 5p, end)
 let s4 = min(r5 - 5p, end)
-let s5 = min(r6 - 5p, end)
-let s6 = end
+let s5 = end
 meas tran q1 find v(q) at=$&s1
 meas tran q2 find v(q) at=$&s2
 meas tran q3 find v(q) at=$&s3
 meas tran q4 find v(q) at=$&s4
 meas tran q5 find v(q) at=$&s5
-meas tran q6 find v(q) at=$&s6
 echo figure q1 = $&q1
 echo figure q2 = $&q2
 echo figure q3 = $&q3
 echo figure q4 = $&q4
 echo figure q5 = $&q5
-echo figure q6 = $&q6
 echo figure done = 1
 .endc
 .end

@@ -255,7 +255,8 @@ proc lintel::slew_divides {cell corner slew} {
 # Does the cell follow its sequence around a short CLK pulse of width from each of its
 # states? polarity is high or low; a 2/3 cell runs at an MC level, and divides by 3 with
 # MC high. Each state has a run of its own, with the pulse at the edge that leaves it,
-# because a pulse out of one state can leave the cell readier for the next one.
+# because a pulse out of one state can leave the cell readier for the next one. The
+# state that failed last in the same table runs first, which only saves runs.
 proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
     set ratio 2
     if {[llength [mc_levels $cell]] > 0} {
@@ -266,8 +267,18 @@ proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
     } elseif {$level ne ""} {
         error "$cell has no MC pin, so its pulse runs take no MC level"
     }
+    set key $cell,$corner,$polarity,$level
+    set order {}
     for {set pulse 2} {$pulse <= $ratio + 1} {incr pulse} {
+        lappend order $pulse
+    }
+    if {[info exists ::lintel::pulse_failed($key)]} {
+        set first $::lintel::pulse_failed($key)
+        set order [linsert [lsearch -all -inline -not -exact $order $first] 0 $first]
+    }
+    foreach pulse $order {
         if {![pulse_run $cell $corner $polarity $slew $width $level $pulse $ratio]} {
+            set ::lintel::pulse_failed($key) $pulse
             return 0
         }
     }
@@ -275,13 +286,16 @@ proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
 }
 
 # One run of a pulse bench, with the short pulse at edge pulse: does Q follow the
-# sequence of a divide by ratio after every edge?
+# sequence of a divide by ratio after every edge? The run goes on for one normal edge
+# after the pulse, and for at least ratio + 1 edges, because a 2/3 cell that loads B
+# wrongly shows it on Q one edge later.
 proc lintel::pulse_run {cell corner polarity slew width level pulse ratio} {
     set vdd [dict get [corner $corner] vdd]
     set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
     set bench pulse_$polarity
+    set edges [expr {max($pulse, $ratio) + 1}]
     set params [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half] \
-        pulse $pulse pulseedge [seconds_text [setting pulse_edge]]]
+        pulse $pulse edges $edges pulseedge [seconds_text [setting pulse_edge]]]
     set tag $bench
     if {$level ne ""} {
         lappend params mc $level
@@ -291,7 +305,7 @@ proc lintel::pulse_run {cell corner polarity slew width level pulse ratio} {
     set folder [write_run [run_name $cell $corner $tag slew $slew width $width] $bench $cell $corner \
         $params [start_state $cell]]
     set names {}
-    for {set edge 1} {$edge <= $pulse + 2} {incr edge} {
+    for {set edge 1} {$edge <= $edges} {incr edge} {
         lappend names q$edge
     }
     set figures [simulate $folder $bench $names]
@@ -686,6 +700,7 @@ proc lintel::char_cell {name corner last searches} {
     }
     dict set result pulse $pulse
     array unset ::lintel::pulse_widths $name,$corner,*
+    array unset ::lintel::pulse_failed $name,$corner,*
     if {[llength $levels] > 0} {
         dict set result constraints $::lintel::constraints($name,$corner)
         unset ::lintel::constraints($name,$corner)

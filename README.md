@@ -137,7 +137,7 @@ The CLK slew axis ends at half the slowest slew that divided, and the same end i
 
 ### Step-limit comparison
 
-Until commit fdd1c83 every characterisation bench limited its step to 0.9731 ps and the rate bench to a 257th of its period. The limits of the tables above were compared once with those, value by value, with `lintel::compare` (tcl/lintel/compare.tcl, tests in tests/compare.test) on 2026-12-23. The old Liberty is lib/ of fdd1c83, from `make char` in a checkout of that commit. The new one is from `make char` in a checkout of fdd1c83 with only the step limits of bench/arc.sp, bench/pulse_high.sp, bench/pulse_low.sp, bench/slew.inc and bench/rate.inc changed to the new ones, so both use the 8-step slew search (axis end 256.289 ps) and the same Q load in the pulse benches. The bands are the issue's: delays and transitions within 1 % or 0.5 ps, energies and capacitances within 2 %, pulse widths within one bisection step (a ratio of 1.25^(1/16), 1.014), and every other value (indexes, leakage, areas, functions, max_transition) identical.
+Until commit fdd1c83 every characterisation bench limited its step to 0.9731 ps and the rate bench to a 257th of its period. The limits of the arc, slew and rate benches in the table above, with the pulse benches' limit of that time (a fifth of the faster of the ramp and the pulse, on decks with two short pulses a run), were compared once with those, value by value, with `lintel::compare` (tcl/lintel/compare.tcl, tests in tests/compare.test) on 2026-12-23. The old Liberty is lib/ of fdd1c83, from `make char` in a checkout of that commit. The new one is from `make char` in a checkout of fdd1c83 with only the step limits of bench/arc.sp, bench/pulse_high.sp, bench/pulse_low.sp, bench/slew.inc and bench/rate.inc changed to the new ones, so both use the 8-step slew search (axis end 256.289 ps) and the same Q load in the pulse benches. The bands are the issue's: delays and transitions within 1 % or 0.5 ps, energies and capacitances within 2 %, pulse widths within one bisection step (a ratio of 1.25^(1/16), 1.014), and every other value (indexes, leakage, areas, functions, max_transition) identical.
 
 | Kind | Values (tt and ss) | Outside the band | Worst, in % | Worst, in ps |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ The TSPC cell holds its state only while the clock runs. With CLK stopped, its f
 
 A static cell keeps its state in both phases, and lintel refuses a leakage operating point whose Q is not within 10 % of the state's rail. Its master holds the next state while CLK is low and the present one while CLK is high, so the operating point with CLK high takes the master's start levels inverted (the nets are listed in spec/char.tcl). With the CLK-low levels kept, the c2mos_div2_x1 operating point at tt and CLK high lands on the other state, which tests/crosscheck.test shows.
 
-Each pulse run starts the cell from its start key and holds one short pulse among normal phases, at the edge that leaves one state: the second edge leaves Q high (state 10 of a 2/3 cell), the third Q low (state 01 with MC high), and with MC high the fourth leaves state 00. Two normal edges follow, and Q is read 5 ps before every rising edge and at the end of the last low phase, so a Q that sags in the low phase after the pulse fails the run, as does a miscount that shows on Q one edge later. A width works when every state's run keeps the sequence. Each state has a run of its own because a pulse can pass only after an earlier short pulse: with MC high at tt and 103.8 ps slews, a 95.9 ps low pulse out of state 00 kept the sequence one normal edge after a short pulse out of state 10, and on its own leaves Q at 0.57 VDD before the next rise (scratch decks outside the project, not kept).
+Each pulse run starts the cell from its start key and holds one short pulse among normal phases, at the edge that leaves one state: the second edge leaves Q high (state 10 of a 2/3 cell), the third Q low (state 01 with MC high), and with MC high the fourth leaves state 00. The run goes on for one normal edge after the pulse, and for at least four edges with MC high, and Q is read 5 ps before every rising edge and at the end of the last low phase, so a Q that sags in the low phase after the pulse fails the run, as does a miscount that shows on Q one edge later. A width works when every state's run keeps the sequence, and the search tries first the state that failed last in the same table. Each state has a run of its own because a pulse can pass only after an earlier short pulse: with MC high at tt and 103.8 ps slews, a 95.9 ps low pulse out of state 00 kept the sequence one normal edge after a short pulse out of state 10, and on its own leaves Q at 0.57 VDD before the next rise (scratch decks outside the project, not kept).
 
 ## Rate benches
 
