@@ -83,7 +83,7 @@ Each bit is a TSPC flip-flop of the same three stages as tspc_div2_x1, and its n
 | B, precharged n-stage, XB to YB | MPB4 0.84 (CLK), MNB3 0.72 (XB), MNB4 0.83 (CLK) |
 | B, n-latch, YB to BN | MPB5 2 x 0.84 (YB), MNB5 0.74 (CLK), MNB6 0.6 (YB) |
 
-The first cut used the second and third stages and the output inverter of tspc_div2_x1 as they are. It divided up to 5.66 GHz (tt) and 3.34 GHz (ss) with MC low and 4.80 and 2.94 GHz with MC high, below both toggle-rate targets. Its extracted netlist was then swept with the widths and diffusion of one device group at a time scaled by 1.3 and the wiring kept (scratch decks outside the project, not kept). Wider first stages, stage-2 devices, precharge PMOS or output inverter divided no faster or slower, so the n-latches limit the cell. A's n-latch NMOS (MNA5 and MNA6) and both n-latch PMOS (MPA5 and MPB5) 1.5 times wider gave the highest rates, and NMOS twice as wide gave less. Those are the sizes above. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.84 um fingers each, so their gates can be contacted in the channel. MNA5 is wider than the 0.96 um of NMOS that the template's NWell and pSD leave in the bottom row, so the NWell and the pSD hint start 0.20 um higher (at y 1.95 and 1.96 um) over x 6.70 to 8.02 um, 0.31 um either side of MNA5, and the cells from MNA6 rightwards sit 0.17 um further right to give YA a poly contact beside MNA6. The NWell keeps its full height at both cell edges, so the cell abuts as every other. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.30 um over the CLK gate contacts, Q from 7.82 to 8.66 um, and MC from 10.36 to 11.31 um over the MPB2 and MNB2 gate. By the drawn coordinates a Via1_XX pad with its Metal1 enclosure fits along about 6.0, 0.55 and 0.6 um of x inside them, spans worked out by hand and not by a tool, and the pin-access check below passes every pin.
+The first cut used the second and third stages and the output inverter of tspc_div2_x1 as they are. It divided up to 5.66 GHz (tt) and 3.34 GHz (ss) with MC low and 4.80 and 2.94 GHz with MC high, below both toggle-rate targets. Its extracted netlist was then swept with the widths and diffusion of one device group at a time scaled by 1.3 and the wiring kept (scratch decks outside the project, not kept). Wider first stages, stage-2 devices, precharge PMOS or output inverter divided no faster or slower, so the n-latches limit the cell. A's n-latch NMOS (MNA5 and MNA6) and both n-latch PMOS (MPA5 and MPB5) 1.5 times wider gave the highest rates, and NMOS twice as wide gave less. Those are the sizes above. From left to right the layout holds B's second and third stages, A's three stages, the output inverter, and B's first stage with MC at the right end. MPA5 and MPB5 are drawn as two 0.84 um fingers each, so their gates can be contacted in the channel. MNA5 is wider than the 0.96 um of NMOS that the template's NWell and pSD leave in the bottom row, so the NWell and the pSD hint start 0.20 um higher (at y 1.95 and 1.96 um) over x 6.70 to 8.02 um, 0.31 um either side of MNA5, and the cells from MNA6 rightwards sit 0.17 um further right to give YA a poly contact beside MNA6. The NWell keeps its full height at both cell edges, so the cell abuts as every other. Two internal nets run on Metal2, each with its reason in the layout script. XB runs from its drains at the right end to its only gate, MNB3, at the left end, and AN runs back to the MPA1 and MNA1 gates past the XA and YA hookups. The stages form a ring (A's three stages, the inverter, then B's three stages and back to A), and with B's first stage at the right end one link must cross most of the cell, where every Metal1 track is taken by another net. The pins are Metal1 bars on track C (y 1.68 to 1.89 um): CLK from x 0.98 to 7.30 um over the CLK gate contacts, Q from 7.82 to 8.66 um, and MC from 10.36 to 11.31 um over the MPB2 and MNB2 gate. By the drawn coordinates a Via1_XX pad with its Metal1 enclosure fits along about 6.0, 0.55 and 0.6 um of x inside them, spans read off the layout script's coordinates and computed by no check, and the pin-access check below passes every pin.
 
 ## Pin access
 
@@ -307,7 +307,7 @@ Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit
 | tests | 150.4 | 231.7 | 96 |
 | whole run | 2900 | | |
 
-The machine of table 5 ran the unchanged stages about 1.8 to 2.1 times slower than the one that measured commit 28cdc02 on 2026-12-23 (build 5.5 s, access 8.8 s, signoff 143.1 s, study 224.2 s, whole run 1068 s), and its study stage took 383.9 s in an earlier run of the same day, so its figures vary by about a fifth between runs. tspc_div23_x1 takes about 1230 of the 1901 characterisation runs: 717 MC setup and hold runs (4 tables of 9 points at each corner, with 18 reference runs), 338 pulse runs, 110 arc runs and 48 slew runs. The divide-by-2 cells take about 670, 415 of them pulse runs. The constraint runs resolve BN with steps of at most 3.95 ps over up to 11.5 ns, and each pulse run simulates up to five clock cycles at the same step, so these two benches take most of the stage's core-seconds.
+The machine of table 5 ran the unchanged stages about 2.1 to 2.4 times slower than the one that measured commit 28cdc02 on 2026-12-23 (build 5.5 s, access 8.8 s, signoff 143.1 s, study 224.2 s, whole run 1068 s), and its study stage took 383.9 s in an earlier run of the same day, so its figures vary by about a fifth between runs. tspc_div23_x1 takes about 1230 of the 1901 characterisation runs: 717 MC setup and hold runs (4 tables of 9 points at each corner, with 18 reference runs), 338 pulse runs, 110 arc runs and 48 slew runs. The divide-by-2 cells take about 670, 415 of them pulse runs. The constraint runs resolve BN with steps of at most 3.95 ps over up to 11.5 ns, and each pulse run simulates up to five clock cycles at the same step, so these two benches take most of the stage's core-seconds.
 
 With the step limits of the section "Characterisation", characterisation of the three divide-by-2 cells alone took 514.1 core-seconds for 549 runs on commit 73ecc24, 0.94 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. The access stage runs one OpenROAD process a cell, about 3 core-seconds each with the plain LEF. The whole run of table 5, package installation included, took 48.3 minutes of the 60 that CI allows on 2 cores (17.8 minutes on commit 28cdc02 on the faster machine).
 
