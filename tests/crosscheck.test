@@ -403,6 +403,121 @@ test pulse-low-div2-slow-slew-q-low "at tt and 233.543 ps CLK slew, a 125.9 ps l
     list [format %.3f [expr {$slew * 1e12}]] [lindex $wrong 0] [expr {$width > 125.9e-12}] [format %.1f [expr {$width * 1e12}]]
 } -match glob -result {233.543 3 1 *}
 
+# A train of count short low phases on the plain deck pulse_train_plain.sp, from the
+# one before rise first on, each width long, at tt. Q and CLK are judged by their
+# crossings of VDD/2: returns the CLK rises (counted from the first) after which Q rose.
+proc low_train_plain {cell mc slew width first count tag} {
+    set corner [lintel::corner tt]
+    set supply [dict get $corner vdd]
+    set lines [list ".lib cornerMOSlv.lib [dict get $corner section]" ".temp [dict get $corner temp]" \
+        ".param supply = $supply" ".param slew = $slew" ".param width = $width" \
+        ".param first = $first" ".param count = $count"]
+    if {$mc eq ""} {
+        lappend lines "X1 CLK Q VDD VSS $cell"
+    } else {
+        lappend lines "X1 CLK MC Q VDD VSS $cell" "Vmc MC 0 [expr {$mc * $supply}]"
+    }
+    foreach {net level} [lintel::start_state $cell] {
+        lappend lines ".ic v(x1.[string tolower $net]) = [expr {$level eq "vdd" ? $supply : 0}]"
+    }
+    plain_run pulse_train_plain.sp [list pulse.spice [join $lines \n]\n] -$tag $cell
+    return [rise_edges [file join $::root build runs crosscheck-pulse_train_plain-$tag waves.txt] $supply]
+}
+
+# CLK rises, counted from the first, after which Q rose through VDD/2, from a wave file
+# of ngspice's wrdata with the columns time, CLK, time, Q
+proc rise_edges {path supply} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set mid [expr {$supply / 2.0}]
+    set clock 0
+    set edges {}
+    set last {}
+    foreach line [split [string trim [lintel::read_file $path]] \n] {
+        if {[llength $line] != 4} {
+            error "$path: garbled line \"$line\""
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path: garbled line \"$line\""
+            }
+        }
+        lassign $line - clk - q
+        if {$last ne ""} {
+            lassign $last was_clk was_q
+            if {$was_clk <= $mid && $clk > $mid} {
+                incr clock
+            }
+            if {$was_q <= $mid && $q > $mid} {
+                lappend edges $clock
+            }
+        }
+        set last [list $clk $q]
+    }
+    return $edges
+}
+
+# The CLK rises after which Q must rise in the first edges of a divide by ratio
+proc rise_sequence {ratio edges} {
+    set result {}
+    for {set edge 1} {$edge <= $edges} {incr edge} {
+        if {$edge % $ratio == 1} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+proc wave_file {name lines} {
+    set path [file join $::root build runs crosscheck-rises-$name.txt]
+    file mkdir [file dirname $path]
+    file delete $path
+    if {$lines ne ""} {
+        lintel::write_file $path [join $lines \n]\n
+    }
+    return $path
+}
+
+# The crossing judge on written waves: Q rising after the first and third of four CLK
+# rises, a Q that dips back below VDD/2 and rises again in one phase (two rises),
+# and a missing file and a garbled line, which fail
+test rise-edges-divide-by-two {Q rising after CLK rises 1 and 3 gives {1 3}} -body {
+    rise_edges [wave_file two {{0 0 0 0} {1 1.2 1 0} {2 1.2 2 1.2} {3 0 3 1.2} {4 1.2 4 1.2}
+        {5 1.2 5 0} {6 0 6 0} {7 1.2 7 0} {8 1.2 8 1.2} {9 0 9 1.2}}] 1.2
+} -result {1 3}
+
+test rise-edges-glitch {a Q that falls back through VDD/2 and rises again counts twice} -body {
+    rise_edges [wave_file glitch {{0 0 0 0} {1 1.2 1 0.7} {2 1.2 2 0.5} {3 1.2 3 0.7}}] 1.2
+} -result {1 1}
+
+test rise-edges-missing {a missing wave file fails} -body {
+    rise_edges [wave_file missing {}] 1.2
+} -returnCodes error -match glob -result {*is missing}
+
+test rise-edges-garbled {a garbled wave line fails} -body {
+    rise_edges [wave_file garbled {{0 0 0 0} {1 1.2 1 x}}] 1.2
+} -returnCodes error -match glob -result {*garbled line "1 1.2 1 x"}
+
+# At the slowest CLK slew, twelve low phases in a row of 150.9 ps with MC high, from
+# the one that ends the edge out of state 10, recharge YA and YB only part of the way,
+# the deficits add up and Q rises one edge late; the table must ask for a wider pulse.
+test pulse-low-div23-train "at tt and 384.434 ps CLK slew, twelve low phases of 150.9 ps from state 10 with MC high miscount tspc_div23_x1, and its minimum low pulse is wider" -body {
+    lassign [low_pulse_point tspc_div23_x1 2] slew width
+    set edges [low_train_plain tspc_div23_x1 1 $slew 150.9e-12 2 12 div23-mc1-train]
+    list [format %.3f [expr {$slew * 1e12}]] [expr {$edges ne [rise_sequence 3 16]}] \
+        [expr {$width > 150.9e-12}] [format %.1f [expr {$width * 1e12}]]
+} -match glob -result {384.434 1 1 *}
+
+# Twelve low phases of 1.05 times the table at the slowest CLK slew with MC high,
+# from each state, keep the divide by 3 on Q's crossings
+foreach {first state} {2 10 3 01 4 00} {
+    test pulse-low-div23-train-table-state-$state "at tt and 384.434 ps CLK slew, twelve low phases of 1.05 times the minimum low pulse from state $state with MC high keep tspc_div23_x1 dividing by 3" -body {
+        lassign [low_pulse_point tspc_div23_x1 2] slew width
+        low_train_plain tspc_div23_x1 1 $slew [expr {1.05 * $width}] $first 12 div23-mc1-table-$state
+    } -result [rise_sequence 3 16]
+}
+
 # MC setup and hold of tspc_div23_x1, which signoff does not simulate again (no input
 # sequence of its own reaches state 10). A plain deck with its own clock and MC sources
 # and a longer clock period reads B on its n-latch output at the end of the edge's high
