@@ -31,6 +31,13 @@ namespace eval lintel::settings {
     variable pulse_steps 6
     variable pulse_bisections 4
 
+    # Short phases in a row of the periodic pulse runs, entered from each state; a width
+    # keeps the wider of the single-pulse search and these runs, stepped up from it by
+    # the pulse factor and bisected as often. With MC high at tt and 384.4 ps CLK slew,
+    # low phases of 150.9 ps kept the divide by 3 of tspc_div23_x1 as one short pulse
+    # and lost it in a row, because each recharges YA and YB only part of the way.
+    variable pulse_train 12
+
     # Fastest internal edge (s) that the pulse benches resolve. Their step limit is a
     # fifth of the fastest of this, the CLK ramp and the short pulse. At tt and 233.5 ps
     # CLK slew, tspc_div2_x1 passes a low pulse from 129 ps and fails it at 128 ps with

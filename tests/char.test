@@ -364,6 +364,48 @@ test pulse-upward {a guess that fails steps up to a pass, then bisects} -body {
     expr {$width >= 150e-12 && $width < 150e-12 * 1.25 ** (1.0 / 16) * 1.0001}
 } -result 1
 
+test pulse-widen-start-works {a width that already works is kept after one run} -setup {
+    set calls 0
+} -body {
+    list [lintel::pulse_widen {above 100e-12} 100e-12 1.25 6 4] $calls
+} -result {100e-12 1}
+
+test pulse-widen-just-past {a width just short of the least working one steps up once and bisects} -setup {
+    set calls 0
+} -body {
+    set width [lintel::pulse_widen {above 100.1e-12} 100e-12 1.25 6 4]
+    list [expr {$width >= 100.1e-12 && $width < 100.1e-12 * 1.25 ** (1.0 / 16) * 1.0001}] $calls
+} -result {1 6}
+
+test pulse-widen-at-limit {a pass found at the last allowed step is bisected} -setup {
+    set calls 0
+} -body {
+    # 100 ps * 1.25^6 = 381.5 ps works and 305.2 ps fails
+    set width [lintel::pulse_widen {above 350e-12} 100e-12 1.25 6 4]
+    list [expr {$width >= 350e-12 && $width < 381.5e-12}] $calls
+} -result {1 11}
+
+test pulse-widen-past-limit {a search that never works within its steps fails with its reason} -body {
+    lintel::pulse_widen {above 400e-12} 100e-12 1.25 6 4
+} -returnCodes error -result {no pulse width up to 381.5 ps works (step limit 6)}
+
+test pulse-widen-never-below-start {the widened width never falls under its start, whatever the works prefix says below it} -body {
+    lintel::pulse_widen {below 50e-12} 100e-12 1.25 3 4
+} -returnCodes error -result {no pulse width up to 195.3 ps works (step limit 3)}
+
+test pulse-count-garbled {a number of short phases that is not a whole number of at least 1 stops before the run} -body {
+    list [catch {lintel::pulse_run tspc_div2_x1 tt low 15e-12 40e-12 "" 2 2 0} zero] $zero \
+        [catch {lintel::pulse_run tspc_div2_x1 tt low 15e-12 40e-12 "" 2 2 many} garbled] $garbled
+} -result {1 {the number of short phases must be a whole number of at least 1, not "0"} 1 {the number of short phases must be a whole number of at least 1, not "many"}}
+
+test pulse-count-too-long {a train that needs more edges than the bench draws stops before the run} -body {
+    list [catch {lintel::pulse_run tspc_div23_x1 tt low 15e-12 40e-12 1 4 3 13} message] $message
+} -result {1 {13 short phases from edge 4 take 17 edges, and bench/pulse_low.sp draws 16}}
+
+test pulse-train-fits {the periodic runs of spec/char.tcl fit the bench from every state of a divide by 3} -body {
+    expr {4 + [lintel::setting pulse_train] <= $::lintel::pulse_bench_edges}
+} -result 1
+
 # MC setup and hold search
 
 test constraint-upward {a guess that fails moves up by doubled steps to a pass, then down by single steps to a fail, then bisects under 1 ps} -setup {

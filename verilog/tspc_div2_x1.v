@@ -16,6 +16,6 @@ module tspc_div2_x1 (CLK, Q);
     specify
         (posedge CLK => (Q : 1'bx)) = (0.1392, 0.1494);
         $width (posedge CLK, 0.0907);
-        $width (negedge CLK, 0.0541);
+        $width (negedge CLK, 0.0557);
     endspecify
 endmodule

@@ -179,6 +179,12 @@ proc lintel::pulse_search {works guess factor steps bisections {floor 0}} {
             }
         }
     }
+    return [pulse_bisect $works $pass $fail $bisections]
+}
+
+# Bisects between a passing and a failing width, bisections times, on their geometric
+# mean; returns the least passing width found
+proc lintel::pulse_bisect {works pass fail bisections} {
     for {set step 0} {$step < $bisections} {incr step} {
         set width [expr {sqrt($pass * $fail)}]
         if {[{*}$works $width]} {
@@ -252,12 +258,14 @@ proc lintel::slew_divides {cell corner slew} {
     return [dict get [simulate $folder run divides ""] divides]
 }
 
-# Does the cell follow its sequence around a short CLK pulse of width from each of its
+# Does the cell follow its sequence around short CLK phases of width from each of its
 # states? polarity is high or low; a 2/3 cell runs at an MC level, and divides by 3 with
-# MC high. Each state has a run of its own, with the pulse at the edge that leaves it,
-# because a pulse out of one state can leave the cell readier for the next one. The
-# state that failed last in the same table runs first, which only saves runs.
-proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
+# MC high. count is the number of short phases in a row: 1 for one short pulse among
+# normal phases, more for a periodic clock whose every phase of that polarity is the
+# width. Each state has a run of its own, with the first short phase at the edge that
+# leaves it, because a pulse out of one state can leave the cell readier for the next
+# one. The state that failed last in the same table runs first, which only saves runs.
+proc lintel::pulse_works {cell corner polarity slew width {level ""} {count 1}} {
     set ratio 2
     if {[llength [mc_levels $cell]] > 0} {
         if {$level ni {0 1}} {
@@ -267,7 +275,7 @@ proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
     } elseif {$level ne ""} {
         error "$cell has no MC pin, so its pulse runs take no MC level"
     }
-    set key $cell,$corner,$polarity,$level
+    set key $cell,$corner,$polarity,$level,$count
     set order {}
     for {set pulse 2} {$pulse <= $ratio + 1} {incr pulse} {
         lappend order $pulse
@@ -277,7 +285,7 @@ proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
         set order [linsert [lsearch -all -inline -not -exact $order $first] 0 $first]
     }
     foreach pulse $order {
-        if {![pulse_run $cell $corner $polarity $slew $width $level $pulse $ratio]} {
+        if {![pulse_run $cell $corner $polarity $slew $width $level $pulse $ratio $count]} {
             set ::lintel::pulse_failed($key) $pulse
             return 0
         }
@@ -285,23 +293,37 @@ proc lintel::pulse_works {cell corner polarity slew width {level ""}} {
     return 1
 }
 
-# One run of a pulse bench, with the short pulse at edge pulse: does Q follow the
-# sequence of a divide by ratio after every edge? The run goes on for one normal edge
-# after the pulse, and for at least ratio + 1 edges, because a 2/3 cell that loads B
-# wrongly shows it on Q one edge later.
-proc lintel::pulse_run {cell corner polarity slew width level pulse ratio} {
+# Most edges that the pulse benches draw
+namespace eval lintel {
+    variable pulse_bench_edges 16
+}
+
+# One run of a pulse bench, with count short phases from edge pulse on: does Q follow
+# the sequence of a divide by ratio after every edge? The run goes on for one normal
+# edge after the last short phase, and for at least ratio + 1 edges, because a 2/3 cell
+# that loads B wrongly shows it on Q one edge later.
+proc lintel::pulse_run {cell corner polarity slew width level pulse ratio {count 1}} {
     set vdd [dict get [corner $corner] vdd]
     set half [expr {max(1e-9, $slew / 0.6 + 0.6e-9)}]
     set bench pulse_$polarity
-    set edges [expr {max($pulse, $ratio) + 1}]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the number of short phases must be a whole number of at least 1, not \"$count\""
+    }
+    set edges [expr {max($pulse + $count - 1, $ratio) + 1}]
+    if {$edges > $::lintel::pulse_bench_edges} {
+        error "$count short phases from edge $pulse take $edges edges, and bench/$bench.sp draws $::lintel::pulse_bench_edges"
+    }
     set params [list slew [seconds_text $slew] width [seconds_text $width] half [seconds_text $half] \
-        pulse $pulse edges $edges pulseedge [seconds_text [setting pulse_edge]]]
+        pulse $pulse count $count edges $edges pulseedge [seconds_text [setting pulse_edge]]]
     set tag $bench
     if {$level ne ""} {
         lappend params mc $level
         append tag -mc$level
     }
     append tag -edge$pulse
+    if {$count > 1} {
+        append tag -count$count
+    }
     set folder [write_run [run_name $cell $corner $tag slew $slew width $width] $bench $cell $corner \
         $params [start_state $cell]]
     set names {}
@@ -931,7 +953,10 @@ proc lintel::pulse_slews {last} {
 }
 
 # Widths of one pulse table at an MC level ("" for a cell without MC), each search
-# starting from its neighbour's result
+# starting from its neighbour's result. At each slew the least width of one short pulse
+# is found first; where a periodic clock whose every phase of the polarity is that wide
+# (pulse_train short phases in a row) loses the sequence, the width grows until the
+# train keeps it, so each point keeps the wider of the two.
 proc lintel::pulse_chain {name corner polarity last level} {
     set guess [setting pulse_guess]
     set widths {}
@@ -941,10 +966,39 @@ proc lintel::pulse_chain {name corner polarity last level} {
         }} $name $corner $polarity $slew $level]
         set width [pulse_search $works $guess [setting pulse_factor] [setting pulse_steps] \
             [setting pulse_bisections] 1e-12]
+        set train [list apply {{name corner polarity slew level count width} {
+            lintel::pulse_works $name $corner $polarity $slew $width $level $count
+        }} $name $corner $polarity $slew $level [setting pulse_train]]
+        set width [pulse_widen $train $width [setting pulse_factor] [setting pulse_steps] \
+            [setting pulse_bisections]]
         lappend widths $width
         set guess $width
     }
     return $widths
+}
+
+# Least width from start up that works, for a works prefix that takes a width and
+# returns 1 or 0: start itself where it works; otherwise widths step up by factor until
+# one works (at most steps), and the last step is bisected. A search that never works
+# is an error.
+proc lintel::pulse_widen {works start factor steps bisections} {
+    if {[{*}$works $start]} {
+        return $start
+    }
+    set fail $start
+    set pass ""
+    for {set step 1} {$step <= $steps} {incr step} {
+        set width [expr {$fail * $factor}]
+        if {[{*}$works $width]} {
+            set pass $width
+            break
+        }
+        set fail $width
+    }
+    if {$pass eq ""} {
+        error [format "no pulse width up to %.1f ps works (step limit %d)" [expr {$fail * 1e12}] $steps]
+    }
+    return [pulse_bisect $works $pass $fail $bisections]
 }
 
 # Characterises the cells whose results at a corner are missing or older than their

@@ -123,7 +123,7 @@ The CLK input is a straight ramp whose 20 to 80 % time is the Liberty slew, and 
 |---|---|---|
 | bench/slew_CELL.sp with bench/slew.inc | whether the cell divides with a slow CLK edge on its pin; the search starts at 20 ps and lengthens by 1.5 times, at most 12 steps (2594.9 ps) | a fifth of the CLK ramp, at most a fifth of the 100 ps that the division judge leaves around each Q crossing |
 | bench/arc.sp | Clk-Q delay and Q transition for both Q edges, internal energy of each Q edge and of the falling CLK edge, and CLK charge over swing, at one slew and load | a fifth of the CLK ramp, at most a fifth of 14 ps, the fastest Q edge that the bench resolves (spec/char.tcl) |
-| bench/pulse_high.sp, bench/pulse_low.sp | whether the cell keeps its sequence around one short high or low CLK pulse among normal phases, with Q read before every later rising edge; one run for each state, with the pulse at the edge that leaves it; widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections | a fifth of the fastest of the CLK ramp, the short pulse and 20 ps (spec/char.tcl) |
+| bench/pulse_high.sp, bench/pulse_low.sp | whether the cell keeps its sequence around one short high or low CLK pulse among normal phases, or around 12 short phases in a row, a periodic clock from there on, with Q read before every later rising edge; one run for each state, with the first short phase at the edge that leaves it; for one pulse, widths step by 1.25 times until a pass and a fail bracket the edge (at most 6 steps), then 4 bisections; where the 12 phases fail at that width, it steps up by 1.25 times until they pass (at most 6 steps), then 4 bisections | a fifth of the fastest of the CLK ramp, the short pulse and 20 ps (spec/char.tcl) |
 | bench/leakage.sp | supply power at the operating point with CLK stopped low or high, one run for each level and state (and each MC level of a 2/3 cell) | none (operating point) |
 | bench/constraint.sp | for a 2/3 cell, whether B is loaded as it should be when MC rises or falls at a given time before (setup) or after (hold) the CLK edge that loads it, and the MC charge over swing, taken from one run an edge with MC moving 0.4 ns before the edge at the middle slews | a fifth of the fastest of the CLK ramp, the MC ramp and 20 ps, under BN's fastest fall (spec/char.tcl) |
 
@@ -157,6 +157,8 @@ The TSPC cell holds its state only while the clock runs. With CLK stopped, its f
 A static cell keeps its state in both phases, and lintel refuses a leakage operating point whose Q is not within 10 % of the state's rail. Its master holds the next state while CLK is low and the present one while CLK is high, so the operating point with CLK high takes the master's start levels inverted (the nets are listed in spec/char.tcl). With the CLK-low levels kept, the c2mos_div2_x1 operating point at tt and CLK high lands on the other state, which tests/crosscheck.test shows.
 
 Each pulse run starts the cell from its start key and holds one short pulse among normal phases, at the edge that leaves one state: the second edge leaves Q high (state 10 of a 2/3 cell), the third Q low (state 01 with MC high), and with MC high the fourth leaves state 00. The run goes on for one normal edge after the pulse, and for at least four edges with MC high, and Q is read 5 ps before every rising edge and at the end of the last low phase, so a Q that sags in the low phase after the pulse fails the run, as does a miscount that shows on Q one edge later. A width works when every state's run keeps the sequence, and the search tries first the state that failed last in the same table. Each state has a run of its own because a pulse can pass only after an earlier short pulse: with MC high at tt and 103.8 ps slews, a 95.9 ps low pulse out of state 00 kept the sequence one normal edge after a short pulse out of state 10, and on its own leaves Q at 0.57 VDD before the next rise (scratch decks outside the project, not kept).
+
+A width that works as one short pulse is then run as a periodic clock: the 12 phases of that polarity from the one at the edge that leaves a state are all that wide, the phases between them are normal, and the run goes on for one normal edge after them, again with a run for each state. Where a state's run loses the sequence, the width steps up by 1.25 times until every state's run keeps it, and the last step is bisected 4 times, so each point of a table keeps the wider of the two widths. One short pulse always follows a normal phase, which restores the precharged nodes, and a train does not: with MC high at tt and a CLK slew of 384.4 ps, low phases of 150.9 ps kept the divide by 3 of tspc_div23_x1 as one pulse from each state, but in a row from state 10 they recharged a discharged YA or YB only to about a quarter of VDD, AN stopped at mid-rail before rises 5, 9 and 13, and Q rose one edge late each cycle (run tspc_div23_x1-tt-pulse_low-mc1-edge2-count12-slew384.434-width150.9, with YA, YB and AN read by a scratch deck outside the project, not kept). The same width already failed with 3 phases in a row from state 10 and with 2 from state 01, and 155 ps, which 12 phases keep, also kept the sequence with 14 phases from state 10 and 13 from state 01 (scratch runs of the same bench, not kept).
 
 ## Rate benches
 
@@ -257,7 +259,7 @@ tspc_div2_x1 was resized twice: for its duty cycle and rate before the judge too
 
 c2mos_div2_x1 was resized once after its first layout (22 sites, clock inverters 0.72 / 0.51 um, feedback stacks 0.30 um, output PMOS 1.12 um), which divided between 2.81 and 2.92 GHz (tt) and between 1.70 and 1.77 GHz (ss) with a duty cycle of 46.43 % (tt) and 46.67 % (ss), below the 47 % row, because the Q-rise path passes one more clock inverter. Sweeps of that extracted netlist (widths and diffusion scaled, wiring kept) led to the sizes of the Cells section: a wider first clock inverter, minimum-width feedback, a second clock inverter 1.5 times wider and a 1.44 um output PMOS. A first clock inverter twice as wide reached 3.16 GHz at tt and nothing more at ss, and was not kept, because it doubles the CLK load. tgms_div2_x1 was resized once after its first extraction, whose duty cycle was 47.19 % (tt) and 47.40 % (ss). Of three mixes of a wider output PMOS, a narrower slave-gate PMOS and wider inverter NMOS, one reached 49.7 % and 49.5 % but no longer divided at 3.2 GHz (tt) and 1.95 GHz (ss), and the kept one gives the figures above. Both sizings were done with `signoff sim` runs and scratch decks outside the project, which were not kept.
 
-Table 4. Liberty figures, written by `make char` on 2026-12-23 after the redraw for pin access (build/lib/, committed in lib/), at the first point of each cell's CLK slew axis (34.6 ps for tspc_div2_x1, 51.9 ps for the static cells) and 5 fF
+Table 4. Liberty figures, written by `make char` on 2026-12-24 after the redraw for pin access (build/lib/, committed in lib/), at the first point of each cell's CLK slew axis (34.6 ps for tspc_div2_x1, 51.9 ps for the static cells) and 5 fF
 
 | Figure | tspc tt | tspc ss | c2mos tt | c2mos ss | tgms tt | tgms ss |
 |---|---|---|---|---|---|---|
@@ -266,14 +268,14 @@ Table 4. Liberty figures, written by `make char` on 2026-12-23 after the redraw 
 | Q transition rising / falling (ps) | 40.4 / 21.8 | 63.8 / 34.6 | 39.8 / 53.1 | 63.3 / 84.9 | 42.0 / 53.0 | 68.1 / 85.3 |
 | CLK capacitance (fF) | 5.01 | 4.82 | 3.23 | 3.12 | 2.60 | 2.53 |
 | CLK max_transition (ps) | 865.0 | 865.0 | 1297.5 | 1297.5 | 1297.5 | 1297.5 |
-| CLK minimum pulse width high / low (ps) | 90.7 / 54.1 | 130.3 / 70.6 | 139.8 / 119.9 | 218.4 / 179.6 | 134.0 / 101.4 | 209.4 / 145.7 |
+| CLK minimum pulse width high / low (ps) | 90.7 / 55.7 | 130.3 / 73.6 | 139.8 / 119.9 | 218.4 / 179.6 | 134.0 / 101.4 | 209.4 / 145.7 |
 | internal energy per Q rise / Q fall / CLK fall (fJ) | 6.4 / 13.5 / 8.2 | 5.2 / 11.1 / 6.6 | 21.5 / 24.2 / 25.7 | 17.4 / 19.6 / 20.8 | 26.3 / 25.4 / 21.1 | 21.2 / 20.6 / 17.1 |
 | leakage, CLK low, Q low / Q high (nW) | 268.6 / 268.7 | 2.27 / 2.27 | 0.385 / 0.341 | 2.13 / 1.67 | 0.430 / 0.365 | 2.41 / 1.93 |
 | leakage, CLK high, Q low / Q high (nW) | 12322 / 12322 | 5095 / 5095 | 0.348 / 0.288 | 1.91 / 1.61 | 0.395 / 0.362 | 2.30 / 2.08 |
 
 The Liberty's Clk-Q differs from the rate bench's because the Liberty drives CLK with an ideal ramp and loads Q with 5 fF, where the rate bench drives CLK through `sg13g2_buf_4` and loads Q with one inverter. The static cells leak about a thousandth of what tspc_div2_x1 leaks, whose settled nodes draw a cross current (section Characterisation).
 
-Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make char` on 2026-12-23, at the first point of its CLK slew axis (15.4 ps) and 5 fF; the CLK to Q figures are the slower of the two MC levels, and the MC setup and hold are given at the middle point of their tables (CLK and MC slews of 103.8 ps)
+Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make char` on 2026-12-24, at the first point of its CLK slew axis (15.4 ps) and 5 fF; the CLK to Q figures are the slower of the two MC levels, and the MC setup and hold are given at the middle point of their tables (CLK and MC slews of 103.8 ps)
 
 | Figure | tt | ss |
 |---|---|---|
@@ -281,7 +283,7 @@ Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make ch
 | Q transition rising / falling (ps) | 43.6 / 20.9 | 67.6 / 33.1 |
 | CLK capacitance (fF) | 12.24 | 11.96 |
 | CLK and MC max_transition (ps) | 384.4 | 384.4 |
-| CLK minimum pulse width high / low (ps) | 53.4 / 41.5 | 82.3 / 64.0 |
+| CLK minimum pulse width high / low (ps) | 53.4 / 41.5 | 82.3 / 64.9 |
 | internal energy per Q rise / Q fall / CLK fall (fJ) | 12.3 / 20.5 / 18.7 | 9.9 / 16.6 / 14.9 |
 | MC capacitance (fF) | 2.52 | 2.40 |
 | MC setup, MC rising / falling (ps) | 14.4 / 122.5 | 23.8 / 164.4 |
@@ -291,7 +293,7 @@ Table 4b. Liberty figures of tspc_div23_x1 after its resize, written by `make ch
 
 A falling MC must fall at least 122.5 ps before the CLK edge (tt) to load 0 into B, because B's first stage must then pull XB up through MPB3 and MPB2 in series, and one that falls less than 117.5 ps before the edge still leaves 1 in B. A rising MC only has to turn on MNB2, so its setup is about 14 ps and its hold about 12 ps, and the window between them, in which B settles at mid-rail or late, is about 26 ps wide. With the slowest CLK and MC edges (384.4 ps) a rising MC needs 10.0 ps of setup at tt and 29.4 ps at ss, and a falling MC 215.0 and 311.3 ps. Like tspc_div2_x1, the cell draws a cross current with CLK stopped high.
 
-The minimum low pulse of tspc_div23_x1 is set by MC high at every slew (41.5, 98.6 and 143.7 ps at tt, against 37.7, 95.9 and 137.8 ps with MC low), because with MC high B's first stage must pull XB up through MPB3 and MPB1 in series while CLK is low, and the minimum high pulse by MC low (53.4, 115.0 and 179.6 ps at tt). The low-pulse table of tspc_div2_x1 is not monotonic in slew (54.1, 130.3 and 87.0 ps at tt, 70.6, 192.6 and 265.4 ps at ss), which was not traced further.
+The minimum low pulse of tspc_div23_x1 is set by MC high at every slew (41.5, 101.4 and 156.2 ps at tt, against 38.7, 97.2 and 137.8 ps with MC low), because with MC high B's first stage must pull XB up through MPB3 and MPB1 in series while CLK is low, and the minimum high pulse by MC low (53.4, 115.0 and 179.6 ps at tt). The low-pulse table of tspc_div2_x1 is not monotonic in slew (55.7, 130.3 and 89.4 ps at tt, 73.6, 192.6 and 265.4 ps at ss), which was not traced further. The runs with 12 short low phases in a row set 5 of the 6 low-pulse points of tspc_div23_x1 and 3 of the 6 of tspc_div2_x1, up to 8.7 % over one short pulse (143.7 to 156.2 ps, tspc_div23_x1 at tt and 384.4 ps, runs tspc_div23_x1-tt-pulse_low-mc1-edgeE-count12-slew384.434-widthW); no high-pulse point and no point of the static cells moved (`make char` on 2026-12-24).
 
 The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.8 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
@@ -351,4 +353,4 @@ In Tcl, with `TCLLIBPATH` set to tcl/:
 
 Every command that takes cell names (`lintel::build`, `char`, `views`, `access`, `fmax`, `fmin` and `slews`) checks them before it runs anything. A name that is neither drawn (cells/NAME/ with NAME.sch and NAME.tcl) nor planned (a `plan:cell-NAME` row of signoff/pending) stops the command with an error that lists the drawn and the planned cells, so a typo never ends in an empty table. A planned cell gets a line saying it is not drawn yet and is left out while the other cells run, and a name given twice runs once.
 
-The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state, holds the divide-by-3 duty cycle of tspc_div23_x1 to 33.3 % + (fall - rise) / (3 T), and checks its MC setup and hold with a plain deck (tests/cases/mc_constraint_plain.sp) that has its own sources and a longer clock period and reads B on BN against VDD/2: at the first point of the tables for a falling MC (about 61 ps of setup and -58 ps of hold at tt), MC moving 5 ps inside a figure must land on the right side and 15 ps outside it on the other, and at the slowest point of the rising-MC setup table (both slews 384.434 ps, tt) an MC that rises 15.6 ps after CLK must leave B at 0 and the table must ask for an earlier MC. A plain deck (tests/cases/pulse_low_plain.sp) with one short low pulse before the third rise is judged by Q's least and greatest values over each low phase after a rise: at tt, a 39.6 ps pulse out of state 01 with MC high at 15.4 ps slew must miscount tspc_div23_x1, a 125.9 ps pulse from Q low at 233.5 ps slew must leave Q of tspc_div2_x1 off its rail, and the Liberty's minimum low pulse must be wider than each. tests/div23.test starts the extracted tspc_div23_x1 from each of its four states at both MC levels, at tt and ss, and requires the sequence that a small model of the rule gives from the third edge on, and it steps MC from 0 to 1 and from 1 to 0 while the cell runs and requires the new ratio within two output periods; its judging code has cases of its own on made-up levels and rise times. signoff does not simulate the MC setup and hold itself (no input sequence of its own reaches state 10), which its report notes.
+The tests (tests/all.tcl) end on a line "N passed, N failed". A test that fails and stays in is a listed miss: a row `test:NAME` in signoff/pending. It runs and its failure is printed, with a line naming the listed misses, but it is not counted as failed; a listed test that passes or does not run is counted as failed, because its row must then go (tests/runner.test). Besides the package's own cases, tests/crosscheck.test holds the figures that `signoff` does not simulate again against figures found another way: the CLK capacitance against a hand calculation from the gates and wiring on CLK; the leakage, the energies and division at max_transition against plain decks in tests/cases/; the tt fmax against a plain deck (tests/cases/rate_plain.sp) whose written Q is judged by its period from the first and last rise over 40 input periods and by its extremes, which must divide at 0.97 times the fmax and at 5.23275 GHz and fail at 1.03 times the fmax (it does not fail there, a listed miss); and the duty cycle against 50 % + (fall - rise) / (2 T) from the measured Clk-Q edges. tests/fmax.test runs the rate bench's judge and its Clk-Q and duty measures on ideal dividers made of ngspice's digital models (tests/cases/fake_dividers.spice) and on Q waves of set shape (tests/cases/judge_shaped.sp): Q edges that cross 1 ps before the input edges, rises a little inside and past a quarter period off their time, Q and CLK levels just inside and past 10 % of a rail, a Q that sags to 70 % of VDD before its fall, 7 and 9 rises, division by 3 and 4 on a divide-by-2 bench, a Q stopped at mid-rail, and a missing net and a garbled ratio, which fail with their names. tests/hold.test runs the hold judge on ideal dividers whose Q floats in one clock phase and settles towards 30 % or 70 % of VDD, and holds the move to its hand figure (9 % and 11 %, within 0.1 %); it also shows that tspc_div2_x1 loses its state on the hold bench, that the kit's sg13g2_dfrbp_1 keeps it, and that the Q edges of both static cells land at least 100 ps from the hold judge's samples at tt and ss. tests/crosscheck.test also refuses a static cell's leakage operating point that lands in the wrong state, holds the divide-by-3 duty cycle of tspc_div23_x1 to 33.3 % + (fall - rise) / (3 T), and checks its MC setup and hold with a plain deck (tests/cases/mc_constraint_plain.sp) that has its own sources and a longer clock period and reads B on BN against VDD/2: at the first point of the tables for a falling MC (about 61 ps of setup and -58 ps of hold at tt), MC moving 5 ps inside a figure must land on the right side and 15 ps outside it on the other, and at the slowest point of the rising-MC setup table (both slews 384.434 ps, tt) an MC that rises 15.6 ps after CLK must leave B at 0 and the table must ask for an earlier MC. A plain deck (tests/cases/pulse_low_plain.sp) with one short low pulse before the third rise is judged by Q's least and greatest values over each low phase after a rise: at tt, a 39.6 ps pulse out of state 01 with MC high at 15.4 ps slew must miscount tspc_div23_x1, a 125.9 ps pulse from Q low at 233.5 ps slew must leave Q of tspc_div2_x1 off its rail, and the Liberty's minimum low pulse must be wider than each. A second plain deck (tests/cases/pulse_train_plain.sp) draws 12 short low phases in a row and is judged by the CLK rises after which Q crosses VDD/2 upwards, both read from its written waves: with MC high at tt and a CLK slew of 384.4 ps, 150.9 ps phases from state 10 must miscount tspc_div23_x1 and its minimum low pulse must be wider, and phases of 1.05 times that pulse from each of the three states must leave Q rising after CLK rises 1, 4, 7, 10, 13 and 16. tests/div23.test starts the extracted tspc_div23_x1 from each of its four states at both MC levels, at tt and ss, and requires the sequence that a small model of the rule gives from the third edge on, and it steps MC from 0 to 1 and from 1 to 0 while the cell runs and requires the new ratio within two output periods; its judging code has cases of its own on made-up levels and rise times. signoff does not simulate the MC setup and hold itself (no input sequence of its own reaches state 10), which its report notes.
