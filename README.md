@@ -297,21 +297,21 @@ The minimum low pulse of tspc_div23_x1 is set by MC high at every slew (41.5, 10
 
 The slew search runs up to 12 steps, to 2594.9 ps (`make char`, runs CELL-CORNER-slew-slewS). tspc_div2_x1 divides at 1730.0 ps and fails at 2594.9 ps at both corners: 16 Q rises, 15 off their time, at tt, and Q 13.8 % of VDD from its rail at ss. Its CLK max_transition is half of 1730.0 ps. c2mos_div2_x1 and tgms_div2_x1 divide at every step at both corners, which is the end of the search, so each takes 2594.9 ps as its slowest slew (design review V3), and its max_transition is half of that. `lintel::slews` (`make study`) runs sg13g2_dfrbp_1 on the same bench (bench/slew_sg13g2_dfrbp_1.sp), and it also divides at every step at tt and ss (runs sg13g2_dfrbp_1-CORNER-slew-slew2594.93); the kit's own Liberty gives its CLK a max_transition of 2.5 ns. Design review R7's failure at 1.26 ns did not occur: every cell divides at 1730.0 ps.
 
-Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 1750d60, held to 2 cores with `taskset -c 0-1` (2026-12-24)
+Table 5. Cost of `bash .ci/run` (CI=true, empty HOME) on a clean clone of commit f185fa8, held to 2 cores with `taskset -c 0-1` (2026-12-24)
 
 | Stage | Wall (s) | Core-seconds | ngspice runs |
 |---|---|---|---|
-| build | 11.5 | 11.7 | 0 |
-| access | 19.0 | 25.6 | 0 |
-| characterise | 1903.9 | 3281.7 | 1901 |
-| signoff | 341.5 | 617.8 | 0 (signoff's own runs are not counted) |
-| study | 466.5 | 772.9 | 231 |
-| tests | 150.4 | 231.7 | 96 |
-| whole run | 2900 | | |
+| build | 12.6 | 12.7 | 0 |
+| access | 20.0 | 26.8 | 0 |
+| characterise | 2464.3 | 4062.0 | 2165 |
+| signoff | 236.7 | 434.0 | 0 (signoff's own runs are not counted) |
+| study | 341.9 | 582.8 | 231 |
+| tests | 205.6 | 283.7 | 100 |
+| whole run | 3287 | | |
 
-The machine of table 5 ran the unchanged stages about 2.1 to 2.4 times slower than the one that measured commit 28cdc02 on 2026-12-23 (build 5.5 s, access 8.8 s, signoff 143.1 s, study 224.2 s, whole run 1068 s), and its study stage took 383.9 s in an earlier run of the same day, so its figures vary by about a fifth between runs. tspc_div23_x1 takes about 1230 of the 1901 characterisation runs: 717 MC setup and hold runs (4 tables of 9 points at each corner, with 18 reference runs), 338 pulse runs, 110 arc runs and 48 slew runs. The divide-by-2 cells take about 670, 415 of them pulse runs. The constraint runs resolve BN with steps of at most 3.95 ps over up to 11.5 ns, and each pulse run simulates up to five clock cycles at the same step, so these two benches take most of the stage's core-seconds.
+The machine of table 5 ran the unchanged stages 1.5 to 2.3 times slower than the one that measured commit 28cdc02 on 2026-12-23 (build 5.5 s, access 8.8 s, signoff 143.1 s, study 224.2 s, whole run 1068 s), and the same machine took 341.5 s for signoff and 466.5 s for the study on commit 1750d60 a few hours earlier, so its figures vary by about a third between runs. tspc_div23_x1 takes about 1390 of the 2165 characterisation runs: 717 MC setup and hold runs (4 tables of 9 points at each corner, with 18 reference and 2 capacitance runs), 501 pulse runs, 160 of them with 12 short phases in a row, 110 arc runs and 48 slew runs. The divide-by-2 cells take about 780, 550 of them pulse runs (110 with 12 short phases). The constraint runs resolve BN with steps of at most 3.95 ps over up to 11.5 ns, a single-pulse run simulates up to five clock cycles and a run with 12 short phases up to 16 at the same step, so these benches take most of the stage's core-seconds. Against commit 1750d60 (characterise 1903.9 s, 3281.7 core-seconds and 1901 runs on the same machine), the pulse search with its runs of 12 short phases added 264 runs, 780 core-seconds and 560 s of wall time.
 
-With the step limits of the section "Characterisation", characterisation of the three divide-by-2 cells alone took 514.1 core-seconds for 549 runs on commit 73ecc24, 0.94 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. The access stage runs one OpenROAD process a cell, about 3 core-seconds each with the plain LEF. The whole run of table 5, package installation included, took 48.3 minutes of the 60 that CI allows on 2 cores (17.8 minutes on commit 28cdc02 on the faster machine).
+With the step limits of the section "Characterisation", characterisation of the three divide-by-2 cells alone took 514.1 core-seconds for 549 runs on commit 73ecc24, 0.94 s a run, where the 0.9731 ps limit took 1954.3 core-seconds for 492 runs (3.97 s a run) on commit ff6b71a, with 8 slew steps. The 12-step slew search adds 24 slew runs and moves the axis end, which lengthens the arc and pulse runs at the slowest slews. The study runs sg13g2_dfrbp_1 on the slew bench too (26 runs), and its rate runs cost less, because the rate bench steps a fiftieth of the period below 500 MHz where it stepped a 257th. The access stage runs one OpenROAD process a cell, about 3 core-seconds each with the plain LEF. The whole run of table 5, package installation included, took 54.8 minutes of the 60 that CI allows on 2 cores (17.8 minutes on commit 28cdc02 on the faster machine).
 
 ## Tools
 
