@@ -562,8 +562,8 @@ with the test that shows it.
      - Pulses from every state at both MC levels, Q read before every rise.
      - Built, crosscheck tests pulse-low-*.
    * - C3
-     - tspc_div23_x1, tt, MC high, 384.4 ps slew: twelve 150.9 ps low phases
-       in a row divide by 4, where the table gave 143.7 ps.
+     - tspc_div23_x1, tt, MC high, 384.4 ps slew: twelve consecutive
+       150.9 ps low phases divide by 4, where the table gave 143.7 ps.
      - high
      - Each width also run as a periodic clock from every state.
      - Built, crosscheck tests pulse-low-div23-train*.
