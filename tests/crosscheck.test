@@ -346,25 +346,33 @@ foreach corner {tt ss} {
     } -match glob -result {1 * *}
 }
 
-# One short low pulse on the plain deck pulse_low_plain.sp, ending with the third rising
-# edge, judged by Q's least and greatest values over the low phase after each other
-# rise, where the pulse benches read Q at instants. Returns the edges after which Q was
-# off the rail that the cell's sequence gives (ratio 3 for a 2/3 cell with MC high).
-proc low_pulse_plain {cell mc slew width tag} {
+# Lines of pulse.spice for the pulse plain decks at tt: the corner, supply, slew and
+# width, and the cell's instance X1 with MC held at the level mc ("" for a cell
+# without MC) and its power-up .ic
+proc pulse_plain_lines {cell mc slew width} {
     set corner [lintel::corner tt]
     set supply [dict get $corner vdd]
     set lines [list ".lib cornerMOSlv.lib [dict get $corner section]" ".temp [dict get $corner temp]" \
         ".param supply = $supply" ".param slew = $slew" ".param width = $width"]
     if {$mc eq ""} {
         lappend lines "X1 CLK Q VDD VSS $cell"
-        set ratio 2
     } else {
         lappend lines "X1 CLK MC Q VDD VSS $cell" "Vmc MC 0 [expr {$mc * $supply}]"
-        set ratio [expr {$mc ? 3 : 2}]
     }
     foreach {net level} [lintel::start_state $cell] {
         lappend lines ".ic v(x1.[string tolower $net]) = [expr {$level eq "vdd" ? $supply : 0}]"
     }
+    return $lines
+}
+
+# One short low pulse on the plain deck pulse_low_plain.sp, ending with the third rising
+# edge, judged by Q's least and greatest values over the low phase after each other
+# rise, where the pulse benches read Q at instants. Returns the edges after which Q was
+# off the rail that the cell's sequence gives (ratio 3 for a 2/3 cell with MC high).
+proc low_pulse_plain {cell mc slew width tag} {
+    set supply [dict get [lintel::corner tt] vdd]
+    set ratio [expr {$mc ne "" && $mc ? 3 : 2}]
+    set lines [pulse_plain_lines $cell $mc $slew $width]
     set figures [plain_run pulse_low_plain.sp [list pulse.spice [join $lines \n]\n] -$tag $cell]
     set wrong {}
     foreach edge {1 3 4 5 6} {
@@ -407,19 +415,9 @@ test pulse-low-div2-slow-slew-q-low "at tt and 233.543 ps CLK slew, a 125.9 ps l
 # one before rise first on, each width long, at tt. Q and CLK are judged by their
 # crossings of VDD/2: returns the CLK rises (counted from the first) after which Q rose.
 proc low_train_plain {cell mc slew width first count tag} {
-    set corner [lintel::corner tt]
-    set supply [dict get $corner vdd]
-    set lines [list ".lib cornerMOSlv.lib [dict get $corner section]" ".temp [dict get $corner temp]" \
-        ".param supply = $supply" ".param slew = $slew" ".param width = $width" \
-        ".param first = $first" ".param count = $count"]
-    if {$mc eq ""} {
-        lappend lines "X1 CLK Q VDD VSS $cell"
-    } else {
-        lappend lines "X1 CLK MC Q VDD VSS $cell" "Vmc MC 0 [expr {$mc * $supply}]"
-    }
-    foreach {net level} [lintel::start_state $cell] {
-        lappend lines ".ic v(x1.[string tolower $net]) = [expr {$level eq "vdd" ? $supply : 0}]"
-    }
+    set supply [dict get [lintel::corner tt] vdd]
+    set lines [pulse_plain_lines $cell $mc $slew $width]
+    lappend lines ".param first = $first" ".param count = $count"
     plain_run pulse_train_plain.sp [list pulse.spice [join $lines \n]\n] -$tag $cell
     return [rise_edges [file join $::root build runs crosscheck-pulse_train_plain-$tag waves.txt] $supply]
 }
@@ -469,34 +467,24 @@ proc rise_sequence {ratio edges} {
     return $result
 }
 
-proc wave_file {name lines} {
-    set path [file join $::root build runs crosscheck-rises-$name.txt]
-    file mkdir [file dirname $path]
-    file delete $path
-    if {$lines ne ""} {
-        lintel::write_file $path [join $lines \n]\n
-    }
-    return $path
-}
-
 # The crossing judge on written waves: Q rising after the first and third of four CLK
 # rises, a Q that dips back below VDD/2 and rises again in one phase (two rises),
 # and a missing file and a garbled line, which fail
 test rise-edges-divide-by-two {Q rising after CLK rises 1 and 3 gives {1 3}} -body {
-    rise_edges [wave_file two {{0 0 0 0} {1 1.2 1 0} {2 1.2 2 1.2} {3 0 3 1.2} {4 1.2 4 1.2}
-        {5 1.2 5 0} {6 0 6 0} {7 1.2 7 0} {8 1.2 8 1.2} {9 0 9 1.2}}] 1.2
+    rise_edges [file join [wave_case rises-two {{0 0 0 0} {1 1.2 1 0} {2 1.2 2 1.2} {3 0 3 1.2} {4 1.2 4 1.2}
+        {5 1.2 5 0} {6 0 6 0} {7 1.2 7 0} {8 1.2 8 1.2} {9 0 9 1.2}}] q.txt] 1.2
 } -result {1 3}
 
 test rise-edges-glitch {a Q that falls back through VDD/2 and rises again counts twice} -body {
-    rise_edges [wave_file glitch {{0 0 0 0} {1 1.2 1 0.7} {2 1.2 2 0.5} {3 1.2 3 0.7}}] 1.2
+    rise_edges [file join [wave_case rises-glitch {{0 0 0 0} {1 1.2 1 0.7} {2 1.2 2 0.5} {3 1.2 3 0.7}}] q.txt] 1.2
 } -result {1 1}
 
 test rise-edges-missing {a missing wave file fails} -body {
-    rise_edges [wave_file missing {}] 1.2
+    rise_edges [file join [wave_case rises-missing {}] q.txt] 1.2
 } -returnCodes error -match glob -result {*is missing}
 
 test rise-edges-garbled {a garbled wave line fails} -body {
-    rise_edges [wave_file garbled {{0 0 0 0} {1 1.2 1 x}}] 1.2
+    rise_edges [file join [wave_case rises-garbled {{0 0 0 0} {1 1.2 1 x}}] q.txt] 1.2
 } -returnCodes error -match glob -result {*garbled line "1 1.2 1 x"}
 
 # At the slowest CLK slew, twelve low phases in a row of 150.9 ps with MC high, from
